@@ -1,0 +1,38 @@
+# abode-spread build
+
+PYTHON ?= python3
+ABODE = $(PYTHON) -m abode.cli
+CONFIGS = signoff/dca.toml signoff/ring.toml
+
+.PHONY: all netlist gds signoff onecell test clean
+
+all: netlist gds signoff
+
+# xschem needs this folder, and CI starts with an empty HOME
+$(HOME)/.xschem:
+	mkdir -p $@
+
+netlist: | $(HOME)/.xschem
+	$(ABODE) schematic --folder build/xschem --netlist build/netlist
+
+gds:
+	$(ABODE) layout dca
+
+signoff: netlist gds
+	$(ABODE) signoff dca
+
+# signoff run simulates only benches that a row names, so the onecell bench runs here
+onecell: netlist gds
+	signoff sim signoff/dca.toml onecell --corner tt,ss,ff --out build/sim/onecell
+
+test: netlist gds
+	$(PYTHON) -m pytest -q
+	signoff lock
+	@status=0; \
+	$(MAKE) --no-print-directory onecell || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+"""abode: characterise, size, draw and measure the delay-cell array."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,92 @@
+# abode command line
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+from . import kit, sizing
+from .errors import InputError
+
+UNBUILT = {
+    "char": "abode char is not written yet: the characterisation between real neighbours comes with the step study",
+    "size": "abode size is not written yet: design/dca.json holds first-cut sizes written by hand",
+    "bench": "abode bench is not written yet: run signoff sim signoff/dca.toml onecell --schematic",
+    "spectrum": "abode spectrum is not written yet: it comes with the modulation bench",
+    "views": "abode views is not written yet: LEF, Verilog-A and the datasheet come after the array",
+}
+
+
+def layout(arguments):
+    if arguments.design != "dca":
+        raise InputError(arguments.design, "only the dca design has layout generators so far")
+    data = sizing.load(arguments.sizing)
+    from .layout import build_cells
+    for path in build_cells(data, arguments.out):
+        print(f"wrote {path}")
+    return 0
+
+
+def schematic(arguments):
+    data = sizing.load(arguments.sizing)
+    from . import schematic as drawn
+    for name in data["cells"]:
+        for path in drawn.write(data, name, Path(arguments.folder)):
+            print(f"wrote {path}")
+        if arguments.netlist:
+            print(f"wrote {drawn.netlist(Path(arguments.folder) / f'{name}.sch', Path(arguments.netlist))}")
+    return 0
+
+
+def signoff(arguments):
+    config = Path("signoff") / f"{arguments.design}.toml"
+    if not config.is_file():
+        raise InputError(config, "no sign-off configuration for this design")
+    return subprocess.call(["signoff", "run", str(config)])
+
+
+def unbuilt(arguments):
+    print(f"abode: {UNBUILT[arguments.command]}", file=sys.stderr)
+    return 3
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="abode", description="Delay-cell array tools for IHP SG13G2")
+    top.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("layout", help="build the GDS of every cell")
+    command.add_argument("design", choices=["dca", "ring"])
+    command.add_argument("--sizing", default=str(sizing.DEFAULT))
+    command.add_argument("--out", default="build/gds")
+    command.set_defaults(run=layout)
+
+    command = commands.add_parser("schematic", help="render the xschem schematics and netlist them")
+    command.add_argument("--sizing", default=str(sizing.DEFAULT))
+    command.add_argument("--folder", default="xschem")
+    command.add_argument("--netlist", help="folder for the SPICE netlists")
+    command.set_defaults(run=schematic)
+
+    command = commands.add_parser("signoff", help="run signoff on a design")
+    command.add_argument("design", choices=["dca", "ring"])
+    command.set_defaults(run=signoff)
+
+    for name in UNBUILT:
+        command = commands.add_parser(name, help="not written yet")
+        command.add_argument("rest", nargs=argparse.REMAINDER)
+        command.set_defaults(run=unbuilt)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        kit.check(arguments.kit)
+        return arguments.run(arguments)
+    except InputError as error:
+        print(f"abode: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,25 @@
+# Layout generators
+
+from pathlib import Path
+
+from .. import sizing
+from . import dca_cell
+
+
+def build_cells(data, folder):
+    """Write the GDS of every delay cell variant named in the sizing file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in data["cells"]:
+        path = folder / f"{name}.gds"
+        dca_cell.build(data, name).write(path)
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    import sys
+    folder = (argv or sys.argv[1:] or ["build/gds"])[0]
+    for path in build_cells(sizing.load(), folder):
+        print(f"wrote {path}")

@@ -1,0 +1,252 @@
+# Delay cell layout
+
+from graphlib import CycleError, TopologicalSorter
+
+from .primitives import RULE, Drawing, bank, poly_contact, rppd, snap, strip, tap_row, via, via_stack, topvia
+
+PITCH = 0.42           # column pitch: one Metal2 riser per column
+TRACK = 0.50           # Metal3 track pitch, leaves Metal2 space between risers that meet
+SUPPLIES = ("vdd", "vss")
+PORTS = ("ci", "co", "d", "q", "clr")
+GATE_PAD = 0.35        # gate contact centre to the diffusion edge
+
+
+def d(net, contacted=True):
+    return ("d", net, contacted)
+
+
+def g(net):
+    return ("g", net)
+
+
+def inverter(inp, out, fingers):
+    columns = [(d("vdd"), d("vss"))]
+    for finger in range(fingers):
+        columns.append((g(inp), g(inp)))
+        columns.append((d(out), d(out)) if finger % 2 == 0 else (d("vdd"), d("vss")))
+    return columns
+
+
+def switch(gate, plate, fingers):
+    columns = [(None, d(plate))]
+    for finger in range(fingers):
+        columns.append((None, g(gate)))
+        columns.append((None, d("vss") if finger % 2 == 0 else d(plate)))
+    return columns
+
+
+def groups(sizing):
+    """The cell's devices as column groups: (P width, N width, columns)."""
+    inv1, inv2, flop = sizing["inverter1"], sizing["inverter2"], sizing["flop"]
+    for inv in (inv1, inv2):
+        if inv["fingers_n"] != inv["fingers_p"]:
+            raise ValueError("an inverter needs as many PMOS as NMOS fingers")
+    wp, wn = flop["wp"], flop["wn"]
+    return [
+        # flop clock inverter
+        (wp, wn, inverter("co", "ckb", 1)),
+        # master pass gate, on while co is low
+        (wp, wn, [(d("d"), None), (g("co"), d("d")), (d("m"), g("ckb")), (None, d("m"))]),
+        # master NOR
+        (wp, wn, [(d("vdd"), d("mb")), (g("m"), g("m")), (d("n1", False), d("vss")), (g("clr"), g("clr")), (d("mb"), d("mb"))]),
+        # master feedback, on while co is high
+        (wp, wn, [(d("vdd"), d("vss")), (g("mb"), g("mb")), (d("n2", False), d("n3", False)), (g("ckb"), g("co")), (d("m"), d("m"))]),
+        # slave pass gate, on while co is high
+        (wp, wn, [(d("mb"), d("mb")), (g("ckb"), g("co")), (d("sl"), d("sl"))]),
+        # slave NOR
+        (wp, wn, [(d("vdd"), d("q")), (g("sl"), g("sl")), (d("n4", False), d("vss")), (g("clr"), g("clr")), (d("q"), d("q"))]),
+        # slave feedback, on while co is low
+        (wp, wn, [(d("vdd"), None), (g("q"), None), (d("n5", False), d("vss")), (g("co"), g("q")), (d("sl"), d("n6", False)), (None, g("ckb")), (None, d("sl"))]),
+        # inverter 2
+        (inv2["wp"] / inv2["fingers_p"], inv2["wn"] / inv2["fingers_n"], inverter("s", "co", inv2["fingers_p"])),
+        # inverter 1
+        (inv1["wp"] / inv1["fingers_p"], inv1["wn"] / inv1["fingers_n"], inverter("ci", "a", inv1["fingers_p"])),
+        # bank switch
+        (0, sizing["switch"]["w"] / sizing["switch"]["fingers"], switch("q", "b", sizing["switch"]["fingers"])),
+    ]
+
+
+def place(sizing):
+    """Columns with x positions; one empty column between groups."""
+    columns, widths = [], []
+    x = 0.6
+    for wp, wn, group in groups(sizing):
+        for top, bottom in group:
+            columns.append((snap(x), top, bottom))
+            widths.append((wp, wn))
+            x += PITCH
+        x += PITCH
+    return columns, widths, snap(x)
+
+
+def is_terminal(element):
+    """True where an element needs a Metal2 riser to a track."""
+    if element is None:
+        return False
+    if element[0] == "g":
+        return True
+    return element[2] and element[1] not in SUPPLIES
+
+
+def track_order(columns, extra):
+    """Order the tracks bottom to top so that no two risers in a column cross."""
+    nets = []
+    for _, top, bottom in columns:
+        for element in (top, bottom):
+            if is_terminal(element) and element[1] not in nets:
+                nets.append(element[1])
+    for net in extra:
+        if net not in nets:
+            nets.append(net)
+    below = {net: set() for net in nets}
+    for _, top, bottom in columns:
+        if is_terminal(top) and is_terminal(bottom) and top[1] != bottom[1]:
+            below[top[1]].add(bottom[1])
+    try:
+        order = list(TopologicalSorter(below).static_order())
+    except CycleError as error:
+        raise ValueError(f"no track order lets the risers pass: {error.args[1]}")
+    return order
+
+
+def strips_of(columns, widths, half):
+    """Runs of consecutive elements in one half (0 top, 1 bottom)."""
+    runs, current = [], []
+    previous_x = None
+    for (x, top, bottom), (wp, wn) in zip(columns, widths):
+        element = (top, bottom)[half]
+        if element is not None and (previous_x is None or abs(x - previous_x - PITCH) < 1e-6 or not current):
+            current.append((x, element, (wp, wn)[half]))
+        else:
+            if current:
+                runs.append(current)
+            current = [(x, element, (wp, wn)[half])] if element is not None else []
+        previous_x = x
+    if current:
+        runs.append(current)
+    return runs
+
+
+def build(sizing, name):
+    units = sizing["cells"][name]["units"]
+    length = sizing["l"]
+    columns, widths, logic_end = place(sizing)
+    order = track_order(columns, ["a", "s", "b"])
+    drawing = Drawing(name)
+
+    # Vertical plan
+    rail = 0.6
+    height_n = max(wn for _, wn in widths)
+    height_p = max(wp for wp, _ in widths)
+    n_bottom = rail / 2 + 0.2 + 0.03 + 0.3 + RULE["gate_endcap"] + 0.1
+    n_top = n_bottom + height_n
+    n_gate = n_top + GATE_PAD
+    track_y = {net: snap(n_gate + TRACK * (index + 1)) for index, net in enumerate(order)}
+    p_gate = n_gate + TRACK * (len(order) + 1)
+    p_bottom = p_gate + GATE_PAD
+    p_top = p_bottom + height_p
+    vdd_y = p_top + RULE["psd_gate"] + 0.05 + 0.25
+    top = vdd_y + rail / 2
+
+    # Transistor strips
+    risers = {}
+
+    def riser(x, net, y):
+        risers.setdefault((x, net), []).append(y)
+
+    for half, kind, edge in ((0, "pmos", p_bottom), (1, "nmos", n_top)):
+        for run in strips_of(columns, widths, half):
+            xs = [x for x, _, _ in run]
+            elements = [element for _, element, _ in run]
+            width = run[0][2]
+            y0, y1, contacts = strip(drawing, kind, xs, elements, edge, width, length)
+            for (x, low, high), element in zip(contacts, [e for e in elements if e[0] == "d" and e[2]]):
+                net = element[1]
+                if net == "vdd":
+                    drawing.box("metal1", x - 0.105, low, x + 0.105, vdd_y)
+                elif net == "vss":
+                    drawing.box("metal1", x - 0.105, rail / 2, x + 0.105, high)
+                else:
+                    y = low + 0.145 if kind == "pmos" else high - 0.145
+                    via(drawing, "metal1", "metal2", x, y, pads=False)
+                    riser(x, net, y)
+
+    # Gate connections
+    for x, top_element, bottom_element in columns:
+        top_gate = top_element is not None and top_element[0] == "g"
+        bottom_gate = bottom_element is not None and bottom_element[0] == "g"
+        shared = top_gate and bottom_gate and top_element[1] == bottom_element[1]
+        alone_top = top_gate and not is_terminal(bottom_element)
+        alone_bottom = bottom_gate and not is_terminal(top_element)
+        if shared:
+            net = top_element[1]
+            drawing.box("gatpoly", x - length / 2, n_top, x + length / 2, p_bottom)
+            contact_at(drawing, x, track_y[net], net, riser)
+            continue
+        if top_gate:
+            net = top_element[1]
+            y = track_y[net] if alone_top else p_gate
+            drawing.box("gatpoly", x - length / 2, y, x + length / 2, p_bottom)
+            contact_at(drawing, x, y, net, riser)
+        if bottom_gate:
+            net = bottom_element[1]
+            y = track_y[net] if alone_bottom else n_gate
+            drawing.box("gatpoly", x - length / 2, n_top, x + length / 2, y)
+            contact_at(drawing, x, y, net, riser)
+
+    # Bank right of the logic, resistor under it
+    unit = sizing["unit"]
+    plate, landing = bank(drawing, logic_end + 1.0, units, unit["w"], unit["l"], (track_y["s"], track_y["b"]))
+    via_stack(drawing, landing[0], landing[1], "metal3", "metal5")
+    risers.setdefault((snap(landing[0]), "s"), []).append(track_y["s"])
+    b_x = snap(plate.left + 0.3)
+    via_stack(drawing, b_x, track_y["b"], "metal3", "metal5")
+    risers.setdefault((b_x, "b"), []).append(track_y["b"])
+    resistor = sizing["resistor"]
+    r_x0 = b_x + 0.8 + RULE["rppd_head"]
+    r_y = snap((n_gate + p_gate) / 2)
+    head_a, head_s = rppd(drawing, r_x0, r_y, resistor["w"], resistor["l"])
+    for (x, y), net in ((head_a, "a"), (head_s, "s")):
+        via(drawing, "metal1", "metal2", x, y)
+        riser(snap(x), net, y)
+    right = snap(max(plate.right, r_x0 + resistor["l"] + RULE["rppd_head"] + 0.5) + 0.3)
+    stacked = (snap(landing[0]), b_x)
+
+    # Risers and tracks
+    spans = {}
+    for (x, net), ys in risers.items():
+        t = track_y[net]
+        low, high = min(ys + [t]), max(ys + [t])
+        if high > low:
+            drawing.box("metal2", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+        if x not in stacked:
+            via(drawing, "metal2", "metal3", x, t, pads=False)
+            if high - low < 0.44:
+                middle = (low + high) / 2
+                drawing.box("metal2", x - 0.1, middle - 0.365, x + 0.1, middle + 0.365)
+        spans.setdefault(net, []).append(x)
+    for net, xs in spans.items():
+        t = track_y[net]
+        x0, x1 = min(xs) - 0.145, max(xs) + 0.145
+        if x1 - x0 < 0.75:
+            x1 = x0 + 0.75
+        drawing.box("metal3", x0, t - 0.1, x1, t + 0.1)
+        if net in PORTS:
+            drawing.label("metal3", net, x0 + 0.1, t, x0, t - 0.1, x0 + 0.2, t + 0.1)
+
+    # Rails, taps and wells
+    logic_x0, logic_x1 = 0.25, logic_end - PITCH + 0.1
+    drawing.box("metal1", 0, 0, right, rail)
+    drawing.box("metal1", 0, vdd_y - rail / 2, right, top)
+    tap_row(drawing, "ptap", logic_x0, logic_x1, rail / 2)
+    tap_row(drawing, "ntap", logic_x0, logic_x1, vdd_y)
+    drawing.box("nwell", logic_x0 - RULE["nwell_ntap"], p_bottom - RULE["nwell_pmos"], logic_x1 + RULE["nwell_ntap"], vdd_y)
+    drawing.label("metal1", "vss", 0.2, rail / 2, 0.05, 0.05, 0.35, rail - 0.05)
+    drawing.label("metal1", "vdd", 0.2, vdd_y, 0.05, vdd_y - rail / 2 + 0.05, 0.35, top - 0.05)
+    return drawing
+
+
+def contact_at(drawing, x, y, net, riser):
+    poly_contact(drawing, x, y)
+    via(drawing, "metal1", "metal2", x, y, pads=False)
+    riser(x, net, y)

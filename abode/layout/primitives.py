@@ -1,0 +1,298 @@
+# Layout primitives
+
+import klayout.db as kdb
+
+LAYERS = {
+    "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
+    "psd": (14, 0),
+    "salblock": (28, 0),
+    "nwell": (31, 0),
+    "metal1": (8, 0),
+    "metal1.pin": (8, 2),
+    "metal1.text": (8, 25),
+    "via1": (19, 0),
+    "metal2": (10, 0),
+    "metal2.pin": (10, 2),
+    "metal2.text": (10, 25),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "metal3.pin": (30, 2),
+    "metal3.text": (30, 25),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "via4": (66, 0),
+    "metal5": (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+    "mim": (36, 0),
+    "vmim": (129, 0),
+    "polyres": (128, 0),
+    "extblock": (111, 0),
+}
+
+# Design rules used by the generators (um)
+RULE = {
+    "gate_endcap": 0.18,          # Gat.c
+    "poly_space": 0.18,           # Gat.b
+    "cont": 0.16,                 # Cnt.a
+    "cont_space": 0.18,           # Cnt.b
+    "activ_cont": 0.07,           # Cnt.c
+    "poly_cont": 0.07,            # Cnt.d
+    "cont_gate": 0.11,            # Cnt.f
+    "m1_endcap": 0.05,            # M1.c1
+    "via": 0.19,                  # V1.a .. V4.a
+    "via_space": 0.22,            # V1.b
+    "via_side": 0.005,            # M2.c
+    "via_end": 0.05,              # M2.c1
+    "metal_area": 0.144,          # M2.d .. M5.d
+    "m1_area": 0.09,              # M1.d
+    "nwell_pmos": 0.31,           # NWell enclosure of a PMOS
+    "nwell_ntap": 0.24,           # NW.e
+    "psd_gate": 0.30,             # pSD.i
+    "psd_activ": 0.18,            # pSD.c
+    "topvia": 0.42,               # TV1.a
+    "m5_topvia": 0.10,            # TV1.c
+    "tm1_topvia": 0.42,           # TV1.d
+    "tm1_width": 1.64,            # TM1.a
+    "mim_m5": 0.60,               # MIM.c
+    "mim_space": 0.60,            # MIM.b
+    "vmim": 0.42,
+    "rppd_head": 0.43,
+    "rppd_salblock": 0.20,        # Rppd.c
+    "rppd_psd": 0.18,             # Rppd.b
+}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Drawing:
+    """One cell of a layout, drawn in microns on the 5 nm grid."""
+
+    def __init__(self, name, layout=None):
+        self.layout = layout or kdb.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {}
+
+    def layer(self, name):
+        if name not in self.index:
+            number, datatype = LAYERS[name]
+            self.index[name] = self.layout.layer(number, datatype)
+        return self.index[name]
+
+    def box(self, layer, x0, y0, x1, y1):
+        left, right = sorted((snap(x0), snap(x1)))
+        bottom, top = sorted((snap(y0), snap(y1)))
+        if right <= left or top <= bottom:
+            raise ValueError(f"empty {layer} box at ({x0}, {y0})")
+        shape = kdb.DBox(left, bottom, right, top)
+        self.cell.shapes(self.layer(layer)).insert(shape)
+        return shape
+
+    def square(self, layer, x, y, size):
+        half = size / 2
+        return self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, metal, text, x, y, x0, y0, x1, y1):
+        self.box(f"{metal}.pin", x0, y0, x1, y1)
+        self.cell.shapes(self.layer(f"{metal}.text")).insert(kdb.DText(text, kdb.DTrans(snap(x), snap(y))))
+        self.cell.shapes(self.layer(f"{metal}.pin")).insert(kdb.DText(text, kdb.DTrans(snap(x), snap(y))))
+
+    def region(self, layer):
+        return kdb.Region(self.cell.begin_shapes_rec(self.layer(layer)))
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+# Cuts and vias
+
+VIA_LAYERS = {
+    ("metal1", "metal2"): "via1",
+    ("metal2", "metal3"): "via2",
+    ("metal3", "metal4"): "via3",
+    ("metal4", "metal5"): "via4",
+}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+
+
+def metal_pad(drawing, metal, x, y, vertical=True, length=None):
+    """A pad of least area around a via, long along one axis."""
+    width = 0.21 if metal == "metal1" else 0.2
+    area = RULE["m1_area"] if metal == "metal1" else RULE["metal_area"]
+    least = max(RULE["via"] + 2 * RULE["via_end"], area / width + 0.01)
+    length = max(length or 0, least)
+    if vertical:
+        return drawing.box(metal, x - width / 2, y - length / 2, x + width / 2, y + length / 2)
+    return drawing.box(metal, x - length / 2, y - width / 2, x + length / 2, y + width / 2)
+
+
+def via(drawing, lower, upper, x, y, pads=True):
+    """One cut between two adjacent metals, with pads on both."""
+    drawing.square(VIA_LAYERS[(lower, upper)], x, y, RULE["via"])
+    if pads:
+        for metal in (lower, upper):
+            metal_pad(drawing, metal, x, y, vertical=metal in ("metal1", "metal2"))
+
+
+def via_stack(drawing, x, y, bottom, top):
+    """Cuts from one metal up to another, stacked at one point."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    for lower, upper in zip(METALS[first:last], METALS[first + 1:last + 1]):
+        via(drawing, lower, upper, x, y)
+
+
+def topvia(drawing, x, y):
+    """TopVia1 from a Metal5 island to TopMetal1."""
+    size = RULE["topvia"]
+    drawing.square("topvia1", x, y, size)
+    drawing.square("metal5", x, y, size + 2 * RULE["m5_topvia"] + 0.2)
+
+
+def poly_contact(drawing, x, y):
+    """Contact on a poly pad with a Metal1 pad long enough for Via1."""
+    pad = RULE["cont"] + 2 * RULE["poly_cont"]
+    drawing.square("gatpoly", x, y, pad)
+    drawing.square("cont", x, y, RULE["cont"])
+    metal_pad(drawing, "metal1", x, y)
+
+
+# Transistors
+
+def contact_column(drawing, x, y0, y1):
+    """Contacts in a column over diffusion from y0 to y1, with their Metal1."""
+    size, space, inset = RULE["cont"], RULE["cont_space"], RULE["activ_cont"]
+    usable = (y1 - y0) - 2 * inset
+    count = max(1, int((usable + space) // (size + space) + 1e-9))
+    span = count * size + (count - 1) * space
+    start = (y0 + y1) / 2 - span / 2
+    for number in range(count):
+        bottom = start + number * (size + space)
+        drawing.box("cont", x - size / 2, bottom, x + size / 2, bottom + size)
+    low = start - RULE["m1_endcap"]
+    high = start + span + RULE["m1_endcap"]
+    least = RULE["m1_area"] / 0.21 + 0.01
+    if high - low < least:
+        middle = (low + high) / 2
+        low, high = middle - least / 2, middle + least / 2
+    drawing.box("metal1", x - 0.105, low, x + 0.105, high)
+    return low, high
+
+
+def strip(drawing, kind, xs, elements, y_edge, width, length):
+    """A diffusion strip of one or more transistors in a row.
+
+    xs holds the column centres; elements holds one entry per column, either
+    ("d", net, contacted) for a diffusion column or ("g", net) for a gate.
+    y_edge is the edge of the strip that faces the routing channel: its bottom
+    for a PMOS strip and its top for an NMOS strip.
+    """
+    if elements[0][0] != "d" or elements[-1][0] != "d":
+        raise ValueError("a strip starts and ends with diffusion")
+    y0, y1 = (y_edge, y_edge + width) if kind == "pmos" else (y_edge - width, y_edge)
+    half = RULE["cont"] / 2 + RULE["activ_cont"]
+    drawing.box("activ", xs[0] - half, y0, xs[-1] + half, y1)
+    terminals = []
+    for x, element in zip(xs, elements):
+        if element[0] == "g":
+            drawing.box("gatpoly", x - length / 2, y0 - RULE["gate_endcap"], x + length / 2, y1 + RULE["gate_endcap"])
+        elif element[2]:
+            low, high = contact_column(drawing, x, y0, y1)
+            terminals.append((x, low, high))
+    if kind == "pmos":
+        margin = RULE["psd_gate"]
+        drawing.box("psd", xs[0] - half - margin, y0 - margin, xs[-1] + half + margin, y1 + margin)
+    return y0, y1, terminals
+
+
+# Taps
+
+def tap_row(drawing, kind, x0, x1, y):
+    """A row of substrate or well contacts centred on y, from x0 to x1."""
+    height = RULE["cont"] + 2 * RULE["activ_cont"] + 0.1
+    drawing.box("activ", x0, y - height / 2, x1, y + height / 2)
+    pitch = RULE["cont"] + RULE["cont_space"] + 0.06
+    count = int((x1 - x0 - 2 * RULE["activ_cont"] - RULE["cont"]) // pitch) + 1
+    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+    for number in range(count):
+        drawing.square("cont", start + number * pitch, y, RULE["cont"])
+    if kind == "ptap":
+        drawing.box("psd", x0 - 0.03, y - height / 2 - 0.03, x1 + 0.03, y + height / 2 + 0.03)
+    else:
+        margin = RULE["nwell_ntap"]
+        drawing.box("nwell", x0 - margin, y - height / 2 - margin, x1 + margin, y + height / 2 + margin)
+    return height
+
+
+# Resistor
+
+def rppd(drawing, x0, y, width, length):
+    """A horizontal rppd resistor body from x0, centred on y; returns both head contacts."""
+    head = RULE["rppd_head"]
+    x1 = x0 + length
+    drawing.box("gatpoly", x0 - head, y - width / 2, x1 + head, y + width / 2)
+    drawing.box("polyres", x0, y - width / 2, x1, y + width / 2)
+    block = RULE["rppd_salblock"]
+    drawing.box("salblock", x0, y - width / 2 - block, x1, y + width / 2 + block)
+    margin = RULE["rppd_psd"]
+    drawing.box("psd", x0 - head - margin, y - width / 2 - margin, x1 + head + margin, y + width / 2 + margin)
+    drawing.box("extblock", x0 - head - margin, y - width / 2 - block, x1 + head + margin, y + width / 2 + block)
+    heads = []
+    for x in (x0 - head + RULE["poly_cont"] + RULE["cont"] / 2, x1 + head - RULE["poly_cont"] - RULE["cont"] / 2):
+        drawing.square("cont", x, y, RULE["cont"])
+        drawing.box("metal1", x - 0.105, y - width / 2 + 0.02, x + 0.105, y + width / 2 - 0.02)
+        heads.append((x, y))
+    return heads
+
+
+# Capacitor units and bank
+
+def cmim_unit(drawing, x0, y0, width, height):
+    """One cap_cmim unit: the MIM and its Vmim cut, plates drawn by the bank."""
+    drawing.box("mim", x0, y0, x0 + width, y0 + height)
+    drawing.square("vmim", x0 + width / 2, y0 + height / 2, RULE["vmim"])
+
+
+def bank(drawing, x0, units, width, height, reach, spacing=RULE["mim_space"], columns=4):
+    """A bank of MIM units on a shared Metal5 bottom plate under one TopMetal1 plate.
+
+    reach holds the heights of the two tracks that meet the bank: the top
+    plate's track, which lands on a Metal5 island left of the plate through
+    TopVia1, and the bottom plate's track. The plate is centred between them
+    and grown to cover both. Returns the Metal5 plate box and the landing.
+    """
+    top_track, bottom_track = reach
+    rows = -(-units // columns)
+    used = min(units, columns)
+    margin = RULE["mim_m5"]
+    island = RULE["topvia"] + 2 * RULE["m5_topvia"] + 0.2
+    grid_width = used * width + (used - 1) * spacing
+    grid_height = rows * height + (rows - 1) * spacing
+    middle = (top_track + bottom_track) / 2
+    plate_x0 = x0 + island + 0.6
+    plate_x1 = plate_x0 + 2 * margin + grid_width
+    grid_y0 = middle - grid_height / 2
+    low = min(grid_y0 - margin, bottom_track - 0.5)
+    high = max(grid_y0 + grid_height + margin, bottom_track + 0.5)
+    plate = drawing.box("metal5", plate_x0, low, plate_x1, high)
+    for number in range(units):
+        row, column = divmod(number, columns)
+        cmim_unit(drawing, plate_x0 + margin + column * (width + spacing), grid_y0 + row * (height + spacing), width, height)
+
+    # Top plate over every unit and the landing
+    landing = (x0 + island / 2, top_track)
+    topvia(drawing, *landing)
+    reach_landing = RULE["topvia"] / 2 + RULE["tm1_topvia"]
+    tm1_low = min(grid_y0 - 0.2, top_track - reach_landing)
+    tm1_high = max(grid_y0 + grid_height + 0.2, top_track + reach_landing)
+    if tm1_high - tm1_low < RULE["tm1_width"]:
+        grow = (RULE["tm1_width"] - (tm1_high - tm1_low)) / 2
+        tm1_low, tm1_high = tm1_low - grow, tm1_high + grow
+    drawing.box("topmetal1", landing[0] - reach_landing, tm1_low, plate_x1 - margin + 0.2, tm1_high)
+    return plate, landing

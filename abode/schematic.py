@@ -1,0 +1,122 @@
+# Delay cell schematic
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import jinja2
+
+from . import sizing as sizing_file
+from .errors import InputError
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+RCFILE = ROOT / "xschem" / "xschemrc"
+PORTS = ("ci", "co", "d", "q", "clr", "vdd", "vss")
+
+
+def micrometre(value):
+    text = repr(float(value))
+    return f"{text[:-2] if text.endswith('.0') else text}u"
+
+
+def _template(name):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
+    )
+    environment.filters["um"] = micrometre
+    return environment.get_template(name)
+
+
+def _context(sizing, name):
+    units = sizing_file.cell(sizing, name).get("units")
+    if not isinstance(units, int) or isinstance(units, bool) or not 1 <= units <= 16:
+        raise InputError("design/dca.json", f"cell {name} needs a unit count from 1 to 16, not {units!r}")
+    return {
+        "name": name,
+        "units": units,
+        "l": sizing["l"],
+        "inverter1": sizing["inverter1"],
+        "resistor": sizing["resistor"],
+        "unit": sizing["unit"],
+        "switch": sizing["switch"],
+        "inverter2": sizing["inverter2"],
+        "flop": sizing["flop"],
+    }
+
+
+def render(sizing, name):
+    return _template("dca_cell.sch.j2").render(_context(sizing, name))
+
+
+def render_symbol(sizing, name):
+    return _template("dca_cell.sym.j2").render(_context(sizing, name))
+
+
+def write(sizing, name, folder=Path("xschem")):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = folder / f"{name}.sch"
+    symbol = folder / f"{name}.sym"
+    schematic.write_text(render(sizing, name))
+    symbol.write_text(render_symbol(sizing, name))
+    return [schematic, symbol]
+
+
+def netlist(schematic_path, out_folder):
+    schematic_path = Path(schematic_path).resolve()
+    out_folder = Path(out_folder).resolve()
+    name = schematic_path.stem
+    target = out_folder / f"{name}.spice"
+    if not schematic_path.is_file():
+        raise InputError(schematic_path, "no such schematic")
+    program = shutil.which("xschem")
+    if program is None:
+        raise InputError(schematic_path, "xschem is not on the PATH")
+
+    # Prepare the run
+    out_folder.mkdir(parents=True, exist_ok=True)
+    target.unlink(missing_ok=True)
+    home = Path(os.environ.get("HOME") or Path.home())
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+
+    # Run headless on the project's kit. xschem also looks for symbols in its
+    # working folder, so it runs beside the schematic.
+    environment = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2")
+    environment.pop("DISPLAY", None)
+    command = [
+        program, "-n", "-s", "-q", "-x", "-r",
+        "--rcfile", str(RCFILE),
+        "--tcl", "set undo_type memory; set top_is_subckt 1; set lvs_netlist 0; set spiceprefix 1",
+        "-o", str(out_folder),
+        "-N", target.name,
+        str(schematic_path),
+    ]
+    result = subprocess.run(command, cwd=schematic_path.parent, env=environment, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True)
+
+    # Check the netlist
+    output = (result.stdout + result.stderr).strip()
+    if result.returncode != 0:
+        raise InputError(schematic_path, f"xschem exited with {result.returncode}: {output[-400:]}")
+    errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if errors:
+        raise InputError(schematic_path, f"xschem reported an error: {errors[0]}")
+    if not target.is_file():
+        raise InputError(schematic_path, f"xschem wrote no {target.name}: {output[-400:]}")
+    text = target.read_text()
+    if "IS MISSING" in text:
+        missing = [line for line in text.splitlines() if "IS MISSING" in line]
+        raise InputError(schematic_path, f"xschem could not find a symbol: {missing[0]}")
+    header = re.search(rf"^\.subckt {re.escape(name)}\b(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if header is None or not re.search(r"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
+        raise InputError(schematic_path, f"xschem wrote no .subckt {name} ... .ends")
+    if tuple(header.group(1).split()) != PORTS:
+        raise InputError(schematic_path, f"the ports are {header.group(1).strip()}, not {' '.join(PORTS)}")
+    return target

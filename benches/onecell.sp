@@ -1,0 +1,47 @@
+onecell bench: dca_cell_u16 between a driving and a loading cell
+
+* supply
+vsupply vdd 0 {vdd}
+
+* clock and its buffer
+vclock clk 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+xbuffer_n1 clk_b clk 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbuffer_p1 clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xbuffer_n2 c_in clk_b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xbuffer_p2 c_in clk_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* clear and shift input
+* The shift input rises while c1 is high in period 2, as q of the next cell does in the array, and Q is
+* loaded with 1 on the rising edge of period 3. The two Q = 0 edges compared after the warm-up then meet
+* the same data in the flop.
+vclear clr 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+vshift d 0 pwl(0 0 22.5n 0 22.55n {vdd})
+
+* cells
+xdrv c_in c0 0 q0 clr vdd 0 dca_cell_u16
+xdut c0 c1 d q1 clr vdd 0 dca_cell_u16
+xload c1 c2 0 q2 clr vdd 0 dca_cell_u16
+xend c2 c3 0 q3 clr vdd 0 dca_cell_u16
+
+.control
+set num_threads=1
+save c0 c2 q1 vdd v(xdut.s)
+* A 5 ps step limit keeps every edge within 0.2 ps of a run with 1 ps.
+tran 50p 51n 0 5p
+
+* edges of each period
+let half = v(vdd)[0] / 2
+foreach period 0 1 2 3 4
+  let start = $period * 10n
+  let stop = start + 10n
+  meas tran c0_rise_$period when v(c0)=$&half rise=1 from=$&start to=$&stop
+  meas tran c2_rise_$period when v(c2)=$&half rise=1 from=$&start to=$&stop
+  meas tran c0_fall_$period when v(c0)=$&half fall=1 from=$&start to=$&stop
+  meas tran c2_fall_$period when v(c2)=$&half fall=1 from=$&start to=$&stop
+end
+meas tran q_rise when v(q1)=$&half rise=1
+* slow node of the peak cell on the two edges of the step
+meas tran s_fall_3 when v(xdut.s)=$&half fall=1 from=30n to=40n
+meas tran s_fall_4 when v(xdut.s)=$&half fall=1 from=40n to=50n
+.endc
+.end

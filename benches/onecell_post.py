@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+# Onecell delay step
+
+import os
+import re
+import sys
+from pathlib import Path
+
+PERIOD = 10e-9
+PERIODS = 5
+WARM_UP = 1
+SETTLE_PS = 1.0
+NODES = ("c0", "c2")
+EDGES = ("rise", "fall")
+Q_EDGE = "q_rise"
+SLOW = ("s_fall_3", "s_fall_4")
+# Q is loaded with 1 on the rising edge of this period.
+LOAD_PERIOD = 3
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"\s*(\w+)\s*=\s*({NUMBER})\s*")
+FAILED = re.compile(r"\s*(?:error: measure\s+(\w+)|meas\w*\s+tran\s+(\w+)\s.*failed!)", re.I)
+OURS = re.compile(r"\s*(?:error: measure\s+|meas\w*\s+tran\s+)?(c0_|c2_|q_|s_fall_)", re.I)
+
+
+class PostError(Exception):
+    pass
+
+
+class Measures(dict):
+    """Edge times in seconds by measure name, with the log line of each."""
+
+    def __init__(self, path):
+        super().__init__()
+        self.path = path
+        self.lines = {}
+
+    def where(self, *names):
+        return f"{self.path}:{','.join(str(self.lines[name]) for name in names)}"
+
+
+def measure_names():
+    names = [f"{node}_{edge}_{period}" for period in range(PERIODS) for node in NODES for edge in EDGES]
+    return names + [Q_EDGE, *SLOW]
+
+
+def read_measures(path):
+    path = Path(path)
+    try:
+        lines = path.read_text(errors="replace").split("\n")
+    except OSError as error:
+        raise PostError(f"{path}: cannot read: {error.strerror}") from None
+    wanted, found = set(measure_names()), Measures(path)
+    for number, line in enumerate(lines, 1):
+        if not OURS.match(line):
+            continue
+        if failed := FAILED.match(line):
+            name = (failed[1] or failed[2]).lower()
+            cause = "Q never changed, so " * (name == Q_EDGE)
+            raise PostError(f"{path}:{number}: {cause}measure {name} failed: {line.strip()}")
+        value = VALUE.fullmatch(line)
+        if not value:
+            raise PostError(f"{path}:{number}: unparsed line: {line.strip()!r}")
+        name = value[1].lower()
+        if name not in wanted:
+            raise PostError(f"{path}:{number}: unknown measure {name}")
+        if name in found:
+            raise PostError(f"{path}:{number}: measure {name} appears twice")
+        found[name], found.lines[name] = float(value[2]), number
+    if missing := [name for name in measure_names() if name not in found]:
+        cause = "Q never changed, so there is " * (missing == [Q_EDGE]) or "missing edge, "
+        raise PostError(f"{path}: {cause}no value for {', '.join(missing)}")
+    return found
+
+
+def pair_edges(measures):
+    """(c0, c2) edge times by edge and period, each pair inside its own period."""
+    pairs = {}
+    for edge in EDGES:
+        for period in range(PERIODS):
+            names = f"c0_{edge}_{period}", f"c2_{edge}_{period}"
+            first, second = measures[names[0]], measures[names[1]]
+            if not period * PERIOD <= first < (period + 1) * PERIOD:
+                raise PostError(f"{measures.where(names[0])}: {names[0]} at {first * 1e9:.4f} ns is outside period {period}")
+            if not first < second < first + PERIOD / 2:
+                raise PostError(f"{measures.where(*names)}: {names[1]} at {second * 1e9:.4f} ns does not follow "
+                                f"{names[0]} at {first * 1e9:.4f} ns within half a period")
+            pairs[edge, period] = (first, second)
+    return pairs
+
+
+def delay_ps(pair):
+    first, second = pair
+    return (second - first) * 1e12
+
+
+def settling(delays):
+    """Change of the Q = 0 rising delay over the two edges after the warm-up, in ps."""
+    return abs(delays[WARM_UP + 1] - delays[WARM_UP])
+
+
+def check_settled(measures, pairs):
+    delays = [delay_ps(pairs["rise", period]) for period in range(PERIODS)]
+    change = settling(delays)
+    if change > SETTLE_PS:
+        names = [f"c2_rise_{period}" for period in (WARM_UP, WARM_UP + 1)]
+        raise PostError(f"{measures.where(*names)}: the Q = 0 delay moved {change:.2f} ps from period {WARM_UP} to "
+                        f"{WARM_UP + 1} ({delays[WARM_UP]:.2f} ps, {delays[WARM_UP + 1]:.2f} ps), more than "
+                        f"{SETTLE_PS:g} ps, so the warm-up did not settle")
+    return change
+
+
+def check_load(measures, pairs):
+    """Q must rise between c0's edges of the load period."""
+    change = measures[Q_EDGE]
+    rise, fall = pairs["rise", LOAD_PERIOD][0], pairs["fall", LOAD_PERIOD][0]
+    if not rise < change < fall:
+        raise PostError(f"{measures.where(Q_EDGE)}: Q rose at {change * 1e9:.4f} ns, not between c0's edges of "
+                        f"period {LOAD_PERIOD} at {rise * 1e9:.4f} and {fall * 1e9:.4f} ns")
+
+
+def steps(pairs):
+    """Figures in ps. Each step compares the last Q = 0 edge with the first Q = 1 edge of its kind."""
+    # Both edges of a pair meet the same data in the flop, as when the array fills, because that
+    # data alone moves the delay by 0.5 to 0.9 ps.
+    delay0 = delay_ps(pairs["rise", LOAD_PERIOD])
+    delay1 = delay_ps(pairs["rise", LOAD_PERIOD + 1])
+    fall0 = delay_ps(pairs["fall", LOAD_PERIOD - 1])
+    fall1 = delay_ps(pairs["fall", LOAD_PERIOD])
+    return {"dd_ps": delay1 - delay0, "dd_fall_ps": fall1 - fall0, "delay0_ps": delay0, "delay1_ps": delay1}
+
+
+def slow_step(measures, pairs, step):
+    """Step at the slow node's 50 % crossing, and its share of the whole step."""
+    delays = []
+    for name, period in zip(SLOW, (LOAD_PERIOD, LOAD_PERIOD + 1)):
+        first, second = pairs["rise", period]
+        if not first < measures[name] < second:
+            raise PostError(f"{measures.where(name)}: {name} at {measures[name] * 1e9:.4f} ns is not between "
+                            f"the c0 and c2 edges of period {period}")
+        delays.append((measures[name] - first) * 1e12)
+    slow = delays[1] - delays[0]
+    if step <= 0:
+        raise PostError(f"{measures.path}: the step is {step:.2f} ps, so it has no passive share")
+    return {"dd_slow_ps": slow, "passive_share": slow / step}
+
+
+def figures(path):
+    measures = read_measures(path)
+    pairs = pair_edges(measures)
+    check_load(measures, pairs)
+    change = check_settled(measures, pairs)
+    values = steps(pairs)
+    return values | slow_step(measures, pairs, values["dd_ps"]) | {"settle_ps": change}
+
+
+def main(arguments):
+    if arguments:
+        path = Path(arguments[0])
+    elif "SIGNOFF_DIR" in os.environ:
+        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        print("onecell_post: give the run's log, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    print(f"reading {path}")
+    try:
+        values = figures(path)
+    except PostError as error:
+        print(f"onecell_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,47 @@
+# Command line
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from abode import cli
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_wrong_kit_is_refused(capsys):
+    print("abode --kit nokit layout dca")
+    assert cli.main(["--kit", "nokit", "layout", "dca"]) == 2
+    message = capsys.readouterr().err
+    assert "unknown kit 'nokit'" in message and "ihp-sg13g2" in message
+
+
+@pytest.mark.parametrize("command", sorted(cli.UNBUILT))
+def test_unbuilt_commands_say_so(command, capsys):
+    print(f"abode {command}")
+    assert cli.main([command]) != 0
+    assert "not written yet" in capsys.readouterr().err
+
+
+def test_garbled_sizing_names_file_and_line(tmp_path, capsys):
+    sizing = tmp_path / "dca.json"
+    sizing.write_text('{\n  "kit": "ihp-sg13g2",\n  "l": 0.13,,\n}\n')
+    output = tmp_path / "gds"
+    assert cli.main(["layout", "dca", "--sizing", str(sizing), "--out", str(output)]) == 2
+    assert f"{sizing}:3:" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_wrong_kit_in_sizing_file(tmp_path, capsys):
+    text = (ROOT / "design" / "dca.json").read_text().replace('"ihp-sg13g2"', '"nokit"')
+    sizing = tmp_path / "dca.json"
+    sizing.write_text(text)
+    assert cli.main(["layout", "dca", "--sizing", str(sizing), "--out", str(tmp_path / "gds")]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_module_entry_point():
+    done = subprocess.run([sys.executable, "-m", "abode.cli", "--help"], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0 and "layout" in done.stdout
