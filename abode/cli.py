@@ -19,7 +19,8 @@ UNBUILT = {
 
 def layout(arguments):
     if arguments.design != "dca":
-        raise InputError(arguments.design, "only the dca design has layout generators so far")
+        print("abode: the ring layout generator is not written yet", file=sys.stderr)
+        return 3
     data = sizing.load(arguments.sizing)
     from .layout import build_cells
     for path in build_cells(data, arguments.out):

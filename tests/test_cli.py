@@ -45,3 +45,22 @@ def test_wrong_kit_in_sizing_file(tmp_path, capsys):
 def test_module_entry_point():
     done = subprocess.run([sys.executable, "-m", "abode.cli", "--help"], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0 and "layout" in done.stdout
+
+
+def test_missing_sizing_key_names_file(tmp_path, capsys):
+    text = (ROOT / "design" / "dca.json").read_text().replace('"switch": {"w": 2.0, "fingers": 2},', '"switch": {"w": 2.0},')
+    sizing = tmp_path / "dca.json"
+    sizing.write_text(text)
+    assert cli.main(["layout", "dca", "--sizing", str(sizing), "--out", str(tmp_path / "gds")]) == 2
+    assert f"{sizing}:" in (error := capsys.readouterr().err) and "switch.fingers" in error
+
+
+def test_missing_sizing_file(tmp_path, capsys):
+    sizing = tmp_path / "none.json"
+    assert cli.main(["layout", "dca", "--sizing", str(sizing)]) == 2
+    assert f"{sizing}: cannot read" in capsys.readouterr().err
+
+
+def test_ring_layout_is_not_written_yet(capsys):
+    assert cli.main(["layout", "ring"]) == 3
+    assert "not written yet" in capsys.readouterr().err

@@ -84,3 +84,9 @@ def test_plates_reach_their_tracks(units):
     bottom_plate = max(metal5.each(), key=lambda polygon: polygon.area())
     assert shapes(drawing, "via4").interacting(kdb.Region(bottom_plate)).count() >= 1
     assert (shapes(drawing, "mim") - kdb.Region(bottom_plate)).is_empty()
+
+
+def test_every_variant_has_one_footprint():
+    print("comparing the footprints of 1 to 16 units")
+    boxes = {dca_cell.build(*variant(units)).cell.bbox() for units in range(1, 17)}
+    assert len(boxes) == 1

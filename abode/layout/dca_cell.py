@@ -2,7 +2,7 @@
 
 from graphlib import CycleError, TopologicalSorter
 
-from .primitives import RULE, Drawing, bank, poly_contact, rppd, snap, strip, tap_row, via, via_stack, topvia
+from .primitives import RULE, Drawing, bank, poly_contact, rppd, snap, strip, tap_row, via, via_stack
 
 PITCH = 0.42           # column pitch: one Metal2 riser per column
 TRACK = 0.50           # Metal3 track pitch, leaves Metal2 space between risers that meet
@@ -197,7 +197,7 @@ def build(sizing, name):
     # Bank right of the logic, resistor under it
     unit = sizing["unit"]
     plate, landing = bank(drawing, logic_end + 1.0, units, unit["w"], unit["l"], (track_y["s"], track_y["b"]))
-    via_stack(drawing, landing[0], landing[1], "metal3", "metal5")
+    via_stack(drawing, landing[0], landing[1], "metal3", "topmetal1")
     risers.setdefault((snap(landing[0]), "s"), []).append(track_y["s"])
     b_x = snap(plate.left + 0.3)
     via_stack(drawing, b_x, track_y["b"], "metal3", "metal5")

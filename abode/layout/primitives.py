@@ -142,10 +142,13 @@ def via(drawing, lower, upper, x, y, pads=True):
 
 
 def via_stack(drawing, x, y, bottom, top):
-    """Cuts from one metal up to another, stacked at one point."""
-    first, last = METALS.index(bottom), METALS.index(top)
+    """Cuts from one metal up to another, stacked at one point; top may be topmetal1."""
+    first = METALS.index(bottom)
+    last = len(METALS) - 1 if top == "topmetal1" else METALS.index(top)
     for lower, upper in zip(METALS[first:last], METALS[first + 1:last + 1]):
         via(drawing, lower, upper, x, y)
+    if top == "topmetal1":
+        topvia(drawing, x, y)
 
 
 def topvia(drawing, x, y):
@@ -287,7 +290,6 @@ def bank(drawing, x0, units, width, height, reach, spacing=RULE["mim_space"], co
 
     # Top plate over every unit and the landing
     landing = (x0 + island / 2, top_track)
-    topvia(drawing, *landing)
     reach_landing = RULE["topvia"] / 2 + RULE["tm1_topvia"]
     tm1_low = min(grid_y0 - 0.2, top_track - reach_landing)
     tm1_high = max(grid_y0 + grid_height + 0.2, top_track + reach_landing)
