@@ -88,5 +88,8 @@ def test_plates_reach_their_tracks(units):
 
 def test_every_variant_has_one_footprint():
     print("comparing the footprints of 1 to 16 units")
-    boxes = {dca_cell.build(*variant(units)).cell.bbox() for units in range(1, 17)}
+    boxes = set()
+    for units in range(1, 17):
+        drawing = dca_cell.build(*variant(units))
+        boxes.add(drawing.cell.dbbox().to_s())
     assert len(boxes) == 1
