@@ -1,6 +1,10 @@
 # Layout generators
 
 import copy
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -10,6 +14,7 @@ from abode.layout import dca_cell
 from abode.layout.primitives import LAYERS
 
 PORTS = {"ci", "co", "d", "q", "clr", "vdd", "vss"}
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def shapes(drawing, name):
@@ -93,3 +98,15 @@ def test_every_variant_has_one_footprint():
         drawing = dca_cell.build(*variant(units))
         boxes.add(drawing.cell.dbbox().to_s())
     assert len(boxes) == 1
+
+
+def test_layout_is_the_same_under_every_hash_seed(tmp_path):
+    script = ("import sys; from abode import sizing; from abode.layout import dca_cell; "
+              "print(dca_cell.track_order(dca_cell.place(sizing.load())[0], ['a', 's', 'b']))")
+    orders = set()
+    for seed in ("0", "1", "2", "3", "4"):
+        print(f"track order with PYTHONHASHSEED={seed}")
+        done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True,
+                              cwd=ROOT, env=os.environ | {"PYTHONHASHSEED": seed})
+        orders.add(done.stdout)
+    assert len(orders) == 1

@@ -9,6 +9,8 @@ TRACK = 0.50           # Metal3 track pitch, leaves Metal2 space between risers 
 SUPPLIES = ("vdd", "vss")
 PORTS = ("ci", "co", "d", "q", "clr")
 GATE_PAD = 0.35        # gate contact centre to the diffusion edge
+REACH = RULE["via"] / 2 + RULE["via_end"]   # via centre to the end of its metal
+LEAST = 0.73           # least Metal2 riser length for M2.d
 
 
 def d(net, contacted=True):
@@ -98,10 +100,11 @@ def track_order(columns, extra):
     for net in extra:
         if net not in nets:
             nets.append(net)
-    below = {net: set() for net in nets}
+    # Lists, not sets, keep the order the same under every hash seed
+    below = {net: [] for net in nets}
     for _, top, bottom in columns:
-        if is_terminal(top) and is_terminal(bottom) and top[1] != bottom[1]:
-            below[top[1]].add(bottom[1])
+        if is_terminal(top) and is_terminal(bottom) and top[1] != bottom[1] and bottom[1] not in below[top[1]]:
+            below[top[1]].append(bottom[1])
     try:
         order = list(TopologicalSorter(below).static_order())
     except CycleError as error:
@@ -159,7 +162,7 @@ def build(sizing, name):
             xs = [x for x, _, _ in run]
             elements = [element for _, element, _ in run]
             width = run[0][2]
-            y0, y1, contacts = strip(drawing, kind, xs, elements, edge, width, length)
+            _, _, contacts = strip(drawing, kind, xs, elements, edge, width, length)
             for (x, low, high), element in zip(contacts, [e for e in elements if e[0] == "d" and e[2]]):
                 net = element[1]
                 if net == "vdd":
@@ -167,7 +170,7 @@ def build(sizing, name):
                 elif net == "vss":
                     drawing.box("metal1", x - 0.105, rail / 2, x + 0.105, high)
                 else:
-                    y = low + 0.145 if kind == "pmos" else high - 0.145
+                    y = low + REACH if kind == "pmos" else high - REACH
                     via(drawing, "metal1", "metal2", x, y, pads=False)
                     riser(x, net, y)
 
@@ -198,10 +201,10 @@ def build(sizing, name):
     unit = sizing["unit"]
     plate, landing = bank(drawing, logic_end + 1.0, units, unit["w"], unit["l"], (track_y["s"], track_y["b"]))
     via_stack(drawing, landing[0], landing[1], "metal3", "topmetal1")
-    risers.setdefault((snap(landing[0]), "s"), []).append(track_y["s"])
+    riser(snap(landing[0]), "s", track_y["s"])
     b_x = snap(plate.left + 0.3)
     via_stack(drawing, b_x, track_y["b"], "metal3", "metal5")
-    risers.setdefault((b_x, "b"), []).append(track_y["b"])
+    riser(b_x, "b", track_y["b"])
     resistor = sizing["resistor"]
     r_x0 = b_x + 0.8 + RULE["rppd_head"]
     r_y = snap((n_gate + p_gate) / 2)
@@ -218,16 +221,16 @@ def build(sizing, name):
         t = track_y[net]
         low, high = min(ys + [t]), max(ys + [t])
         if high > low:
-            drawing.box("metal2", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+            drawing.box("metal2", x - 0.1, low - REACH, x + 0.1, high + REACH)
         if x not in stacked:
             via(drawing, "metal2", "metal3", x, t, pads=False)
-            if high - low < 0.44:
+            if high - low + 2 * REACH < LEAST:
                 middle = (low + high) / 2
-                drawing.box("metal2", x - 0.1, middle - 0.365, x + 0.1, middle + 0.365)
+                drawing.box("metal2", x - 0.1, middle - LEAST / 2, x + 0.1, middle + LEAST / 2)
         spans.setdefault(net, []).append(x)
     for net, xs in spans.items():
         t = track_y[net]
-        x0, x1 = min(xs) - 0.145, max(xs) + 0.145
+        x0, x1 = min(xs) - REACH, max(xs) + REACH
         if x1 - x0 < 0.75:
             x1 = x0 + 0.75
         drawing.box("metal3", x0, t - 0.1, x1, t + 0.1)

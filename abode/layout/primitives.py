@@ -108,7 +108,9 @@ class Drawing:
         return kdb.Region(self.cell.begin_shapes_rec(self.layer(layer)))
 
     def write(self, path):
-        self.layout.write(str(path))
+        options = kdb.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)
 
 
 # Cuts and vias
