@@ -10,7 +10,7 @@ architecture, and the design review table is in doc/design_review.rst.
 On a fresh machine with the tools below, two commands build and check everything:
 
     make          # builds every netlist and GDS from source and runs abode signoff dca
-    make test     # builds, runs pytest, runs signoff run on every configuration, prints signoff/pending
+    make test     # builds, runs pytest and the onecell bench, runs signoff run on every configuration, prints signoff/pending
 
 `.ci/run` installs the Python packages and calls `make test`.
 
