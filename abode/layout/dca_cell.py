@@ -2,7 +2,7 @@
 
 from graphlib import CycleError, TopologicalSorter
 
-from .primitives import RULE, Drawing, bank, poly_contact, rppd, snap, strip, tap_row, via, via_stack
+from .primitives import RULE, Drawing, bank, metal_pad, poly_contact, rppd, snap, strip, tap_row, via, via_stack
 
 PITCH = 0.42           # column pitch: one Metal2 riser per column
 TRACK = 0.50           # Metal3 track pitch, leaves Metal2 space between risers that meet
@@ -10,7 +10,6 @@ SUPPLIES = ("vdd", "vss")
 PORTS = ("ci", "co", "d", "q", "clr")
 GATE_PAD = 0.35        # gate contact centre to the diffusion edge
 REACH = RULE["via"] / 2 + RULE["via_end"]   # via centre to the end of its metal
-LEAST = 0.73           # least Metal2 riser length for M2.d
 
 
 def d(net, contacted=True):
@@ -220,13 +219,9 @@ def build(sizing, name):
     for (x, net), ys in risers.items():
         t = track_y[net]
         low, high = min(ys + [t]), max(ys + [t])
-        if high > low:
-            drawing.box("metal2", x - 0.1, low - REACH, x + 0.1, high + REACH)
         if x not in stacked:
+            metal_pad(drawing, "metal2", x, (low + high) / 2, length=high - low + 2 * REACH)
             via(drawing, "metal2", "metal3", x, t, pads=False)
-            if high - low + 2 * REACH < LEAST:
-                middle = (low + high) / 2
-                drawing.box("metal2", x - 0.1, middle - LEAST / 2, x + 0.1, middle + LEAST / 2)
         spans.setdefault(net, []).append(x)
     for net, xs in spans.items():
         t = track_y[net]
