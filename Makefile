@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 ABODE = $(PYTHON) -m abode.cli
-CONFIGS = signoff/dca.toml signoff/ring.toml
+CONFIGS = signoff/dca.toml
 
 .PHONY: all netlist gds signoff onecell test clean
 

@@ -68,8 +68,8 @@ def parser():
     command.add_argument("--netlist", help="folder for the SPICE netlists")
     command.set_defaults(run=schematic)
 
-    command = commands.add_parser("signoff", help="run signoff on a design")
-    command.add_argument("design", choices=["dca", "ring"])
+    command = commands.add_parser("signoff", help="run signoff on the array, its cells and the ring")
+    command.add_argument("design", choices=["dca"])
     command.set_defaults(run=signoff)
 
     for name in UNBUILT:
