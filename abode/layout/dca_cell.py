@@ -48,10 +48,10 @@ def groups(sizing):
         (wp, wn, inverter("co", "ckb", 1)),
         # master pass gate, on while co is low
         (wp, wn, [(d("d"), None), (g("co"), d("d")), (d("m"), g("ckb")), (None, d("m"))]),
-        # master NOR
-        (wp, wn, [(d("vdd"), d("mb")), (g("m"), g("m")), (d("n1", False), d("vss")), (g("clr"), g("clr")), (d("mb"), d("mb"))]),
-        # master feedback, on while co is high
-        (wp, wn, [(d("vdd"), d("vss")), (g("mb"), g("mb")), (d("n2", False), d("n3", False)), (g("ckb"), g("co")), (d("m"), d("m"))]),
+        # master inverter, then its feedback NOR with the clear, on while co is high
+        (wp, wn, [(d("mb"), d("mb")), (g("m"), g("m")), (d("vdd"), d("vss")), (g("mb"), g("mb")),
+                  (d("n1", False), d("n3", False)), (g("clr"), g("co")), (d("n2", False), d("m")),
+                  (g("ckb"), g("co")), (d("m"), d("n7", False)), (None, g("clr")), (None, d("vss"))]),
         # slave pass gate, on while co is high
         (wp, wn, [(d("mb"), d("mb")), (g("ckb"), g("co")), (d("sl"), d("sl"))]),
         # slave NOR
