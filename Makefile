@@ -4,7 +4,7 @@ PYTHON ?= python3
 ABODE = $(PYTHON) -m abode.cli
 CONFIGS = signoff/dca.toml
 
-.PHONY: all netlist gds signoff onecell test clean
+.PHONY: all netlist gds signoff onecell clear test clean
 
 all: netlist gds signoff
 
@@ -21,15 +21,19 @@ gds:
 signoff: netlist gds
 	$(ABODE) signoff dca
 
-# signoff run simulates only benches that a row names, so the onecell bench runs here
+# signoff run simulates only benches that a row names, so these benches run here
 onecell: netlist gds
 	signoff sim signoff/dca.toml onecell --corner tt,ss,ff --out build/sim/onecell
+
+clear: netlist gds
+	signoff sim signoff/dca.toml clear --corner tt,ss,ff --out build/sim/clear
 
 test: netlist gds
 	$(PYTHON) -m pytest -q
 	signoff lock
 	@status=0; \
 	$(MAKE) --no-print-directory onecell || status=1; \
+	$(MAKE) --no-print-directory clear || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

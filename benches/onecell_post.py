@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # Onecell delay step
 
-import os
 import re
 import sys
-from pathlib import Path
+
+import benchlog
+from benchlog import PostError
 
 PERIOD = 10e-9
 PERIODS = 5
@@ -17,26 +18,7 @@ SLOW = ("s_fall_3", "s_fall_4")
 # Q is loaded with 1 on the rising edge of this period.
 LOAD_PERIOD = 3
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE = re.compile(rf"\s*(\w+)\s*=\s*({NUMBER})\s*")
-FAILED = re.compile(r"\s*(?:error: measure\s+(\w+)|meas\w*\s+tran\s+(\w+)\s.*failed!)", re.I)
 OURS = re.compile(r"\s*(?:error: measure\s+|meas\w*\s+tran\s+)?(c0_|c2_|q_|s_fall_)", re.I)
-
-
-class PostError(Exception):
-    pass
-
-
-class Measures(dict):
-    """Edge times in seconds by measure name, with the log line of each."""
-
-    def __init__(self, path):
-        super().__init__()
-        self.path = path
-        self.lines = {}
-
-    def where(self, *names):
-        return f"{self.path}:{','.join(str(self.lines[name]) for name in names)}"
 
 
 def measure_names():
@@ -45,31 +27,15 @@ def measure_names():
 
 
 def read_measures(path):
-    path = Path(path)
-    try:
-        lines = path.read_text(errors="replace").split("\n")
-    except OSError as error:
-        raise PostError(f"{path}: cannot read: {error.strerror}") from None
-    wanted, found = set(measure_names()), Measures(path)
-    for number, line in enumerate(lines, 1):
-        if not OURS.match(line):
-            continue
-        if failed := FAILED.match(line):
-            name = (failed[1] or failed[2]).lower()
-            cause = "Q never changed, so " * (name == Q_EDGE)
-            raise PostError(f"{path}:{number}: {cause}measure {name} failed: {line.strip()}")
-        value = VALUE.fullmatch(line)
-        if not value:
-            raise PostError(f"{path}:{number}: unparsed line: {line.strip()!r}")
-        name = value[1].lower()
-        if name not in wanted:
-            raise PostError(f"{path}:{number}: unknown measure {name}")
-        if name in found:
-            raise PostError(f"{path}:{number}: measure {name} appears twice")
-        found[name], found.lines[name] = float(value[2]), number
-    if missing := [name for name in measure_names() if name not in found]:
+    found = benchlog.read(path, measure_names(), OURS)
+    if found.failed:
+        name = min(found.failed, key=lambda key: found.failed[key][0])
+        number, line = found.failed[name]
+        cause = "Q never changed, so " * (name == Q_EDGE)
+        raise PostError(f"{found.path}:{number}: {cause}measure {name} failed: {line}")
+    if missing := found.absent(measure_names()):
         cause = "Q never changed, so there is " * (missing == [Q_EDGE]) or "missing edge, "
-        raise PostError(f"{path}: {cause}no value for {', '.join(missing)}")
+        raise PostError(f"{found.path}: {cause}no value for {', '.join(missing)}")
     return found
 
 
@@ -155,22 +121,7 @@ def figures(path):
 
 
 def main(arguments):
-    if arguments:
-        path = Path(arguments[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("onecell_post: give the run's log, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    print(f"reading {path}")
-    try:
-        values = figures(path)
-    except PostError as error:
-        print(f"onecell_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return benchlog.run("onecell_post", figures, arguments)
 
 
 if __name__ == "__main__":

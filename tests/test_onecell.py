@@ -8,42 +8,33 @@ from pathlib import Path
 
 import pytest
 
+import onecell_post
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "onecell"
 BENCH = ROOT / "benches" / "onecell.sp"
 POST = ROOT / "benches" / "onecell_post.py"
 
-sys.path.insert(0, str(ROOT / "benches"))
-import onecell_post  # noqa: E402
 
-
-def run_post(path, capsys):
-    print(f"onecell_post {path.name}")
-    code = onecell_post.main([str(path)])
-    output = capsys.readouterr()
-    print(output.out + output.err)
-    return code, output.out, output.err
-
-
-def test_settled_just_inside_passes(capsys):
-    code, out, _ = run_post(CASES / "settle_0p99.log", capsys)
+def test_settled_just_inside_passes(post):
+    code, out, _ = post(onecell_post, CASES / "settle_0p99.log")
     assert code == 0
     assert "settle_ps = 0.990" in out and "dd_ps = 120.000" in out
 
 
-def test_settled_just_past_fails(capsys):
+def test_settled_just_past_fails(post):
     path = CASES / "settle_1p01.log"
-    code, _, err = run_post(path, capsys)
+    code, _, err = post(onecell_post, path)
     assert code == 1
     assert f"{path}:9,13:" in err and "1.01 ps" in err
 
 
-def test_settled_just_past_fails_in_other_order(tmp_path, capsys):
+def test_settled_just_past_fails_in_other_order(tmp_path, post):
     text = (CASES / "settle_1p01.log").read_text()
     text = text.replace("2.220101e-08", "2.220000e-08").replace("1.220000e-08", "1.220101e-08")
     path = tmp_path / "settle_1p01_swapped.log"
     path.write_text(text)
-    code, _, err = run_post(path, capsys)
+    code, _, err = post(onecell_post, path)
     assert code == 1
     assert "1001.01 ps, 1000.00 ps" in err
 
@@ -55,17 +46,17 @@ def test_settled_just_past_fails_in_other_order(tmp_path, capsys):
     ("no_change.log", ":25:", "Q never changed"),
     ("late_change.log", ":24:", "Q rose at 43.3000 ns"),
 ])
-def test_bad_log_fails(case, where, words, capsys):
+def test_bad_log_fails(case, where, words, post):
     path = CASES / case
-    code, out, err = run_post(path, capsys)
+    code, out, err = post(onecell_post, path)
     assert code == 1
     assert f"{path}{where}" in err and words in err
     assert "dd_ps" not in out
 
 
-def test_missing_log_fails(tmp_path, capsys):
+def test_missing_log_fails(tmp_path, post):
     path = tmp_path / "run.log"
-    code, _, err = run_post(path, capsys)
+    code, _, err = post(onecell_post, path)
     assert code == 1
     assert f"{path}: cannot read" in err
 
@@ -95,21 +86,21 @@ def test_step_against_hand_calculation(tmp_path):
         assert values[name] == pytest.approx(value, abs=0.5 if name.endswith("_ps") else 0.01), name
 
 
-def test_slow_node_outside_its_edges_fails(tmp_path, capsys):
+def test_slow_node_outside_its_edges_fails(tmp_path, post):
     text = (CASES / "settle_0p99.log").read_text().replace("s_fall_4            =  4.168000e-08",
                                                              "s_fall_4            =  4.240000e-08")
     path = tmp_path / "slow_late.log"
     path.write_text(text)
-    code, out, err = run_post(path, capsys)
+    code, out, err = post(onecell_post, path)
     assert code == 1
     assert "s_fall_4 at 42.4000 ns is not between the c0 and c2 edges of period 4" in err
     assert "passive_share" not in out
 
 
-def test_slow_node_missing_fails(tmp_path, capsys):
+def test_slow_node_missing_fails(tmp_path, post):
     text = "\n".join(line for line in (CASES / "settle_0p99.log").read_text().split("\n") if not line.startswith("s_fall_3"))
     path = tmp_path / "slow_missing.log"
     path.write_text(text)
-    code, _, err = run_post(path, capsys)
+    code, _, err = post(onecell_post, path)
     assert code == 1
     assert "no value for s_fall_3" in err
