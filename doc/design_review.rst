@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in "abode-spread architecture" was checked by a design review before any design work, and its findings R1 to R12 are listed in "Design review of the architecture". The table below gives each finding with the test or run in this project that covers it. The project so far has the layout of dca_cell_u16, the onecell bench (benches/onecell.sp) with its post script and pytest cases, the cmim_spacing fault, and CI, which runs the onecell bench on the extracted cell at tt, ss and ff with ``signoff sim`` and then ``signoff run`` on every configuration. Where a finding needs a part that does not exist yet, its row says so.
+The plan in "abode-spread architecture" was checked by a design review before any design work, and its findings R1 to R12 are listed in "Design review of the architecture". The later findings S1 to S8 of the same record came from a second review, the first extracted cell, a review of the degenerated restoring stage and an array trial. The tables below give each finding with the test or run in this project that covers it. The project so far has the layout of dca_cell_u16, the onecell and clear benches (benches/onecell.sp and benches/clear.sp) with their post scripts and pytest cases, the cmim_spacing and landed_clear faults, and CI. CI runs both benches on the extracted cell at tt, ss and ff with ``signoff sim`` and then ``signoff run signoff/dca.toml``. Where a finding needs a part that does not exist yet, its row says so.
 
 Findings R1 to R12
 ------------------
@@ -49,7 +49,7 @@ Findings R1 to R12
      - With the RC-extracted netlist at twice the schematic's cost, CI takes 84 minutes on 2 cores and a single run exceeds signoff's 30-minute run limit.
      - medium
      - CI targets 60 minutes on 2 cores and 25 on 8, with at most 10 CPU minutes a modulation run. The budget in "abode-spread architecture, CI time" is rebuilt from the first extracted run.
-     - No test of the budget yet. CI runs three onecell runs and one planted fault, and each closing note gives the CI time. The array and the modulation bench are not written.
+     - No test of the budget yet. CI runs the onecell and clear benches at three corners each and two planted faults, and each closing note gives the CI time. The array and the modulation bench are not written.
    * - R8
      - After the operating point the lower plate of an off bank sits at 0 V, and the first edge drives it below ground through the switch. That edge is 24 % slow at tt (111 ps against 88 ps), so cells that start at Q = 0 read a quarter low.
      - high
@@ -140,3 +140,83 @@ The falling step at slow-cold is 140.2 ps in the last row. With a 5 ps print ste
    PDK=ihp-sg13g2 ./run_neighbours.py '{"best": {"k": 16, "series": true, "sw": "4u", "rl": "20u", "wn1": "2u", "wp1": "4u", "wn2": "4u", "wp2": "8u"}}'
    PDK=ihp-sg13g2 ./run_neighbours.py '{"rl15p781": {"k": 16, "series": true, "sw": "4u", "rl": "15.781u", "wn1": "2u", "wp1": "4u", "wn2": "4u", "wp2": "8u"}}'
    PDK=ihp-sg13g2 ./run_neighbours.py '{"rl15p062": {"k": 16, "series": true, "sw": "4u", "rl": "15.062u", "wn1": "2u", "wp1": "4u", "wn2": "4u", "wp2": "8u"}}'
+
+Findings S1 to S8
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 31 8 29 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Centring √(step_ss · step_ff) at 99 ps puts the best studied cell at 144.1 ps at slow-cold, above 140 ps, and the slow-cold/ff spread rises as the resistor is shortened.
+     - high
+     - Centre √(step_slow-cold · step_ff) at 99 ps and read slow-cold/ff on the centred, extracted cell, at 1.92 or less.
+     - Case 1 of the second review above reproduces the failing case. The step study that applies the fix is not built, and it stays on the pending list.
+   * - S2
+     - The first extracted 16-unit cell reads 149, 213 and 106 ps at tt, ss and ff (ss/ff 2.02), with 114 ps of base delay added by the wiring.
+     - high
+     - The step study works on the extracted cell and keeps the slow node and inverter 2's load short.
+     - The onecell bench runs on the extracted cell at tt, ss and ff in CI (``make onecell``). The slow-cold run is not in CI, and the step study is not built.
+   * - S3
+     - Both rows that blamed signoff came from the configuration. The undrawn ``dca`` with a layout path left an error item in the clean run, so the cmim_spacing catch was not credited, and a configuration of stretch rows alone (the ring's) measured no binding row.
+     - medium
+     - Undrawn cells get ``layout = ""``, and the ring is a cell of signoff/dca.toml, whose limits now hold its two rows.
+     - ``signoff run signoff/dca.toml`` in CI credits both faults, and signoff/pending holds no 'tool:' row.
+   * - S4
+     - With a fixed 2 um switch the step of a small bank falls up to 0.088 of the peak below k/8.
+     - high
+     - Switch width 0.25 um a pair, and half units or a trimmed resistor for the odd levels.
+     - No test yet. abode size dca and its per-variant onecell runs are not written.
+   * - S5
+     - The 32-cell chain takes 13.7 to 22.6 ns, so a modulation bench with en low for two periods sees no settled output edge, and a 5-period cells bench ends too early at ss.
+     - high
+     - Benches are sized by output edges and find the first modulated edge from the data.
+     - No test yet. The cells and modulation benches are not written.
+   * - S6
+     - The degenerated stage's falling delay is 39.4 ps longer than its rising delay at tt, which gives 62.6 % output duty over 32 cells.
+     - medium
+     - Balance inverter 2's rising and falling delays at tt in the step study.
+     - No test yet. The onecell bench prints dd_fall_ps beside dd_ps, but the step study and the duty row of the modulation bench are not built.
+   * - S7
+     - The first edge after a clock stop is 42.5 ps slow per cell.
+     - low
+     - Covered by S5, because the reference and the warm-up take only settled edges.
+     - The onecell post script voids a run whose Q = 0 delay moves more than 1 ps over the two edges after the warm-up (row R8).
+   * - S8
+     - Released while ``co`` is high, the flop's clear left q = 1 with d = 0. The slave was transparent and took mb, which the master's NOR had forced to 0, so q = NOR(0, 0) = 1 once clr fell.
+     - high
+     - The master's feedback is a NOR of mb and clr, clocked like the feedback inverter it replaces, and an inverter drives mb from m. A high clr forces m to 0 and mb to 1 whenever the master holds, and the slave's NOR forces q to 0 in either phase. While co is low the master is transparent and mb follows d, as in normal operation. The change keeps the cell's nets and its footprint of 34.88 × 12.35 um, and adds one transistor (23 in the flop).
+     - The clear bench releases clr in the middle of a high phase and of a low phase of the cell output, on the extracted cell at tt, ss and ff (``make clear`` in CI). Its post script fails the run when q rises above 10 % of the supply before the next load edge, and checks that q loads a 1 afterwards. The landed_clear fault puts the landed master back, and ``signoff run`` credits it only when the bench fails.
+
+The clear bench gave the figures below on the extracted cell. The repaired cell's figures are from ``make clear`` in CI, and the landed master's from the same command on a copy with tests/faults/landed_clear.patch applied, whose post script stops at the first chain that fails. Its q_max figures were read from the run logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - q_max after the release
+     - tt
+     - ss
+     - ff
+   * - repaired, released while co is high
+     - 41.3 mV
+     - 42.1 mV
+     - 41.0 mV
+   * - repaired, released while co is low
+     - 41.3 mV
+     - 42.0 mV
+     - 41.0 mV
+   * - landed master, released while co is high
+     - 1.213 V
+     - 1.093 V
+     - 1.332 V
+   * - landed master, released while co is low
+     - 39.8 mV
+     - 42.1 mV
+     - 41.2 mV

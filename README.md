@@ -10,7 +10,7 @@ architecture, and the design review table is in doc/design_review.rst.
 On a fresh machine with the tools below, two commands build and check everything:
 
     make          # builds every netlist and GDS from source and runs abode signoff dca
-    make test     # builds, runs pytest and the onecell bench, runs signoff run on every configuration, prints signoff/pending
+    make test     # builds, runs pytest, the onecell and clear benches and signoff run, prints signoff/pending
 
 `.ci/run` installs the Python packages and calls `make test`.
 
@@ -37,7 +37,7 @@ failing item is listed in signoff/pending, which CI prints. No release is cut wh
 | design/dca.json | the sizes that the schematic template and the layout generator both read |
 | xschem/ | generated schematics and symbols, and the project's xschemrc |
 | benches/ | the signoff benches and their post scripts |
-| signoff/ | dca.toml, ring.toml, the locked limits and the pending list |
+| signoff/ | dca.toml (the delay cell, the array and the ring), the locked limits and the pending list |
 | tests/ | pytest cases, and faults/ for the planted faults |
 | doc/ | the design review table |
 
@@ -49,6 +49,7 @@ failing item is listed in signoff/pending, which CI prints. No release is cut wh
 | abode schematic | renders the xschem schematics and symbols into xschem/ (add `--folder build/xschem --netlist build/netlist` to netlist them, as make does) |
 | abode signoff dca | runs `signoff run signoff/dca.toml` |
 | make onecell | runs the onecell bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
+| make clear | runs the clear bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
 
 `abode char`, `abode size`, `abode bench`, `abode spectrum` and `abode views` are not written yet. They exit
 with a message that says so.
@@ -61,7 +62,9 @@ with a message that names the file and line.
 `dca_cell_u16` is the peak cell of the array. Inverter 1 drives a series rppd resistor into the slow node,
 where a bank of 16 cap_cmim units reaches vss through an NMOS switch gated by the cell's state bit. Inverter
 2 restores the edge, and a static master-slave flop with an asynchronous clear, clocked by the cell output,
-holds the state bit.
+holds the state bit. In the master, an inverter drives mb from m and a NOR of mb and clr feeds m back while
+co is high. In the slave, a NOR of sl and clr drives q. A high clr therefore forces m to 0 and mb to 1 while
+the master holds, and q to 0 in either phase, so the cleared state holds when clr falls in either phase of co.
 
 | port | function |
 |---|---|
@@ -77,7 +80,21 @@ same kind, discards one warm-up period, loads the flop with 0 and then with 1, a
 of the delay from the cell's input to the loading cell's output. Its post script voids a run when an edge
 is missing or when the Q = 0 delay moves by more than 1 ps over the two edges after the warm-up. It also
 prints dd_slow_ps, the same step read at the slow node's 50 % crossing, and passive_share, their ratio.
-`signoff run` simulates only benches that a specification row names, so `make test` runs this bench
+The schematic run of this bench at tt prints "WARNING: V(i2,c) voltage is greater than specified by vmax"
+once, for the series rppd of the bench's fourth cell, between its terminal on the slow node and its body on vss.
+It is harmless, because it comes from one Newton iterate of a gmin step that ngspice rejects during the
+operating point (4.95e10 V against the model's default vmax of 9.9e9 V), while the accepted solution of that
+run puts at most 1.24 V across the pair.
+
+The clear bench (benches/clear.sp) drives two chains of a driving cell, the cell and a loading cell from one
+clock. Chain a releases clr in the middle of a high phase of the cell's output and chain b in the middle of a
+low phase, with d held at 0. Its post script fails the run when q of either cell rises above 10 % of the
+supply before the next load edge, when a release lies within 1 ns of an edge of its phase, or when q does not
+load the 1 that d offers afterwards. It prints q_max_high_mv, q_max_low_mv, the release margins and the
+clock-to-q delays. The landed_clear fault puts the earlier master back, a NOR of m and clr that forces mb to
+0, and the bench must then fail.
+
+`signoff run` simulates only benches that a specification row names, so `make test` runs these benches
 through `signoff sim`.
 
 The layout generator takes the unit count from the sizing file, so a variant with fewer units needs only
