@@ -54,7 +54,7 @@ Findings R1 to R12
      - After the operating point the lower plate of an off bank sits at 0 V, and the first edge drives it below ground through the switch. That edge is 24 % slow at tt (111 ps against 88 ps), so cells that start at Q = 0 read a quarter low.
      - high
      - Every bench discards one warm-up period, and its post script voids the run unless the Q = 0 delay agrees within 1 ps on two edges. The datasheet states how the first period after a clock stop behaves.
-     - The onecell post script voids a run when the Q = 0 delay differs by more than 1 ps on the two edges after the warm-up period, with pytest cases just inside and just past 1 ps in tests/test_onecell.py. On the extracted cell the two edges differ by 0.12, 0.34 and 0.05 ps at tt, ss and ff (``signoff sim signoff/dca.toml onecell --corner tt,ss,ff``). The datasheet is not written yet.
+     - The onecell post script voids a run when the Q = 0 delay differs by more than 1 ps on the two edges after the warm-up period, with pytest cases just inside and just past 1 ps in tests/test_onecell.py. On the extracted cell with the repaired flop the two edges differ by 0.12, 0.35 and 0.06 ps at tt, ss and ff (``make onecell`` in CI). The datasheet is not written yet.
    * - R9
      - Under a layout fault signoff reaches only nets labelled in the top cell, so ``.ic`` on nodes inside cells is dropped. With q16_wire_cut, cell 16's floating ``d`` settles near 0.6·VDD and loads one fixed value, which a one-shift bench cannot tell from a working cell.
      - medium
@@ -162,7 +162,7 @@ Findings S1 to S8
      - The first extracted 16-unit cell reads 149, 213 and 106 ps at tt, ss and ff (ss/ff 2.02), with 114 ps of base delay added by the wiring.
      - high
      - The step study works on the extracted cell and keeps the slow node and inverter 2's load short.
-     - The onecell bench runs on the extracted cell at tt, ss and ff in CI (``make onecell``). The slow-cold run is not in CI, and the step study is not built.
+     - The onecell bench runs on the extracted cell at tt, ss and ff in CI (``make onecell``). With the repaired flop of S8 it reads dd_ps of 150.75, 215.77 and 106.83 ps (ss/ff 2.02). The slow-cold run is not in CI, and the step study is not built.
    * - S3
      - Both rows that blamed signoff came from the configuration. The undrawn ``dca`` with a layout path left an error item in the clean run, so the cmim_spacing catch was not credited, and a configuration of stretch rows alone (the ring's) measured no binding row.
      - medium
