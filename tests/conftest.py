@@ -1,11 +1,15 @@
 # Shared fixtures
 
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
 
 @pytest.fixture
@@ -17,4 +21,28 @@ def post(capsys):
         output = capsys.readouterr()
         print(output.out + output.err)
         return code, output.out, output.err
+    return run
+
+
+@pytest.fixture
+def on_waveform(tmp_path):
+    """Run a bench's own measures on a written waveform, then its post script as signoff runs it."""
+    def run(bench, script, waveform):
+        control = re.search(r"(?ms)^\.control\s*$.*?^\.endc\s*$", bench.read_text())
+        assert control, f"{bench}: no .control block"
+        deck = tmp_path / "waveform.sp"
+        deck.write_text(waveform + control[0] + "\n.end\n")
+
+        print("ngspice on the written waveform with the bench's measures")
+        environment = os.environ | {"OMP_NUM_THREADS": "1"}
+        with open(tmp_path / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT,
+                                  env=environment)
+        assert done.returncode == 0, (tmp_path / "run.log").read_text()
+
+        print("post script as signoff runs it")
+        done = subprocess.run([sys.executable, str(script)], cwd=ROOT, capture_output=True, text=True,
+                              env=environment | {"SIGNOFF_DIR": str(tmp_path)})
+        print(done.stdout + done.stderr)
+        return done
     return run

@@ -1,9 +1,6 @@
 # Clear bench and post script
 
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -111,27 +108,8 @@ def test_missing_log_fails(tmp_path, post):
     assert code == 1 and f"{path}: cannot read" in err
 
 
-def simulate(tmp_path, waveform):
-    """The bench's own measures on a written waveform, then the post script as signoff runs it."""
-    control = re.search(r"(?ms)^\.control\s*$.*?^\.endc\s*$", BENCH.read_text())
-    assert control, f"{BENCH}: no .control block"
-    deck = tmp_path / "waveform.sp"
-    deck.write_text(waveform + control[0] + "\n.end\n")
-    print("ngspice on the written waveform with the bench's measures")
-    environment = os.environ | {"OMP_NUM_THREADS": "1"}
-    with open(tmp_path / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT,
-                              env=environment)
-    assert done.returncode == 0, (tmp_path / "run.log").read_text()
-    print("post script as signoff runs it")
-    done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True, text=True,
-                          env=environment | {"SIGNOFF_DIR": str(tmp_path)})
-    print(done.stdout + done.stderr)
-    return done
-
-
-def test_figures_against_hand_calculation(tmp_path):
-    done = simulate(tmp_path, (CASES / "waveform.sp").read_text())
+def test_figures_against_hand_calculation(on_waveform):
+    done = on_waveform(BENCH, POST, (CASES / "waveform.sp").read_text())
     assert done.returncode == 0
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     expected = {"q_max_high_mv": 50, "release_margin_high_ns": 2.225, "clock_to_q_high_ps": 300,
@@ -141,10 +119,10 @@ def test_figures_against_hand_calculation(tmp_path):
         assert values[name] == pytest.approx(value, abs=1 if name.endswith(("_ps", "_mv")) else 0.01), name
 
 
-def test_set_flop_fails_on_its_own_phase(tmp_path):
+def test_set_flop_fails_on_its_own_phase(on_waveform):
     waveform = (CASES / "waveform.sp").read_text().replace(
         "vq1_a q1_a 0 pwl(0 0 30n 0 30.5n 0.05 31n 0 41.8n 0 41.9n 1.2)",
         "vq1_a q1_a 0 pwl(0 0 25n 0 25.1n 1.2)")
-    done = simulate(tmp_path, waveform)
+    done = on_waveform(BENCH, POST, waveform)
     assert done.returncode == 1
     assert "released while co was high rose to 1.2000 V" in done.stderr

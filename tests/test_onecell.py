@@ -1,9 +1,6 @@
 # Onecell bench and post script
 
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -61,22 +58,8 @@ def test_missing_log_fails(tmp_path, post):
     assert f"{path}: cannot read" in err
 
 
-def test_step_against_hand_calculation(tmp_path):
-    control = re.search(r"(?ms)^\.control\s*$.*?^\.endc\s*$", BENCH.read_text())
-    assert control, f"{BENCH}: no .control block"
-    deck = tmp_path / "waveform.sp"
-    deck.write_text((CASES / "waveform.sp").read_text() + control[0] + "\n.end\n")
-
-    print("ngspice on the written waveform with the bench's measures")
-    environment = os.environ | {"OMP_NUM_THREADS": "1"}
-    with open(tmp_path / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT, env=environment)
-    assert done.returncode == 0, (tmp_path / "run.log").read_text()
-
-    print("post script as signoff runs it")
-    done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True, text=True,
-                          env=environment | {"SIGNOFF_DIR": str(tmp_path)})
-    print(done.stdout + done.stderr)
+def test_step_against_hand_calculation(on_waveform):
+    done = on_waveform(BENCH, POST, (CASES / "waveform.sp").read_text())
     assert done.returncode == 0
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     expected = {"dd_ps": 120, "dd_fall_ps": 150, "delay0_ps": 1000, "delay1_ps": 1120, "dd_slow_ps": 80,
