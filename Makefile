@@ -4,7 +4,7 @@ PYTHON ?= python3
 ABODE = $(PYTHON) -m abode.cli
 CONFIGS = signoff/dca.toml
 
-.PHONY: all netlist gds signoff onecell clear test clean
+.PHONY: all netlist gds signoff onecell clear crossings char test clean
 
 all: netlist gds signoff
 
@@ -27,6 +27,14 @@ onecell: netlist gds
 
 clear: netlist gds
 	signoff sim signoff/dca.toml clear --corner tt,ss,ff --out build/sim/clear
+
+# The crossing corners of the step study, run outside CI
+crossings: netlist gds
+	signoff sim signoff/crossings.toml onecell --corner slow_cold,fast_hot,ss_bcs,ff_wcs --out build/sim/crossings
+
+# The full characterisation, run outside CI; it rewrites design/char
+char:
+	$(ABODE) char --corners tt,ss,ff,sf,fs,sc,fh --vdd 1.08,1.2,1.32 --samples 30 --seed 11
 
 test: netlist gds
 	$(PYTHON) -m pytest -q

@@ -38,6 +38,7 @@ def _context(sizing, name):
     units = sizing_file.cell(sizing, name).get("units")
     if not isinstance(units, int) or isinstance(units, bool) or not 1 <= units <= 16:
         raise InputError("design/dca.json", f"cell {name} needs a unit count from 1 to 16, not {units!r}")
+    width, fingers = sizing_file.switch(sizing, units)
     return {
         "name": name,
         "units": units,
@@ -45,8 +46,9 @@ def _context(sizing, name):
         "inverter1": sizing["inverter1"],
         "resistor": sizing["resistor"],
         "unit": sizing["unit"],
-        "switch": sizing["switch"],
+        "switch": {"w": width, "fingers": fingers},
         "inverter2": sizing["inverter2"],
+        "degeneration": sizing["degeneration"],
         "flop": sizing["flop"],
     }
 

@@ -1,6 +1,7 @@
 # Sizing file
 
 import json
+import math
 from pathlib import Path
 
 from . import kit
@@ -11,10 +12,11 @@ DEFAULT = Path(__file__).resolve().parent.parent / "design" / "dca.json"
 REQUIRED = {
     "l": (),
     "inverter1": ("wn", "wp", "fingers_n", "fingers_p"),
-    "resistor": ("w", "l"),
+    "resistor": ("w", "l", "segments"),
     "unit": ("w", "l", "series"),
-    "switch": ("w", "fingers"),
+    "switch": ("w_per_unit", "finger_w"),
     "inverter2": ("wn", "wp", "fingers_n", "fingers_p"),
+    "degeneration": ("w", "ln", "lp"),
     "flop": ("wn", "wp"),
     "cells": (),
 }
@@ -51,6 +53,13 @@ def load(path=DEFAULT):
         if not isinstance(units, int) or not 1 <= units <= 16:
             raise InputError(path, f"cell {name} needs a unit count from 1 to 16", _line_of(text, name))
     return data
+
+
+def switch(data, units):
+    """Width and finger count of the bank switch, which scales with the unit count."""
+    width = round(data["switch"]["w_per_unit"] * units, 4)
+    fingers = max(1, math.ceil(width / data["switch"]["finger_w"] - 1e-9))
+    return width, fingers
 
 
 def cell(data, name):

@@ -1,5 +1,6 @@
 # Command line
 
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -47,12 +48,47 @@ def test_module_entry_point():
     assert done.returncode == 0 and "layout" in done.stdout
 
 
-def test_missing_sizing_key_names_file(tmp_path, capsys):
-    text = (ROOT / "design" / "dca.json").read_text().replace('"switch": {"w": 2.0, "fingers": 2},', '"switch": {"w": 2.0},')
+@pytest.mark.parametrize("group, key", [("switch", "w_per_unit"), ("degeneration", "ln"), ("resistor", "segments")])
+def test_missing_sizing_key_names_file(group, key, tmp_path, capsys):
+    print(f"abode layout dca on a sizing file without {group}.{key}")
+    data = json.loads((ROOT / "design" / "dca.json").read_text())
+    del data[group][key]
     sizing = tmp_path / "dca.json"
-    sizing.write_text(text)
+    sizing.write_text(json.dumps(data, indent=2))
+    output = tmp_path / "gds"
+    assert cli.main(["layout", "dca", "--sizing", str(sizing), "--out", str(output)]) == 2
+    error = capsys.readouterr().err
+    assert f"{sizing}:" in error and f"{group}.{key}" in error
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("group, key", [("switch", "w_per_unit"), ("degeneration", "lp"), ("resistor", "segments")])
+def test_schematic_refuses_a_missing_key(group, key, tmp_path, capsys):
+    print(f"abode schematic on a sizing file without {group}.{key}")
+    data = json.loads((ROOT / "design" / "dca.json").read_text())
+    del data[group][key]
+    sizing = tmp_path / "dca.json"
+    sizing.write_text(json.dumps(data, indent=2))
+    folder = tmp_path / "xschem"
+    assert cli.main(["schematic", "--sizing", str(sizing), "--folder", str(folder)]) == 2
+    error = capsys.readouterr().err
+    assert f"{sizing}:" in error and f"{group}.{key}" in error
+    assert not folder.exists()
+
+
+@pytest.mark.parametrize("change", ["9 units", "parallel units"])
+def test_undrawable_bank_is_refused(change, tmp_path, capsys):
+    print(f"abode layout dca with {change}")
+    data = json.loads((ROOT / "design" / "dca.json").read_text())
+    if change == "9 units":
+        data["cells"] = {"dca_cell_u9": {"units": 9}}
+    else:
+        data["unit"]["series"] = False
+    sizing = tmp_path / "dca.json"
+    sizing.write_text(json.dumps(data, indent=2))
     assert cli.main(["layout", "dca", "--sizing", str(sizing), "--out", str(tmp_path / "gds")]) == 2
-    assert f"{sizing}:" in (error := capsys.readouterr().err) and "switch.fingers" in error
+    assert f"{sizing}: the layout cannot be drawn" in capsys.readouterr().err
+    assert not (tmp_path / "gds").exists()
 
 
 def test_missing_sizing_file(tmp_path, capsys):

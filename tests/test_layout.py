@@ -1,6 +1,7 @@
 # Layout generators
 
 import copy
+import math
 import os
 import subprocess
 import sys
@@ -11,10 +12,12 @@ import pytest
 
 from abode import sizing
 from abode.layout import dca_cell
-from abode.layout.primitives import LAYERS
+from abode.layout.primitives import LAYERS, RULE, Drawing, pair_bank
 
 PORTS = {"ci", "co", "d", "q", "clr", "vdd", "vss"}
 ROOT = Path(__file__).resolve().parent.parent
+PAIRS = range(1, 9)
+NANOMETRE = 1000
 
 
 def shapes(drawing, name):
@@ -27,21 +30,127 @@ def variant(units):
     return data, f"dca_cell_u{units}"
 
 
-@pytest.mark.parametrize("units", [1, 3, 4, 5, 8, 13, 16])
-def test_bank_holds_the_unit_count(units):
-    print(f"building {units} units")
+def islands(drawing):
+    """The merged Metal5 polygons that carry MIM units."""
+    mim = shapes(drawing, "mim")
+    return [polygon for polygon in shapes(drawing, "metal5").merged().each()
+            if mim.interacting(kdb.Region(polygon)).count()]
+
+
+def nm(value):
+    return round(value * NANOMETRE)
+
+
+# Bank
+
+@pytest.mark.parametrize("units", PAIRS)
+def test_bank_holds_two_mims_per_unit(units):
+    print(f"building {units} series pairs")
     data, name = variant(units)
     drawing = dca_cell.build(data, name)
     mim = shapes(drawing, "mim")
-    assert mim.count() == units
+    vmim = shapes(drawing, "vmim")
+    assert mim.count() == 2 * units
     for box in mim.each():
-        assert box.bbox().width() == 1150 and box.bbox().height() == 1150
-    assert mim.space_check(600).count() == 0
-    assert shapes(drawing, "vmim").count() == units
+        assert box.bbox().width() == nm(data["unit"]["w"]) and box.bbox().height() == nm(data["unit"]["l"])
+    assert mim.space_check(nm(RULE["mim_space"])).count() == 0
+    assert vmim.count() == 2 * units
+    assert vmim.inside(mim).count() == 2 * units
 
+
+@pytest.mark.parametrize("units", [9, 12, 16])
+def test_more_than_eight_pairs_are_refused(units):
+    print(f"building {units} series pairs")
+    data, name = variant(units)
+    with pytest.raises(ValueError, match="1 to 8 pairs"):
+        dca_cell.build(data, name)
+
+
+def test_pair_bank_refuses_more_pairs_than_its_grid():
+    print("pair bank of 4 columns asked for 9 pairs")
+    with pytest.raises(ValueError, match="at most 8 pairs"):
+        pair_bank(Drawing("bank"), 0, 5, 9, 1.15, 1.15, 4, 5)
+
+
+def test_parallel_units_are_refused():
+    print("building units that are not series pairs")
+    data, name = variant(8)
+    data["unit"]["series"] = False
+    with pytest.raises(ValueError, match="series pairs"):
+        dca_cell.build(data, name)
+
+
+@pytest.mark.parametrize("units", PAIRS)
+def test_each_pair_sits_on_its_own_island(units):
+    print(f"checking the Metal5 islands of {units} pairs")
+    data, name = variant(units)
+    drawing = dca_cell.build(data, name)
+    mim = shapes(drawing, "mim")
+    metal5 = shapes(drawing, "metal5")
+    found = islands(drawing)
+    assert len(found) == units
+    for island in found:
+        region = kdb.Region(island)
+        assert mim.inside(region).count() == 2
+        # The middle node of a pair floats, so nothing may reach its island
+        assert shapes(drawing, "via4").interacting(region).is_empty()
+        assert shapes(drawing, "topvia1").interacting(region).is_empty()
+    assert (mim.sized(nm(RULE["mim_m5"])) - metal5).is_empty()
+
+
+@pytest.mark.parametrize("units", PAIRS)
+def test_plates_reach_one_topvia_each(units):
+    print(f"checking the TopMetal1 plates of {units} pairs")
+    data, name = variant(units)
+    drawing = dca_cell.build(data, name)
+    mim = shapes(drawing, "mim")
+    topvia = shapes(drawing, "topvia1")
+    topmetal = shapes(drawing, "topmetal1").merged()
+    plates = list(topmetal.each())
+    assert len(plates) == 2
+    assert topvia.count() == 2
+    assert topmetal.space_check(nm(RULE["tm1_space"])).count() == 0
+
+    # One TopVia1 on each plate, over a stack from a Metal3 track
+    plate_of_via = {}
+    for cut in topvia.each():
+        cut_region = kdb.Region(cut)
+        holders = [index for index, plate in enumerate(plates) if cut_region.inside(kdb.Region(plate)).count()]
+        assert len(holders) == 1
+        assert (cut_region.sized(nm(RULE["tm1_topvia"])) - kdb.Region(plates[holders[0]])).is_empty()
+        for cut_layer in ("via4", "via3"):
+            assert shapes(drawing, cut_layer).interacting(cut_region).count() == 1
+        assert shapes(drawing, "metal3").interacting(cut_region).count() >= 1
+        plate_of_via[holders[0]] = cut.bbox().center().x
+    assert sorted(plate_of_via) == [0, 1]
+
+    # The slow node lands left of the islands, the switched plate on the bar right of them
+    slow, switched = sorted(plate_of_via, key=plate_of_via.get)
+    assert plate_of_via[slow] < mim.bbox().left < mim.bbox().right < plate_of_via[switched]
+
+    # One unit of every pair under each plate
+    for plate in (slow, switched):
+        assert mim.inside(kdb.Region(plates[plate])).count() == units
+        assert shapes(drawing, "vmim").inside(kdb.Region(plates[plate])).count() == units
+    for island in islands(drawing):
+        pair = mim.inside(kdb.Region(island))
+        assert pair.inside(kdb.Region(plates[slow])).count() == 1
+        assert pair.inside(kdb.Region(plates[switched])).count() == 1
+
+
+@pytest.mark.parametrize("units", PAIRS)
+def test_every_variant_has_one_footprint(units):
+    print(f"comparing the footprint of {units} pairs with that of 8")
+    # Keep each drawing alive while its footprint is read
+    peak = dca_cell.build(*variant(8))
+    drawing = dca_cell.build(*variant(units))
+    assert drawing.cell.dbbox().to_s() == peak.cell.dbbox().to_s()
+
+
+# Devices
 
 def test_ports_are_labelled_on_metal():
-    data, name = variant(16)
+    data, name = variant(8)
     drawing = dca_cell.build(data, name)
     found = {}
     for metal in ("metal1", "metal3"):
@@ -52,9 +161,101 @@ def test_ports_are_labelled_on_metal():
                 point = text.text_pos
                 assert pins.interacting(kdb.Region(kdb.Box(point, point).enlarged(1))).count() == 1
                 found[text.text_string] = metal
+    print(f"labels: {sorted(found)}")
     assert set(found) == PORTS
     assert found["vdd"] == found["vss"] == "metal1"
 
+
+@pytest.mark.parametrize("units", PAIRS)
+def test_switch_scales_with_the_unit_count(units):
+    data, name = variant(units)
+    width, fingers = sizing.switch(data, units)
+    print(f"{units} pairs: switch {width} um in {fingers} fingers")
+    assert width == pytest.approx(units * data["switch"]["w_per_unit"])
+    assert fingers == max(1, math.ceil(width / data["switch"]["finger_w"] - 1e-9))
+    _, finger_w, columns = dca_cell.groups(data, units)[-1]
+    gates = [bottom for top, bottom in columns if bottom[0] == "g"]
+    assert len(gates) == fingers and {gate[1] for gate in gates} == {"q"}
+    assert finger_w * fingers == pytest.approx(width)
+
+
+def test_switch_figures_of_the_design():
+    data = sizing.load()
+    for units, figures in ((1, (0.25, 1)), (4, (1.0, 1)), (5, (1.25, 2)), (6, (1.5, 2)), (8, (2.0, 2))):
+        print(f"{units} pairs: switch {figures[0]} um in {figures[1]} fingers")
+        assert sizing.switch(data, units) == figures
+
+
+def test_clock_inverters_drive_the_flop():
+    print("gates of co, ckb and ck")
+    data, _ = variant(8)
+    gates = {}
+    for group in dca_cell.groups(data, 8):
+        if group is None:
+            continue
+        for top, bottom in group[2]:
+            for element in (top, bottom):
+                if element is not None and element[0] == "g":
+                    gates[element[1]] = gates.get(element[1], 0) + 1
+    # co reaches only the first clock inverter, ck and ckb every clocked device
+    assert (gates["co"], gates["ck"], gates["ckb"]) == (2, 5, 6)
+
+
+@pytest.mark.parametrize("segments", [3, 4, 5])
+def test_resistors_follow_the_sizing(segments):
+    print(f"series resistor in {segments} segments")
+    data, name = variant(8)
+    data["resistor"]["segments"] = segments
+    data["degeneration"].update(lp=6.5, ln=5.25, w=0.6)
+    drawing = dca_cell.build(data, name)
+    bodies = [box.bbox() for box in shapes(drawing, "polyres").each()]
+    assert len(bodies) == segments + 2
+    expected = [(data["resistor"]["w"], data["resistor"]["l"] / segments)] * segments
+    expected += [(0.6, 6.5), (0.6, 5.25)]
+    found = sorted((box.width(), box.height()) for box in bodies)
+    for (width, height), (w, l) in zip(found, sorted((nm(w), nm(l)) for w, l in expected)):
+        # Both ends of a body sit on the 5 nm grid
+        assert width == w and abs(height - l) <= 5
+
+    # Upright segments side by side
+    series = [box for box in bodies if box.width() == nm(data["resistor"]["w"])]
+    assert all(box.height() > box.width() for box in bodies)
+    assert len({box.center().y for box in series}) == 1 and len({box.center().x for box in series}) == segments
+
+
+@pytest.mark.parametrize("segments", [1, 2])
+def test_resistor_too_long_for_the_cell_is_refused(segments):
+    print(f"series resistor in {segments} segments")
+    data, name = variant(8)
+    data["resistor"]["segments"] = segments
+    with pytest.raises(ValueError, match="does not fit the cell"):
+        dca_cell.build(data, name)
+
+
+@pytest.mark.parametrize("segments", [3, 4, 5])
+def test_resistors_stay_inside_the_cell(segments):
+    print(f"series resistor in {segments} segments against the cell's rails")
+    data, name = variant(8)
+    data["resistor"]["segments"] = segments
+    drawing = dca_cell.build(data, name)
+    peak_drawing = dca_cell.build(*variant(8))
+    peak = peak_drawing.cell.dbbox()
+    resistors = shapes(drawing, "extblock")
+    assert resistors.count() == segments + 2
+    assert resistors.bbox().bottom >= 0 and resistors.bbox().top <= nm(peak.top)
+    assert drawing.cell.dbbox().height() == pytest.approx(peak.height())
+
+
+@pytest.mark.parametrize("stage", ["inverter1", "inverter2"])
+def test_unequal_inverter_fingers_are_refused(stage):
+    print(f"{stage} with one NMOS finger more than PMOS fingers")
+    data, name = variant(8)
+    data[stage]["fingers_n"] = data[stage]["fingers_p"] + 1
+    with pytest.raises(ValueError, match="fingers"):
+        dca_cell.build(data, name)
+
+
+# Tracks
 
 def test_track_order_refuses_a_cycle():
     columns = [(0.6, ("g", "co"), ("g", "ckb")), (1.02, ("g", "ckb"), ("g", "co"))]
@@ -69,40 +270,9 @@ def test_track_order_puts_lower_nets_below():
     assert order.index("ckb") < order.index("m")
 
 
-def test_unequal_inverter_fingers_are_refused():
-    data, name = variant(16)
-    data["inverter1"]["fingers_n"] = 1
-    with pytest.raises(ValueError, match="fingers"):
-        dca_cell.build(data, name)
-
-
-@pytest.mark.parametrize("units", [1, 2, 5, 16])
-def test_plates_reach_their_tracks(units):
-    print(f"checking the plate connections of {units} units")
-    data, name = variant(units)
-    drawing = dca_cell.build(data, name)
-    topvia = shapes(drawing, "topvia1")
-    top_plate = shapes(drawing, "topmetal1")
-    assert topvia.count() == 1
-    assert (topvia.sized(420) - top_plate).is_empty()
-    metal5 = shapes(drawing, "metal5").merged()
-    bottom_plate = max(metal5.each(), key=lambda polygon: polygon.area())
-    assert shapes(drawing, "via4").interacting(kdb.Region(bottom_plate)).count() >= 1
-    assert (shapes(drawing, "mim") - kdb.Region(bottom_plate)).is_empty()
-
-
-def test_every_variant_has_one_footprint():
-    print("comparing the footprints of 1 to 16 units")
-    boxes = set()
-    for units in range(1, 17):
-        drawing = dca_cell.build(*variant(units))
-        boxes.add(drawing.cell.dbbox().to_s())
-    assert len(boxes) == 1
-
-
 def test_layout_is_the_same_under_every_hash_seed(tmp_path):
     script = ("import sys; from abode import sizing; from abode.layout import dca_cell; "
-              "print(dca_cell.track_order(dca_cell.place(sizing.load())[0], ['a', 's', 'b']))")
+              "print(dca_cell.track_order(dca_cell.place(sizing.load(), 8)[0], ['a', 's', 'b', 'sp', 'sn']))")
     orders = set()
     for seed in ("0", "1", "2", "3", "4"):
         print(f"track order with PYTHONHASHSEED={seed}")

@@ -1,6 +1,8 @@
 # Delay cell schematic
 
 import copy
+import json
+import math
 import re
 from pathlib import Path
 
@@ -15,20 +17,25 @@ MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 # Flop devices: name, drain, gate, source, bulk
 FLOP = [
     ("MN3", "ckb", "co", "vss", "vss"), ("MP3", "ckb", "co", "vdd", "vdd"),
-    ("MN4", "d", "ckb", "m", "vss"), ("MP4", "d", "co", "m", "vdd"),
+    ("MN15", "ck", "ckb", "vss", "vss"), ("MP15", "ck", "ckb", "vdd", "vdd"),
+    ("MN4", "d", "ckb", "m", "vss"), ("MP4", "d", "ck", "m", "vdd"),
     ("MP5", "mb", "m", "vdd", "vdd"), ("MN5", "mb", "m", "vss", "vss"),
     ("MP6", "n1", "mb", "vdd", "vdd"), ("MP7", "n2", "clr", "n1", "vdd"), ("MP8", "m", "ckb", "n2", "vdd"),
-    ("MN6", "m", "co", "n3", "vss"), ("MN7", "n3", "mb", "vss", "vss"),
-    ("MN8", "m", "co", "n7", "vss"), ("MN14", "n7", "clr", "vss", "vss"),
-    ("MN9", "mb", "co", "sl", "vss"), ("MP9", "mb", "ckb", "sl", "vdd"),
+    ("MN6", "m", "ck", "n3", "vss"), ("MN7", "n3", "mb", "vss", "vss"),
+    ("MN8", "m", "ck", "n7", "vss"), ("MN14", "n7", "clr", "vss", "vss"),
+    ("MN9", "mb", "ck", "sl", "vss"), ("MP9", "mb", "ckb", "sl", "vdd"),
     ("MP10", "n4", "sl", "vdd", "vdd"), ("MP11", "q", "clr", "n4", "vdd"),
     ("MN10", "q", "sl", "vss", "vss"), ("MN11", "q", "clr", "vss", "vss"),
-    ("MP12", "n5", "q", "vdd", "vdd"), ("MP13", "sl", "co", "n5", "vdd"),
+    ("MP12", "n5", "q", "vdd", "vdd"), ("MP13", "sl", "ck", "n5", "vdd"),
     ("MN12", "sl", "ckb", "n6", "vss"), ("MN13", "n6", "q", "vss", "vss"),
 ]
 
+# Keys whose absence must be named
+DROPPED_KEYS = [("switch", "w_per_unit"), ("switch", "finger_w"), ("resistor", "segments"),
+            ("degeneration", "w"), ("degeneration", "ln"), ("degeneration", "lp")]
 
-def variant(units, series=False):
+
+def variant(units, series=True):
     data = copy.deepcopy(sizing.load())
     data["unit"]["series"] = series
     data["cells"] = {f"dca_cell_u{units}": {"units": units}}
@@ -42,23 +49,35 @@ def um(value):
 def expected(data, name):
     l = um(data["l"])
     inverter1, inverter2, flop = data["inverter1"], data["inverter2"], data["flop"]
-    switch, unit = data["switch"], data["unit"]
+    resistor, sources, unit = data["resistor"], data["degeneration"], data["unit"]
+    units = data["cells"][name]["units"]
+    switch_w = round(units * data["switch"]["w_per_unit"], 6)
+    switch_fingers = max(1, math.ceil(switch_w / data["switch"]["finger_w"] - 1e-9))
     devices = {
         "XMN1": (("a", "ci", "vss", "vss"), "sg13_lv_nmos", {"w": um(inverter1["wn"]), "l": l, "ng": str(inverter1["fingers_n"])}),
         "XMP1": (("a", "ci", "vdd", "vdd"), "sg13_lv_pmos", {"w": um(inverter1["wp"]), "l": l, "ng": str(inverter1["fingers_p"])}),
-        "XR1": (("a", "s", "vss"), "rppd", {"w": um(data["resistor"]["w"]), "l": um(data["resistor"]["l"]), "b": "0"}),
-        "XMSW": (("b", "q", "vss", "vss"), "sg13_lv_nmos", {"w": um(switch["w"]), "l": l, "ng": str(switch["fingers"])}),
-        "XMN2": (("co", "s", "vss", "vss"), "sg13_lv_nmos", {"w": um(inverter2["wn"]), "l": l, "ng": str(inverter2["fingers_n"])}),
-        "XMP2": (("co", "s", "vdd", "vdd"), "sg13_lv_pmos", {"w": um(inverter2["wp"]), "l": l, "ng": str(inverter2["fingers_p"])}),
+        "XMSW": (("b", "q", "vss", "vss"), "sg13_lv_nmos", {"w": um(switch_w), "l": l, "ng": str(switch_fingers)}),
+        "XMN2": (("co", "s", "sn", "vss"), "sg13_lv_nmos", {"w": um(inverter2["wn"]), "l": l, "ng": str(inverter2["fingers_n"])}),
+        "XMP2": (("co", "s", "sp", "vdd"), "sg13_lv_pmos", {"w": um(inverter2["wp"]), "l": l, "ng": str(inverter2["fingers_p"])}),
+        "XRP2": (("vdd", "sp", "vss"), "rppd", {"w": um(sources["w"]), "l": um(sources["lp"]), "b": "0"}),
+        "XRN2": (("sn", "vss", "vss"), "rppd", {"w": um(sources["w"]), "l": um(sources["ln"]), "b": "0"}),
     }
+
+    # Series resistor, a to s through r_1 and on
+    segments = resistor["segments"]
+    nodes = ["a"] + [f"r_{i}" for i in range(1, segments)] + ["s"]
+    for i in range(1, segments + 1):
+        devices[f"XR1_{i}"] = ((nodes[i - 1], nodes[i], "vss"), "rppd",
+                               {"w": um(resistor["w"]), "l": um(resistor["l"] / segments), "b": "0"})
+
     for device, drain, gate, source, bulk in FLOP:
         model, width = ("sg13_lv_nmos", flop["wn"]) if device[1] == "N" else ("sg13_lv_pmos", flop["wp"])
         devices["X" + device] = ((drain, gate, source, bulk), model, {"w": um(width), "l": l, "ng": "1"})
     capacitor = {"w": um(unit["w"]), "l": um(unit["l"])}
-    for i in range(1, data["cells"][name]["units"] + 1):
+    for i in range(1, units + 1):
         if unit["series"]:
             devices[f"XC{i}A"] = (("s", f"mid_{i}"), "cap_cmim", capacitor)
-            devices[f"XC{i}B"] = ((f"mid_{i}", "b"), "cap_cmim", capacitor)
+            devices[f"XC{i}B"] = (("b", f"mid_{i}"), "cap_cmim", capacitor)
         else:
             devices[f"XC{i}"] = (("s", "b"), "cap_cmim", capacitor)
     return devices
@@ -91,31 +110,60 @@ def build(data, name, tmp_path, monkeypatch):
     return parse(netlist)
 
 
-@pytest.mark.parametrize("units", [16, 4])
-def test_netlist_matches_sizing(units, tmp_path, monkeypatch):
-    print(f"cell with {units} units")
+@pytest.mark.parametrize("units, switch", [(16, ("4.8u", "7")), (8, ("2.4u", "4")), (4, ("1.2u", "2")), (1, ("0.3u", "1"))])
+def test_netlist_matches_sizing(units, switch, tmp_path, monkeypatch):
+    print(f"cell with {units} series pairs")
     data, name = variant(units)
 
     # Unequal values, so that a swapped pair shows
     data["inverter1"].update(fingers_n=2, fingers_p=3)
     data["inverter2"].update(fingers_n=2, fingers_p=1)
-    data["resistor"]["l"] = 7.25
+    data["resistor"].update(l=7.25, segments=4)
+    data["degeneration"].update(w=0.6, lp=6.5, ln=5.25)
     data["unit"]["l"] = 1.3
-    data["switch"]["fingers"] = 3
+    data["switch"].update(w_per_unit=0.3, finger_w=0.7)
 
     subcircuit, ports, devices = build(data, name, tmp_path, monkeypatch)
     assert subcircuit == name
     assert ports == ["ci", "co", "d", "q", "clr", "vdd", "vss"]
-    assert sum(model == "cap_cmim" for _, model, _ in devices.values()) == units
-    assert devices["XR1"][2]["l"] == "7.25u" and devices["XMSW"][2]["ng"] == "3"
+    assert sum(model == "cap_cmim" for _, model, _ in devices.values()) == 2 * units
+    assert sum(model == "rppd" for _, model, _ in devices.values()) == 4 + 2
+    assert devices["XR1_4"][2]["l"] == "1.8125u" and devices["XRN2"][2]["l"] == "5.25u"
+    assert (devices["XMSW"][2]["w"], devices["XMSW"][2]["ng"]) == switch
     assert devices == expected(data, name)
 
 
-def test_series_units(tmp_path, monkeypatch):
-    print("cell with 3 units of two series cap_cmim")
-    data, name = variant(3, series=True)
+@pytest.mark.parametrize("segments", [1, 2, 3])
+def test_resistor_segments(segments, tmp_path, monkeypatch):
+    print(f"series resistor in {segments} segments")
+    data, name = variant(2)
+    data["resistor"]["segments"] = segments
     _, _, devices = build(data, name, tmp_path, monkeypatch)
-    assert sum(model == "cap_cmim" for _, model, _ in devices.values()) == 6
+    chain = sorted(device for device in devices if device.startswith("XR1_"))
+    assert chain == [f"XR1_{i}" for i in range(1, segments + 1)]
+    inner = {node for device in chain for node in devices[device][0][:2]} - {"a", "s"}
+    assert inner == {f"r_{i}" for i in range(1, segments)}
+    assert devices == expected(data, name)
+
+
+def test_clock_reaches_the_flop_through_ck(tmp_path, monkeypatch):
+    print("gates of co, ckb and ck")
+    data, name = variant(8)
+    _, _, devices = build(data, name, tmp_path, monkeypatch)
+    gated = {}
+    for device, (nodes, model, _) in devices.items():
+        if model.startswith("sg13_lv_"):
+            gated.setdefault(nodes[1], set()).add(device)
+    assert gated["co"] == {"XMP3", "XMN3"}
+    assert gated["ckb"] == {"XMP15", "XMN15", "XMN4", "XMP8", "XMP9", "XMN12"}
+    assert gated["ck"] == {"XMP4", "XMN6", "XMN8", "XMN9", "XMP13"}
+
+
+def test_parallel_units(tmp_path, monkeypatch):
+    print("cell with 3 units of one cap_cmim each")
+    data, name = variant(3, series=False)
+    _, _, devices = build(data, name, tmp_path, monkeypatch)
+    assert sum(model == "cap_cmim" for _, model, _ in devices.values()) == 3
     assert devices == expected(data, name)
 
 
@@ -164,6 +212,8 @@ def test_unit_count_limits_render():
     for units in (1, 16):
         print(f"unit count {units}")
         data, name = variant(units)
+        assert schematic.render(data, name).count("sg13g2_pr/cap_cmim.sym") == 2 * units
+        data, name = variant(units, series=False)
         assert schematic.render(data, name).count("sg13g2_pr/cap_cmim.sym") == units
 
 
@@ -172,6 +222,29 @@ def test_garbled_sizing_names_file_and_line(tmp_path):
     path = tmp_path / "dca.json"
     path.write_text('{\n  "kit": "ihp-sg13g2",\n  "l": 0.13,,\n}\n')
     with pytest.raises(InputError, match=re.escape(f"{path}:3:")):
+        sizing.load(path)
+
+
+@pytest.mark.parametrize("group, key", DROPPED_KEYS)
+def test_missing_new_key_names_file_and_key(group, key, tmp_path):
+    print(f"sizing file without {group}.{key}")
+    data = json.loads((ROOT / "design" / "dca.json").read_text())
+    del data[group][key]
+    path = tmp_path / "dca.json"
+    text = json.dumps(data, indent=2)
+    path.write_text(text)
+    line = next(number for number, row in enumerate(text.splitlines(), 1) if f'"{group}"' in row)
+    with pytest.raises(InputError, match=re.escape(f"{path}:{line}: missing '{group}.{key}'")):
+        sizing.load(path)
+
+
+def test_missing_degeneration_names_file(tmp_path):
+    print("sizing file without degeneration")
+    data = json.loads((ROOT / "design" / "dca.json").read_text())
+    del data["degeneration"]
+    path = tmp_path / "dca.json"
+    path.write_text(json.dumps(data, indent=2))
+    with pytest.raises(InputError, match=re.escape(f"{path}: missing 'degeneration'")):
         sizing.load(path)
 
 

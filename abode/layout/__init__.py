@@ -8,12 +8,14 @@ from . import dca_cell
 
 def build_cells(data, folder):
     """Write the GDS of every delay cell variant named in the sizing file."""
+    # Draw every cell before writing any
+    drawings = {name: dca_cell.build(data, name) for name in data["cells"]}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name in data["cells"]:
+    for name, drawing in drawings.items():
         path = folder / f"{name}.gds"
-        dca_cell.build(data, name).write(path)
+        drawing.write(path)
         written.append(path)
     return written
 

@@ -2,10 +2,13 @@
 
 from graphlib import CycleError, TopologicalSorter
 
-from .primitives import RULE, Drawing, bank, metal_pad, poly_contact, rppd, snap, strip, tap_row, via, via_stack
+from .. import sizing as sizing_file
+from .primitives import RULE, Drawing, metal_pad, pair_bank, pair_bank_height, pair_bank_width, poly_contact, rppd, snap, strip, tap_row, via, via_stack
 
 PITCH = 0.42           # column pitch: one Metal2 riser per column
 TRACK = 0.50           # Metal3 track pitch, leaves Metal2 space between risers that meet
+RESISTOR_PITCH = 1.40  # between the vertical resistors
+BANK_COLUMNS = 4       # pairs in each row of the bank
 SUPPLIES = ("vdd", "vss")
 PORTS = ("ci", "co", "d", "q", "clr")
 GATE_PAD = 0.35        # gate contact centre to the diffusion edge
@@ -20,11 +23,11 @@ def g(net):
     return ("g", net)
 
 
-def inverter(inp, out, fingers):
-    columns = [(d("vdd"), d("vss"))]
+def inverter(inp, out, fingers, sources=("vdd", "vss")):
+    columns = [(d(sources[0]), d(sources[1]))]
     for finger in range(fingers):
         columns.append((g(inp), g(inp)))
-        columns.append((d(out), d(out)) if finger % 2 == 0 else (d("vdd"), d("vss")))
+        columns.append((d(out), d(out)) if finger % 2 == 0 else (d(sources[0]), d(sources[1])))
     return columns
 
 
@@ -36,48 +39,62 @@ def switch(gate, plate, fingers):
     return columns
 
 
-def groups(sizing):
+def groups(sizing, units):
     """The cell's devices as column groups: (P width, N width, columns)."""
     inv1, inv2, flop = sizing["inverter1"], sizing["inverter2"], sizing["flop"]
+    switch_w, switch_fingers = sizing_file.switch(sizing, units)
     for inv in (inv1, inv2):
         if inv["fingers_n"] != inv["fingers_p"]:
             raise ValueError("an inverter needs as many PMOS as NMOS fingers")
     wp, wn = flop["wp"], flop["wn"]
+    # The clock nets toggle every period, so the groups that they reach sit together
     return [
-        # flop clock inverter
-        (wp, wn, inverter("co", "ckb", 1)),
-        # master pass gate, on while co is low
-        (wp, wn, [(d("d"), None), (g("co"), d("d")), (d("m"), g("ckb")), (None, d("m"))]),
-        # master inverter, then its feedback NOR with the clear, on while co is high
-        (wp, wn, [(d("mb"), d("mb")), (g("m"), g("m")), (d("vdd"), d("vss")), (g("mb"), g("mb")),
-                  (d("n1", False), d("n3", False)), (g("clr"), g("co")), (d("n2", False), d("m")),
-                  (g("ckb"), g("co")), (d("m"), d("n7", False)), (None, g("clr")), (None, d("vss"))]),
-        # slave pass gate, on while co is high
-        (wp, wn, [(d("mb"), d("mb")), (g("ckb"), g("co")), (d("sl"), d("sl"))]),
-        # slave NOR
+        # slave NOR, which no clock net reaches
         (wp, wn, [(d("vdd"), d("q")), (g("sl"), g("sl")), (d("n4", False), d("vss")), (g("clr"), g("clr")), (d("q"), d("q"))]),
-        # slave feedback, on while co is low
-        (wp, wn, [(d("vdd"), None), (g("q"), None), (d("n5", False), d("vss")), (g("co"), g("q")), (d("sl"), d("n6", False)), (None, g("ckb")), (None, d("sl"))]),
-        # inverter 2
-        (inv2["wp"] / inv2["fingers_p"], inv2["wn"] / inv2["fingers_n"], inverter("s", "co", inv2["fingers_p"])),
+        # master pass gate, on while ck is low
+        (wp, wn, [(d("d"), None), (g("ck"), d("d")), (d("m"), g("ckb")), (None, d("m"))]),
+        # master inverter, then its feedback NOR with the clear, on while ck is high
+        (wp, wn, [(d("mb"), d("mb")), (g("m"), g("m")), (d("vdd"), d("vss")), (g("mb"), g("mb")),
+                  (d("n1", False), d("n3", False)), (g("clr"), g("ck")), (d("n2", False), d("m")),
+                  (g("ckb"), g("ck")), (d("m"), d("n7", False)), (None, g("clr")), (None, d("vss"))]),
+        # slave pass gate, on while ck is high
+        (wp, wn, [(d("mb"), d("mb")), (g("ckb"), g("ck")), (d("sl"), d("sl"))]),
+        # slave feedback, on while ck is low
+        (wp, wn, [(d("vdd"), None), (g("q"), None), (d("n5", False), d("vss")), (g("ck"), g("q")), (d("sl"), d("n6", False)), (None, g("ckb")), (None, d("sl"))]),
+        # clock inverters beside inverter 2, so that co stays short
+        (wp, wn, [(d("ck"), d("ck")), (g("ckb"), g("ckb")), (d("vdd"), d("vss")), (g("co"), g("co")), (d("ckb"), d("ckb"))]),
+        # inverter 2, an rppd in each source
+        (inv2["wp"] / inv2["fingers_p"], inv2["wn"] / inv2["fingers_n"], inverter("s", "co", inv2["fingers_p"], ("sp", "sn"))),
+        # resistors
+        None,
         # inverter 1
         (inv1["wp"] / inv1["fingers_p"], inv1["wn"] / inv1["fingers_n"], inverter("ci", "a", inv1["fingers_p"])),
         # bank switch
-        (0, sizing["switch"]["w"] / sizing["switch"]["fingers"], switch("q", "b", sizing["switch"]["fingers"])),
+        (0, switch_w / switch_fingers, switch("q", "b", switch_fingers)),
     ]
 
 
-def place(sizing):
-    """Columns with x positions; one empty column between groups."""
+def resistor_count(sizing):
+    return sizing["resistor"]["segments"] + 2
+
+
+def place(sizing, units):
+    """Columns with x positions, one empty column between groups, and the span left for the resistors."""
     columns, widths = [], []
     x = 0.6
-    for wp, wn, group in groups(sizing):
-        for top, bottom in group:
+    gap = None
+    for group in groups(sizing, units):
+        if group is None:
+            gap = (snap(x - PITCH / 2), snap(x - PITCH / 2 + resistor_count(sizing) * RESISTOR_PITCH + 0.3))
+            x = gap[1] + PITCH
+            continue
+        wp, wn, devices = group
+        for top, bottom in devices:
             columns.append((snap(x), top, bottom))
             widths.append((wp, wn))
             x += PITCH
         x += PITCH
-    return columns, widths, snap(x)
+    return columns, widths, snap(x), gap
 
 
 def is_terminal(element):
@@ -131,9 +148,16 @@ def strips_of(columns, widths, half):
 
 def build(sizing, name):
     units = sizing["cells"][name]["units"]
+    peak = 2 * BANK_COLUMNS
+    if not 1 <= units <= peak:
+        raise ValueError(f"the bank holds 1 to {peak} pairs, not {units}")
+    if not sizing["unit"]["series"]:
+        raise ValueError("the bank generator draws series pairs of units only")
     length = sizing["l"]
-    columns, widths, logic_end = place(sizing)
-    order = track_order(columns, ["a", "s", "b"])
+    columns, widths, _, gap = place(sizing, units)
+    # Every variant has the peak cell's footprint
+    logic_end = place(sizing, peak)[2]
+    order = track_order(columns, ["a", "s", "b", "sp", "sn"])
     drawing = Drawing(name)
 
     # Vertical plan
@@ -196,23 +220,59 @@ def build(sizing, name):
             drawing.box("gatpoly", x - length / 2, n_top, x + length / 2, y)
             contact_at(drawing, x, y, net, riser)
 
-    # Bank right of the logic, resistor under it
-    unit = sizing["unit"]
-    plate, landing = bank(drawing, logic_end + 1.0, units, unit["w"], unit["l"], (track_y["s"], track_y["b"]))
-    via_stack(drawing, landing[0], landing[1], "metal3", "topmetal1")
-    riser(snap(landing[0]), "s", track_y["s"])
-    b_x = snap(plate.left + 0.3)
-    via_stack(drawing, b_x, track_y["b"], "metal3", "metal5")
-    riser(b_x, "b", track_y["b"])
-    resistor = sizing["resistor"]
-    r_x0 = b_x + 0.8 + RULE["rppd_head"]
-    r_y = snap((n_gate + p_gate) / 2)
-    head_a, head_s = rppd(drawing, r_x0, r_y, resistor["w"], resistor["l"])
-    for (x, y), net in ((head_a, "a"), (head_s, "s")):
+    # Resistors between inverter 2 and inverter 1, each drawn upright
+    resistor, sources = sizing["resistor"], sizing["degeneration"]
+    segments = resistor["segments"]
+    lengths = [resistor["l"] / segments] * segments + [sources["lp"], sources["ln"]]
+    widths_r = [resistor["w"]] * segments + [sources["w"], sources["w"]]
+    middle_y = snap(top / 2)
+    room = vdd_y - rail - 2 * (RULE["rppd_head"] + RULE["rppd_psd"])
+    if max(lengths) > room:
+        raise ValueError(f"a resistor of {max(lengths):.2f} um does not fit the cell's {room:.2f} um between the rails; "
+                         f"draw the series resistor in more segments")
+    heads = []
+    for index, (size, width) in enumerate(zip(lengths, widths_r)):
+        x = snap(gap[0] + (index + 0.5) * RESISTOR_PITCH)
+        heads.append(rppd(drawing, x, snap(middle_y - size / 2), width, size))
+    right = snap(logic_end + 0.1)
+
+    # Series segments in a meander, slow node at the last segment
+    riser(heads[0][1][0], "a", heads[0][1][1])
+    for index in range(segments - 1):
+        end = 0 if index % 2 == 0 else 1
+        (x0, y0), (x1, _) = heads[index][end], heads[index + 1][end]
+        drawing.box("metal1", x0, y0 - 0.105, x1, y0 + 0.105)
+    free = 0 if segments % 2 else 1
+    slow_head = heads[segments - 1][free]
+    via(drawing, "metal1", "metal2", *slow_head)
+    riser(slow_head[0], "s", slow_head[1])
+    via(drawing, "metal1", "metal2", *heads[0][1])
+
+    # Source resistors of inverter 2, from their rails
+    (p_low, p_high), (n_low, n_high) = heads[segments], heads[segments + 1]
+    drawing.box("metal1", p_high[0] - 0.105, p_high[1], p_high[0] + 0.105, vdd_y)
+    drawing.box("metal1", n_low[0] - 0.105, rail / 2, n_low[0] + 0.105, n_low[1])
+    for (x, y), net in ((p_low, "sp"), (n_high, "sn")):
         via(drawing, "metal1", "metal2", x, y)
-        riser(snap(x), net, y)
-    right = snap(max(plate.right, r_x0 + resistor["l"] + RULE["rppd_head"] + 0.5) + 0.3)
-    stacked = (snap(landing[0]), b_x)
+        riser(x, net, y)
+
+    # Bank over the right of the cell, slow node on its middle strip
+    unit = sizing["unit"]
+    width = pair_bank_width(unit["w"], BANK_COLUMNS)
+    half = pair_bank_height(unit["l"]) / 2
+    middle = min(max(track_y["s"], half), top - half)
+    landing_s, (bar_x, _), bank_right = pair_bank(
+        drawing, snap(right - RULE["tm1_space"] / 2 - width), snap(middle), units, unit["w"], unit["l"], BANK_COLUMNS,
+        track_y["b"])
+    reach = RULE["topvia"] / 2 + RULE["tm1_topvia"]
+    reach_s = unit["l"] + RULE["mim_m5"] + RULE["mim_m5_space"] / 2 + RULE["tm1_mim"]
+    if abs(track_y["s"] - middle) > reach_s - reach:
+        raise ValueError("the slow node's track does not meet its strip of the bank")
+    via_stack(drawing, snap(landing_s[0]), track_y["s"], "metal3", "topmetal1")
+    riser(snap(landing_s[0]), "s", track_y["s"])
+    via_stack(drawing, snap(bar_x), track_y["b"], "metal3", "topmetal1")
+    riser(snap(bar_x), "b", track_y["b"])
+    stacked = (snap(landing_s[0]), snap(bar_x))
 
     # Risers and tracks
     spans = {}
@@ -233,12 +293,12 @@ def build(sizing, name):
             drawing.label("metal3", net, x0 + 0.1, t, x0, t - 0.1, x0 + 0.2, t + 0.1)
 
     # Rails, taps and wells
-    logic_x0, logic_x1 = 0.25, logic_end - PITCH + 0.1
     drawing.box("metal1", 0, 0, right, rail)
     drawing.box("metal1", 0, vdd_y - rail / 2, right, top)
-    tap_row(drawing, "ptap", logic_x0, logic_x1, rail / 2)
-    tap_row(drawing, "ntap", logic_x0, logic_x1, vdd_y)
-    drawing.box("nwell", logic_x0 - RULE["nwell_ntap"], p_bottom - RULE["nwell_pmos"], logic_x1 + RULE["nwell_ntap"], vdd_y)
+    for x0, x1 in ((0.25, gap[0] - 0.1), (gap[1] + 0.1, logic_end - PITCH + 0.1)):
+        tap_row(drawing, "ptap", x0, x1, rail / 2)
+        tap_row(drawing, "ntap", x0, x1, vdd_y)
+        drawing.box("nwell", x0 - RULE["nwell_ntap"], p_bottom - RULE["nwell_pmos"], x1 + RULE["nwell_ntap"], vdd_y)
     drawing.label("metal1", "vss", 0.2, rail / 2, 0.05, 0.05, 0.35, rail - 0.05)
     drawing.label("metal1", "vdd", 0.2, vdd_y, 0.05, vdd_y - rail / 2 + 0.05, 0.35, top - 0.05)
     return drawing

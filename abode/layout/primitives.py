@@ -58,6 +58,10 @@ RULE = {
     "tm1_width": 1.64,            # TM1.a
     "mim_m5": 0.60,               # MIM.c
     "mim_space": 0.60,            # MIM.b
+    "mim_m5_space": 0.21,         # M5.b
+    "tm1_space": 1.64,            # TM1.b
+    "tm1_mim_space": 0.60,        # MIM.e
+    "tm1_mim": 0.20,              # TopMetal1 beyond a unit it covers
     "vmim": 0.42,
     "rppd_head": 0.43,
     "rppd_salblock": 0.20,        # Rppd.c
@@ -237,21 +241,21 @@ def tap_row(drawing, kind, x0, x1, y):
 
 # Resistor
 
-def rppd(drawing, x0, y, width, length):
-    """A horizontal rppd resistor body from x0, centred on y; returns both head contacts."""
+def rppd(drawing, x, y0, width, length):
+    """A vertical rppd resistor body centred on x, its body from y0 up; returns the bottom and top head contacts."""
     head = RULE["rppd_head"]
-    x1 = x0 + length
-    drawing.box("gatpoly", x0 - head, y - width / 2, x1 + head, y + width / 2)
-    drawing.box("polyres", x0, y - width / 2, x1, y + width / 2)
+    y1 = y0 + length
+    drawing.box("gatpoly", x - width / 2, y0 - head, x + width / 2, y1 + head)
+    drawing.box("polyres", x - width / 2, y0, x + width / 2, y1)
     block = RULE["rppd_salblock"]
-    drawing.box("salblock", x0, y - width / 2 - block, x1, y + width / 2 + block)
+    drawing.box("salblock", x - width / 2 - block, y0, x + width / 2 + block, y1)
     margin = RULE["rppd_psd"]
-    drawing.box("psd", x0 - head - margin, y - width / 2 - margin, x1 + head + margin, y + width / 2 + margin)
-    drawing.box("extblock", x0 - head - margin, y - width / 2 - block, x1 + head + margin, y + width / 2 + block)
+    drawing.box("psd", x - width / 2 - margin, y0 - head - margin, x + width / 2 + margin, y1 + head + margin)
+    drawing.box("extblock", x - width / 2 - block, y0 - head - margin, x + width / 2 + block, y1 + head + margin)
     heads = []
-    for x in (x0 - head + RULE["poly_cont"] + RULE["cont"] / 2, x1 + head - RULE["poly_cont"] - RULE["cont"] / 2):
+    for y in (y0 - head + RULE["poly_cont"] + RULE["cont"] / 2, y1 + head - RULE["poly_cont"] - RULE["cont"] / 2):
         drawing.square("cont", x, y, RULE["cont"])
-        drawing.box("metal1", x - 0.105, y - width / 2 + 0.02, x + 0.105, y + width / 2 - 0.02)
+        drawing.box("metal1", x - width / 2 + 0.02, y - 0.105, x + width / 2 - 0.02, y + 0.105)
         heads.append((x, y))
     return heads
 
@@ -264,39 +268,84 @@ def cmim_unit(drawing, x0, y0, width, height):
     drawing.square("vmim", x0 + width / 2, y0 + height / 2, RULE["vmim"])
 
 
-def bank(drawing, x0, units, width, height, reach, spacing=RULE["mim_space"], columns=4):
-    """A bank of MIM units on a shared Metal5 bottom plate under one TopMetal1 plate.
-
-    reach holds the heights of the two tracks that meet the bank: the top
-    plate's track, which lands on a Metal5 island left of the plate through
-    TopVia1, and the bottom plate's track. The plate is centred between them
-    and grown to cover both. Returns the Metal5 plate box and the landing.
-    """
-    top_track, bottom_track = reach
-    rows = -(-units // columns)
-    used = min(units, columns)
-    margin = RULE["mim_m5"]
+def pair_bank_width(width, columns):
+    """Width of a pair bank from its slow-node landing to the bar's right edge."""
     island = RULE["topvia"] + 2 * RULE["m5_topvia"] + 0.2
-    grid_width = used * width + (used - 1) * spacing
-    grid_height = rows * height + (rows - 1) * spacing
-    middle = (top_track + bottom_track) / 2
-    plate_x0 = x0 + island + 0.6
-    plate_x1 = plate_x0 + 2 * margin + grid_width
-    grid_y0 = middle - grid_height / 2
-    low = min(grid_y0 - margin, bottom_track - 0.5)
-    high = max(grid_y0 + grid_height + margin, bottom_track + 0.5)
-    plate = drawing.box("metal5", plate_x0, low, plate_x1, high)
-    for number in range(units):
-        row, column = divmod(number, columns)
-        cmim_unit(drawing, plate_x0 + margin + column * (width + spacing), grid_y0 + row * (height + spacing), width, height)
+    reach = RULE["topvia"] / 2 + RULE["tm1_topvia"]
+    pitch = width + 2 * RULE["mim_m5"] + RULE["mim_m5_space"]
+    return (reach + island / 2 + RULE["mim_m5_space"] + RULE["mim_m5"] + (columns - 1) * pitch + width
+            + RULE["tm1_mim"] + RULE["tm1_space"] + RULE["tm1_width"])
 
-    # Top plate over every unit and the landing
-    landing = (x0 + island / 2, top_track)
-    reach_landing = RULE["topvia"] / 2 + RULE["tm1_topvia"]
-    tm1_low = min(grid_y0 - 0.2, top_track - reach_landing)
-    tm1_high = max(grid_y0 + grid_height + 0.2, top_track + reach_landing)
-    if tm1_high - tm1_low < RULE["tm1_width"]:
-        grow = (RULE["tm1_width"] - (tm1_high - tm1_low)) / 2
-        tm1_low, tm1_high = tm1_low - grow, tm1_high + grow
-    drawing.box("topmetal1", landing[0] - reach_landing, tm1_low, plate_x1 - margin + 0.2, tm1_high)
-    return plate, landing
+
+def pair_bank_height(height):
+    """Height of a pair bank's two rows of islands."""
+    gap = RULE["tm1_mim"] + RULE["tm1_space"] + RULE["tm1_width"] / 2 - height / 2
+    return 2 * (2 * height + gap + 2 * RULE["mim_m5"]) + RULE["mim_m5_space"]
+
+
+def pair_bank(drawing, x0, middle, units, width, height, columns, b_track):
+    """A bank of series pairs of MIM units, each pair on its own Metal5 island.
+
+    The units of a pair share their lower plate, the island. The upper units
+    of the lower pairs and the lower units of the upper pairs lie under one
+    TopMetal1 strip, the slow node, centred on middle; the other units lie
+    under TopMetal1 strips that a bar on the right joins, the switched plate.
+    Pairs fill the columns from the bar leftwards, both rows of a column in
+    turn, and the switched plate covers only the pairs drawn, so that its
+    wiring grows with the unit count. The bar reaches the switched plate's track at
+    b_track. Returns the landing of the slow node (left of the islands), the
+    landing of the switched plate and the bar's right edge.
+    """
+    margin = RULE["mim_m5"]
+    space = RULE["mim_m5_space"]
+    tm1_space = RULE["tm1_space"]
+    over_s, over_b = RULE["tm1_mim"], RULE["tm1_width"] / 2 - height / 2
+    gap = over_s + tm1_space + over_b
+    inner = margin + space / 2
+    pitch = width + 2 * margin + space
+    island = RULE["topvia"] + 2 * RULE["m5_topvia"] + 0.2
+    reach = RULE["topvia"] / 2 + RULE["tm1_topvia"]
+    landing_x = x0 + reach
+    first = landing_x + island / 2 + space + margin
+    if units > 2 * columns:
+        raise ValueError(f"a bank of {columns} columns holds at most {2 * columns} pairs, not {units}")
+
+    # Islands and units
+    rows = []
+    for row, sign in ((0, -1), (1, 1)):
+        near = middle + sign * inner
+        far = near + sign * (height + gap + height)
+        rows.append((near, far))
+    leftmost = {}
+    for number in range(units):
+        column, row = divmod(number, 2)
+        column = columns - 1 - column
+        leftmost[row] = first + column * pitch
+        near, far = rows[row]
+        sign = 1 if row else -1
+        left = first + column * pitch
+        low, high = sorted((near, far))
+        drawing.box("metal5", left - margin, low - margin, left + width + margin, high + margin)
+        for edge in (near, far - sign * height):
+            bottom = edge if sign > 0 else edge - height
+            cmim_unit(drawing, left, bottom, width, height)
+    right = first + (columns - 1) * pitch + width
+
+    # Slow node strip and its landing
+    low_s = middle - inner - height - over_s
+    high_s = middle + inner + height + over_s
+    drawing.box("topmetal1", landing_x - reach, low_s, right + over_s, high_s)
+
+    # Switched plate strips over the pairs drawn, joined by the bar
+    bar_x0 = right + over_s + tm1_space
+    bar_x1 = bar_x0 + RULE["tm1_width"]
+    span = [b_track - reach, b_track + reach]
+    for row, left in leftmost.items():
+        near, far = rows[row]
+        edge = far - (height if row else 0)
+        drawing.box("topmetal1", left - over_b, edge - over_b, bar_x1, edge + height + over_b)
+        span = [min(span[0], edge - over_b), max(span[1], edge + height + over_b)]
+    if span[0] < rows[0][1] - over_b or span[1] > rows[1][1] + over_b:
+        raise ValueError("the switched plate's track lies outside the bank")
+    drawing.box("topmetal1", bar_x0, span[0], bar_x1, span[1])
+    return (landing_x, middle), ((bar_x0 + bar_x1) / 2, b_track), bar_x1
