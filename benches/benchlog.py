@@ -7,7 +7,7 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # A max or min measure adds the time of its extreme
-VALUE = re.compile(rf"\s*(\w+)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER})?\s*")
+VALUE = re.compile(rf"\s*(\w+)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER}|\s+from=\s*{NUMBER}\s+to=\s*{NUMBER})?\s*")
 FAILED = re.compile(r"\s*(?:error: measure\s+(\w+)|meas\w*\s+tran\s+(\w+)\s.*failed!)", re.I)
 
 

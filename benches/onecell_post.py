@@ -15,15 +15,16 @@ NODES = ("c0", "c2")
 EDGES = ("rise", "fall")
 Q_EDGE = "q_rise"
 SLOW = ("s_fall_3", "s_fall_4")
+SUPPLY = ("supply_q0", "supply_q1")
 # Q is loaded with 1 on the rising edge of this period.
 LOAD_PERIOD = 3
 
-OURS = re.compile(r"\s*(?:error: measure\s+|meas\w*\s+tran\s+)?(c0_|c2_|q_|s_fall_)", re.I)
+OURS = re.compile(r"\s*(?:error: measure\s+|meas\w*\s+tran\s+)?(c0_|c2_|q_|s_fall_|supply_)", re.I)
 
 
 def measure_names():
     names = [f"{node}_{edge}_{period}" for period in range(PERIODS) for node in NODES for edge in EDGES]
-    return names + [Q_EDGE, *SLOW]
+    return names + [Q_EDGE, *SLOW, *SUPPLY]
 
 
 def read_measures(path):
@@ -93,7 +94,23 @@ def steps(pairs):
     delay1 = delay_ps(pairs["rise", LOAD_PERIOD + 1])
     fall0 = delay_ps(pairs["fall", LOAD_PERIOD - 1])
     fall1 = delay_ps(pairs["fall", LOAD_PERIOD])
-    return {"dd_ps": delay1 - delay0, "dd_fall_ps": fall1 - fall0, "delay0_ps": delay0, "delay1_ps": delay1}
+    # Both cells of the pair hold Q = 0, so the skew of one cell is half the difference
+    return {"dd_ps": delay1 - delay0, "dd_fall_ps": fall1 - fall0, "delay0_ps": delay0, "delay1_ps": delay1,
+            "fall0_ps": fall0, "skew_ps": (fall0 - delay0) / 2}
+
+
+def supply(measures):
+    """Mean current of the peak cell in uA, with Q = 0, with Q = 1 and the mean of both."""
+    currents = {}
+    for name in SUPPLY:
+        # ngspice gives the current into the source's positive node, so a supply that delivers is negative
+        current = -measures[name] * 1e6
+        if current <= 0:
+            raise PostError(f"{measures.where(name)}: the peak cell draws {current:.3f} uA, so its supply is "
+                            f"not the one measured")
+        currents[name] = current
+    return {"current_q0_ua": currents["supply_q0"], "current_q1_ua": currents["supply_q1"],
+            "current_ua": (currents["supply_q0"] + currents["supply_q1"]) / 2}
 
 
 def slow_step(measures, pairs, step):
@@ -117,7 +134,7 @@ def figures(path):
     check_load(measures, pairs)
     change = check_settled(measures, pairs)
     values = steps(pairs)
-    return values | slow_step(measures, pairs, values["dd_ps"]) | {"settle_ps": change}
+    return values | slow_step(measures, pairs, values["dd_ps"]) | supply(measures) | {"settle_ps": change}
 
 
 def main(arguments):

@@ -62,11 +62,32 @@ def test_step_against_hand_calculation(on_waveform):
     done = on_waveform(BENCH, POST, (CASES / "waveform.sp").read_text())
     assert done.returncode == 0
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-    expected = {"dd_ps": 120, "dd_fall_ps": 150, "delay0_ps": 1000, "delay1_ps": 1120, "dd_slow_ps": 80,
-                "passive_share": 80 / 120, "settle_ps": 0}
+    expected = {"dd_ps": 120, "dd_fall_ps": 110, "delay0_ps": 1000, "delay1_ps": 1120, "fall0_ps": 1040,
+                "skew_ps": 20, "dd_slow_ps": 80, "passive_share": 80 / 120, "current_q0_ua": 7, "current_q1_ua": 9,
+                "current_ua": 8, "settle_ps": 0}
     assert values.keys() == expected.keys()
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, abs=0.5 if name.endswith("_ps") else 0.01), name
+
+
+@pytest.mark.parametrize("name", ["supply_q0", "supply_q1"])
+def test_supply_of_wrong_sense_fails(name, tmp_path, post):
+    lines = (CASES / "settle_0p99.log").read_text().split("\n")
+    lines = [line.replace("=  -", "=  ") if line.startswith(name) else line for line in lines]
+    path = tmp_path / "supply_sense.log"
+    path.write_text("\n".join(lines))
+    code, out, err = post(onecell_post, path)
+    assert code == 1
+    assert f"{path}:" in err and "draws -" in err and "current_ua" not in out
+
+
+def test_supply_missing_fails(tmp_path, post):
+    text = "\n".join(line for line in (CASES / "settle_0p99.log").read_text().split("\n") if not line.startswith("supply_q1"))
+    path = tmp_path / "supply_missing.log"
+    path.write_text(text)
+    code, _, err = post(onecell_post, path)
+    assert code == 1
+    assert "no value for supply_q1" in err
 
 
 def test_slow_node_outside_its_edges_fails(tmp_path, post):
