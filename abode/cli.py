@@ -5,16 +5,23 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import kit, sizing
+from . import char, kit, sizing
 from .errors import InputError
 
 UNBUILT = {
-    "char": "abode char is not written yet: the characterisation between real neighbours comes with the step study",
     "size": "abode size is not written yet: design/dca.json holds first-cut sizes written by hand",
     "bench": "abode bench is not written yet: run signoff sim signoff/dca.toml onecell --schematic",
     "spectrum": "abode spectrum is not written yet: it comes with the modulation bench",
     "views": "abode views is not written yet: LEF, Verilog-A and the datasheet come after the array",
 }
+
+
+def characterise(arguments):
+    try:
+        return char.main(arguments)
+    except char.RunFailed as error:
+        print(f"abode: {error}", file=sys.stderr)
+        return 1
 
 
 def layout(arguments):
@@ -23,7 +30,11 @@ def layout(arguments):
         return 3
     data = sizing.load(arguments.sizing)
     from .layout import build_cells
-    for path in build_cells(data, arguments.out):
+    try:
+        paths = build_cells(data, arguments.out)
+    except ValueError as error:
+        raise InputError(arguments.sizing, f"the layout cannot be drawn: {error}")
+    for path in paths:
         print(f"wrote {path}")
     return 0
 
@@ -55,6 +66,10 @@ def parser():
     top = argparse.ArgumentParser(prog="abode", description="Delay-cell array tools for IHP SG13G2")
     top.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
     commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("char", help="characterise the delay cell's parts and fit delay models")
+    char.arguments_of(command)
+    command.set_defaults(run=characterise)
 
     command = commands.add_parser("layout", help="build the GDS of every cell")
     command.add_argument("design", choices=["dca", "ring"])
