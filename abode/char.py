@@ -718,7 +718,7 @@ def report(verdict):
     if verdict["current_ua"] is None:
         print("  mean current: not measured at tt: FAIL")
     else:
-        print(f"  mean current {verdict['current_ua']:.2f} uA against {CURRENT_LIMIT:g} uA (flop clock gates only): "
+        print(f"  mean current {verdict['current_ua']:.2f} uA against {CURRENT_LIMIT:g} uA (the flop as its clock inverters only): "
               f"{'pass' if verdict['current_ok'] else 'FAIL'}")
     if verdict["bow"] is None:
         print("  bow: no complete unit sweep: FAIL")

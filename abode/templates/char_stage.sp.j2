@@ -24,15 +24,12 @@ xn y a sn vss sg13_lv_nmos w={{ inverter2.wn|um }} l={{ inverter2.l|um }} ng={{ 
 xrn sn vss vss rppd w={{ degeneration.w|um }} l={{ degeneration.ln|um }} b=0
 .ends
 
-* flop clock load
+* flop clock load: the flop's two clock inverters, of which co drives the first
 .subckt flopclock co vdd vss
 xp cb co vdd vdd sg13_lv_pmos w={{ flop.wp|um }} l={{ l|um }} ng=1
 xn cb co vss vss sg13_lv_nmos w={{ flop.wn|um }} l={{ l|um }} ng=1
-xp1 vdd co vdd vdd sg13_lv_pmos w=0.6u l={{ l|um }} ng=1
-xp2 vdd co vdd vdd sg13_lv_pmos w=0.6u l={{ l|um }} ng=1
-xn1 vss co vss vss sg13_lv_nmos w=0.3u l={{ l|um }} ng=1
-xn2 vss co vss vss sg13_lv_nmos w=0.3u l={{ l|um }} ng=1
-xn3 vss co vss vss sg13_lv_nmos w=0.3u l={{ l|um }} ng=1
+xpb ck cb vdd vdd sg13_lv_pmos w={{ flop.wp|um }} l={{ l|um }} ng=1
+xnb ck cb vss vss sg13_lv_nmos w={{ flop.wn|um }} l={{ l|um }} ng=1
 .ends
 
 * delay cell
