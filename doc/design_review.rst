@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in "abode-spread architecture" was checked by a design review before any design work, and its findings R1 to R12 are listed in "Design review of the architecture". The later findings S1 to S8 of the same record came from a second review, the first extracted cell, a review of the degenerated restoring stage and an array trial. The tables below give each finding with the test or run in this project that covers it. The project so far has the layout of dca_cell_u16, the onecell and clear benches (benches/onecell.sp and benches/clear.sp) with their post scripts and pytest cases, the cmim_spacing and landed_clear faults, and CI. CI runs both benches on the extracted cell at tt, ss and ff with ``signoff sim`` and then ``signoff run signoff/dca.toml``. Where a finding needs a part that does not exist yet, its row says so.
+The plan in "abode-spread architecture" was checked by a design review before any design work, and its findings R1 to R12 are listed in "Design review of the architecture". The later findings S1 to S8 of the same record came from a second review, the first extracted cell, a review of the degenerated restoring stage and an array trial. The tables below give each finding with the test or run in this project that covers it. The project so far has the peak cell dca_cell_u16 as chosen by the step study (doc/step_study.rst), ``abode char``, the onecell and clear benches (benches/onecell.sp and benches/clear.sp) with their post scripts and pytest cases, the crossing corners in signoff/crossings.toml, the cmim_spacing and landed_clear faults, and CI. CI runs both benches on the extracted cell at tt, ss and ff with ``signoff sim`` and then ``signoff run signoff/dca.toml``. Where a finding needs a part that does not exist yet, its row says "not built yet".
 
 Findings R1 to R12
 ------------------
@@ -19,17 +19,17 @@ Findings R1 to R12
      - A cells bench that probes each cell alone reads its own step minus the slowing caused by the bank of cell n-1 (137 ps at tt). The period jitter reads the own step plus the slowing it causes in cell n+1 (156 ps). The two peak rows then have no common sizing.
      - high
      - The cells bench flips cells whose neighbours hold (pattern 0011) and probes from cell n's input to cell n+1's output. The onecell bench has a driving and a loading cell.
-     - The onecell bench places the peak cell between a driving and a loading cell. No test yet for peak_dd against peak_dd_edges. The cells bench and the modulation bench are not written.
+     - The onecell bench places the peak cell between a driving and a loading cell, and the stage deck of ``abode char`` places the stage between the previous cell's inverter 2 and the next cell's inverter 1 and flop clock. peak_dd against peak_dd_edges: not built yet (cells and modulation benches).
    * - R2
      - Centred at 99 ps at tt, the study's resistor stage reads 141.7 ps at ss, above the 140 ps limit. With real loads its ss/ff spread is 2.03 to 2.07, above the window's factor of 2, and the passives span 1.54 rather than the 1.8 the plan assumed.
      - high
      - The step is characterised between real neighbours, its ss/ff spread is held to 1.85, it is centred at √(step_ss · step_ff) = 99 ps, and the passive share is reported with every sizing. Case 1 of the second review below moves the centring to slow-cold.
-     - No test yet. abode char and the cells bench are not written, so neither the spread study nor the peak_dd rows at ss and ff exist.
+     - The step study reads the spread on the centred, extracted cell: slow-cold/ff 1.817 and ss/ff 1.635 on the rising step, with the passive share at every corner (0.674 to 0.851). ``abode char`` characterises the stage between real neighbours. The peak_dd rows at ss and ff: not built yet (cells bench).
    * - R3
      - At 1.08 V the resistor stage is slower cold than hot (162 ps at -40 °C against 146 ps at 125 °C, ss, wcs), so the locked ss corner is not the slowest case for the step.
      - high
      - The locked ss corner stays the kit's slow library corner. Slow and cold is run as a crossing with every sizing and reported beside the ss/ff spread. A miss there becomes a new corner or is listed.
-     - No run yet. The crossing runs are not done and stay on the pending list. Case 1 below reads slow-cold for one cell only.
+     - ``make crossings`` runs the chosen cell at slow-cold, fast-hot and the two passive crossings (signoff/crossings.toml). Slow-cold is the slowest case, 133.5 ps rising against 120.1 ps at ss, and is kept as a corner there. The crossings of the array: not built yet, so the pending row stays.
    * - R4
      - In a checkerboard the Johnson turn feeds cell 32 its own bit, so cell 32 is never seen in both states and its row passes on a wrong figure.
      - medium
@@ -64,12 +64,12 @@ Findings R1 to R12
      - The resistor was budgeted as 100 ps / (0.69 × 34.7 fF) = 4.2 kΩ, which ignores the transistor share. The study's 0.5 × 6 um rppd is 3.2 kΩ, and a step near 100 ps with real loads needs about 1.4 kΩ.
      - medium
      - The resistor comes from the fitted model with real loads.
-     - No test yet. abode size dca and its tests against a second simulation are not written.
+     - The chosen cell's resistor (25.85 um, about 13.4 kΩ) was centred on the extracted cell, and ``abode char`` fits the step against the resistor between real neighbours. A pytest case compares that fit at a point it was not fitted on with a fresh ngspice run. abode size dca and its test against a second simulation: not built yet.
    * - R11
      - With a fixed switch the step bows up to 0.04 above k/16 at k = 8, more than the 0.03 linearity budget.
      - low
      - The unit count or unit size is trimmed per variant, and the bow is budgeted at 0.03.
-     - No test yet. The cells bench and its profile_error rows are not written.
+     - With the switch at 0.25 um a pair, every unit count from 1 to 8 was extracted and run at tt: the step stays within 0.027 of k/8 of the peak (step study). The profile_error rows: not built yet (cells bench).
    * - R12
      - From ``signoff help spec`` it was read that ``signoff sim`` takes one bench and no seed.
      - rejected
@@ -92,7 +92,7 @@ A second review of the plan raised the case below without simulating it. It was 
    * - 1
      - The plan centres √(step_ss · step_ff) at 99 ps, but slow-cold is slower than ss. Scaling the best studied cell (ss 160, ff 91, slow-cold 174 ps) by 99/120.7 gives slow-cold 143 ps, above the 140 ps limit, while the three locked corners pass. The suggested fix centres √(step_sc · step_ff) at 99 ps and limits the slow-cold/ff spread to 1.92.
      - The cell gives the study's figures. Centred as planned (rl 15.781 um) it reads 144.1 ps at slow-cold, so the case holds, 1 ps worse than its estimate. Centred on slow-cold and ff (rl 15.062 um) it spans 70.9 to 139.0 ps and fits with about 1 ps to spare at each end. Shortening the resistor raises the slow-cold/ff spread from 1.90 to 1.96, because the transistor share of the step does not scale, so the spread must be read at the centred resistor.
-     - Open. The step study that would apply the fix is not built yet. The rule (centre √(step_sc · step_ff) at 99 ps and read the spread on the centred cell) stands in the pending rows of abode char and of the crossing runs until the study applies it.
+     - Closed by the step study, which centres the chosen cell on √(step_sc · step_ff) = 99 ps and reads the spread on the centred, extracted cell (row S1).
 
 The rising step of the cell is given below in ps, at the study's 20 ps print step.
 
@@ -157,12 +157,12 @@ Findings S1 to S8
      - Centring √(step_ss · step_ff) at 99 ps puts the best studied cell at 144.1 ps at slow-cold, above 140 ps, and the slow-cold/ff spread rises as the resistor is shortened.
      - high
      - Centre √(step_slow-cold · step_ff) at 99 ps and read slow-cold/ff on the centred, extracted cell, at 1.92 or less.
-     - Case 1 of the second review above reproduces the failing case. The step study that applies the fix is not built, and it stays on the pending list.
+     - The step study centres √(step_slow-cold · step_ff) at 99.05 ps on the extracted cell and reads slow-cold/ff there: 1.817 rising and 1.804 falling. Every step at tt, ss, ff, slow-cold and fast-hot lies within 73.5 to 136.7 ps.
    * - S2
      - The first extracted 16-unit cell reads 149, 213 and 106 ps at tt, ss and ff (ss/ff 2.02), with 114 ps of base delay added by the wiring.
      - high
      - The step study works on the extracted cell and keeps the slow node and inverter 2's load short.
-     - The onecell bench runs on the extracted cell at tt, ss and ff in CI (``make onecell``). With the repaired flop of S8 it reads dd_ps of 150.75, 215.77 and 106.83 ps (ss/ff 2.02). The slow-cold run is not in CI, and the step study is not built.
+     - The step study worked on the extracted cell. Its layout places inverter 2 beside the flop's clock inverters and the resistors, so the slow node runs only from inverter 2 to the bank, and the flop is clocked through two inverters, so inverter 2 drives one gate of the flop (attempts 2 and 3). ``make onecell`` runs the cell at tt, ss and ff in CI, and ``make crossings`` at slow-cold outside CI.
    * - S3
      - Both rows that blamed signoff came from the configuration. The undrawn ``dca`` with a layout path left an error item in the clean run, so the cmim_spacing catch was not credited, and a configuration of stretch rows alone (the ring's) measured no binding row.
      - medium
@@ -172,17 +172,17 @@ Findings S1 to S8
      - With a fixed 2 um switch the step of a small bank falls up to 0.088 of the peak below k/8.
      - high
      - Switch width 0.25 um a pair, and half units or a trimmed resistor for the odd levels.
-     - No test yet. abode size dca and its per-variant onecell runs are not written.
+     - The switch is 0.25 um a pair, and the bank generator lets the wiring of the switched plate grow with the bank. Extracted cells of 1 to 8 units stay within 0.027 of k/8 at tt (step study). Half units or a trimmed resistor for the odd levels, and the per-variant runs of abode size dca: not built yet.
    * - S5
      - The 32-cell chain takes 13.7 to 22.6 ns, so a modulation bench with en low for two periods sees no settled output edge, and a 5-period cells bench ends too early at ss.
      - high
      - Benches are sized by output edges and find the first modulated edge from the data.
-     - No test yet. The cells and modulation benches are not written.
+     - The chosen cell's delay with Q = 0 is 562 ps at tt and 803 ps at slow-cold (step study), so 32 cells take about 18.0 and 25.7 ns. The cells and modulation benches: not built yet.
    * - S6
      - The degenerated stage's falling delay is 39.4 ps longer than its rising delay at tt, which gives 62.6 % output duty over 32 cells.
      - medium
      - Balance inverter 2's rising and falling delays at tt in the step study.
-     - No test yet. The onecell bench prints dd_fall_ps beside dd_ps, but the step study and the duty row of the modulation bench are not built.
+     - The onecell bench prints skew_ps, the cell's falling delay minus its rising delay. The chosen cell reads +0.17 ps at tt (50.1 % over 32 cells) and -7.96 to +0.47 ps over the other corners (47.5 % to 50.2 %). The duty row of the modulation bench: not built yet.
    * - S7
      - The first edge after a clock stop is 42.5 ps slow per cell.
      - low
@@ -191,7 +191,7 @@ Findings S1 to S8
    * - S8
      - Released while ``co`` is high, the flop's clear left q = 1 with d = 0. The slave was transparent and took mb, which the master's NOR had forced to 0, so q = NOR(0, 0) = 1 once clr fell.
      - high
-     - The master's feedback is a NOR of mb and clr, clocked like the feedback inverter it replaces, and an inverter drives mb from m. A high clr forces m to 0 and mb to 1 whenever the master holds, and the slave's NOR forces q to 0 in either phase. While co is low the master is transparent and mb follows d, as in normal operation. The change keeps the cell's nets and its footprint of 34.88 × 12.35 um, and adds one transistor (23 in the flop).
+     - The master's feedback is a NOR of mb and clr, clocked like the feedback inverter it replaces, and an inverter drives mb from m. A high clr forces m to 0 and mb to 1 whenever the master holds, and the slave's NOR forces q to 0 in either phase. While co is low the master is transparent and mb follows d, as in normal operation. The step study later clocked the flop through a second clock inverter (ck), so it has 25 transistors.
      - The clear bench releases clr in the middle of a high phase and of a low phase of the cell output, on the extracted cell at tt, ss and ff (``make clear`` in CI). Its post script fails the run when q rises above 10 % of the supply before the next load edge, and checks that q loads a 1 afterwards. The landed_clear fault puts the landed master back, and ``signoff run`` credits it only when the bench fails.
 
 The clear bench gave the figures below on the extracted cell. The repaired cell's figures are from ``make clear`` in CI, and the landed master's from the same command on a copy with tests/faults/landed_clear.patch applied, whose post script stops at the first chain that fails. Its q_max figures were read from the run logs.

@@ -35,11 +35,12 @@ failing item is listed in signoff/pending, which CI prints. No release is cut wh
 | abode/ | the package: command line, kit, sizing file, schematic rendering, layout primitives and cell generators |
 | abode/templates/ | jinja2 templates of the xschem schematics and symbols |
 | design/dca.json | the sizes that the schematic template and the layout generator both read |
+| design/char/ | the characterisation data and fits that `abode char` writes |
 | xschem/ | generated schematics and symbols, and the project's xschemrc |
 | benches/ | the signoff benches and their post scripts |
-| signoff/ | dca.toml (the delay cell, the array and the ring), the locked limits and the pending list |
+| signoff/ | dca.toml (the delay cell, the array and the ring), crossings.toml (the crossing corners of the step study), the locked limits and the pending list |
 | tests/ | pytest cases, and faults/ for the planted faults |
-| doc/ | the design review table |
+| doc/ | the design review table and the step study |
 
 ## Commands
 
@@ -48,23 +49,29 @@ failing item is listed in signoff/pending, which CI prints. No release is cut wh
 | abode layout dca | writes the GDS of every delay cell variant in design/dca.json to build/gds |
 | abode schematic | renders the xschem schematics and symbols into xschem/ (add `--folder build/xschem --netlist build/netlist` to netlist them, as make does) |
 | abode signoff dca | runs `signoff run signoff/dca.toml` |
+| abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage between real neighbours, fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit |
 | make onecell | runs the onecell bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
 | make clear | runs the clear bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
+| make crossings | runs the onecell bench on the extracted peak cell at slow-cold, fast-hot and the two passive crossings (outside CI) |
+| make char | the full characterisation with the Monte Carlo (outside CI, about 8 minutes on 5 cores) |
 
-`abode char`, `abode size`, `abode bench`, `abode spectrum` and `abode views` are not written yet. They exit
-with a message that says so.
+`abode size`, `abode bench`, `abode spectrum` and `abode views` are not written yet. They exit with a message
+that says so.
 
 Every command takes `--kit`, which accepts only `ihp-sg13g2`. A missing or garbled input stops a command
 with a message that names the file and line.
 
 ## The delay cell
 
-`dca_cell_u16` is the peak cell of the array. Inverter 1 drives a series rppd resistor into the slow node,
-where a bank of 16 cap_cmim units reaches vss through an NMOS switch gated by the cell's state bit. Inverter
-2 restores the edge, and a static master-slave flop with an asynchronous clear, clocked by the cell output,
-holds the state bit. In the master, an inverter drives mb from m and a NOR of mb and clr feeds m back while
-co is high. In the slave, a NOR of sl and clr drives q. A high clr therefore forces m to 0 and mb to 1 while
-the master holds, and q to 0 in either phase, so the cleared state holds when clr falls in either phase of co.
+`dca_cell_u16` is the peak cell of the array, chosen by the step study (doc/step_study.rst). Inverter 1
+drives a series rppd resistor, drawn in three upright segments, into the slow node `s`. A bank of 8 units, each
+a pair of cap_cmim in series, reaches vss from `s` through an NMOS switch gated by the cell's state bit. The
+switch is 0.25 um wide for each unit. Inverter 2 restores the edge, with an rppd in the source of each of its
+devices. A static master-slave flop with an asynchronous clear holds the state bit. It is clocked from the
+cell output through two small inverters (ckb and ck), so that the output drives one gate of the flop. In the
+master, an inverter drives mb from m and a NOR of mb and clr feeds m back while ck is high. In the slave, a NOR
+of sl and clr drives q. A high clr therefore forces m to 0 and mb to 1 while the master holds, and q to 0 in
+either phase, so the cleared state holds when clr falls in either phase of co.
 
 | port | function |
 |---|---|
@@ -79,12 +86,16 @@ The onecell bench (benches/onecell.sp) places the cell between a driving and a l
 same kind, discards one warm-up period, loads the flop with 0 and then with 1, and prints dd_ps, the change
 of the delay from the cell's input to the loading cell's output. Its post script voids a run when an edge
 is missing or when the Q = 0 delay moves by more than 1 ps over the two edges after the warm-up. It also
-prints dd_slow_ps, the same step read at the slow node's 50 % crossing, and passive_share, their ratio.
-The schematic run of this bench at tt prints "WARNING: V(i2,c) voltage is greater than specified by vmax"
-once, for the series rppd of the bench's fourth cell, between its terminal on the slow node and its body on vss.
-It is harmless, because it comes from one Newton iterate of a gmin step that ngspice rejects during the
-operating point (4.95e10 V against the model's default vmax of 9.9e9 V), while the accepted solution of that
-run puts at most 1.24 V across the pair.
+prints dd_fall_ps for the falling edge, dd_slow_ps (the step read at the slow node's 50 % crossing),
+passive_share (their ratio), skew_ps (the cell's falling delay minus its rising delay with Q = 0), and the
+current that the peak cell draws from its own supply with Q = 0, with Q = 1 and their mean (current_ua).
+
+Most runs of this bench print "WARNING: V(i1,c) voltage is greater than specified by vmax" and the same for
+i2, for some rppd devices. Every such line lies between ngspice's "Starting dynamic gmin stepping" and
+"Dynamic gmin stepping completed", so it comes from a Newton iterate of the operating-point search, and none
+is printed during the transient. An earlier cell's run was traced to one rejected iterate of a gmin step
+(4.95e10 V against the model's default vmax of 9.9e9 V), while its accepted solution put at most 1.24 V
+across the pair.
 
 The clear bench (benches/clear.sp) drives two chains of a driving cell, the cell and a loading cell from one
 clock. Chain a releases clr in the middle of a high phase of the cell's output and chain b in the middle of a
@@ -98,4 +109,4 @@ clock-to-q delays. The landed_clear fault puts the earlier master back, a NOR of
 through `signoff sim`.
 
 The layout generator takes the unit count from the sizing file, so a variant with fewer units needs only
-a new entry under `cells`.
+a new entry under `cells`. Every variant of 1 to 8 units has the footprint of the peak cell.
