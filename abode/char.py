@@ -11,15 +11,14 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 from scipy.optimize import curve_fit
 
 from . import kit, sizing
-from .errors import InputError
+from .errors import InputError, line_of, read_json
+from .schematic import template
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = Path(__file__).resolve().parent / "templates"
 OUT = ROOT / "design" / "char"
 
 # rppd sheet at typ, kilo-ohms
@@ -173,22 +172,6 @@ def describe(point, centre):
 
 # Decks
 
-def micrometre(value):
-    return f"{float(value):.6g}u"
-
-
-def _environment():
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-        trim_blocks=True,
-        lstrip_blocks=True,
-    )
-    environment.filters["um"] = micrometre
-    return environment
-
-
 def stage_deck(data, point, condition, q, seed=None, title=""):
     """The stage deck of one point; a seed selects the mismatch libraries."""
     scale = point.get("scale", 1.0)
@@ -214,7 +197,7 @@ def stage_deck(data, point, condition, q, seed=None, title=""):
         "switch": {"w": width * scale, "l": data["l"] * scale, "fingers": fingers},
         "flop": data["flop"],
     }
-    return _environment().get_template("char_stage.sp.j2").render(context)
+    return template("char_stage.sp.j2").render(context)
 
 
 def inverter_deck(data, point, condition, title=""):
@@ -230,7 +213,7 @@ def inverter_deck(data, point, condition, title=""):
                    "fingers": data["inverter2"]["fingers_n"]},
         "point": point,
     }
-    return _environment().get_template("char_inverter.sp.j2").render(context)
+    return template("char_inverter.sp.j2").render(context)
 
 
 # Runs
@@ -498,25 +481,11 @@ FITS = {
 }
 
 
-def _line_of(text, key):
-    for number, line in enumerate(text.splitlines(), 1):
-        if f'"{key}"' in line:
-            return number
-    return None
-
-
 def read(path, kind):
     """Read a characterisation file back; stops on a missing, garbled or incomplete one."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(path, f"cannot read the characterisation file ({error.strerror})")
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise InputError(path, f"garbled JSON: {error.msg}", error.lineno)
-    if not isinstance(data, dict) or not data:
+    data, text = read_json(path, "characterisation file")
+    if not data:
         raise InputError(path, "the characterisation file must hold one JSON object", 1)
     if next(iter(data)) != "note":
         raise InputError(path, "the first key must be 'note'", 1)
@@ -527,14 +496,14 @@ def read(path, kind):
         pelgrom = data["pelgrom"]
         for edge in ("rise", "fall"):
             if not isinstance(pelgrom, dict) or not isinstance(pelgrom.get(edge), dict) or "a_um" not in pelgrom[edge]:
-                raise InputError(path, f"no Pelgrom fit of the {edge} step", _line_of(text, "pelgrom"))
+                raise InputError(path, f"no Pelgrom fit of the {edge} step", line_of(text, "pelgrom"))
         return data
 
     # Conditions and their fits
     if not isinstance(data["conditions"], dict) or not data["conditions"]:
-        raise InputError(path, "no condition", _line_of(text, "conditions"))
+        raise InputError(path, "no condition", line_of(text, "conditions"))
     for name, condition in data["conditions"].items():
-        line = _line_of(text, name)
+        line = line_of(text, name)
         if not isinstance(condition, dict):
             raise InputError(path, f"condition '{name}' must be an object", line)
         for key in CONDITION_KEYS:

@@ -22,7 +22,7 @@ def micrometre(value):
     return f"{text[:-2] if text.endswith('.0') else text}u"
 
 
-def _template(name):
+def template(name):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
@@ -54,11 +54,11 @@ def _context(sizing, name):
 
 
 def render(sizing, name):
-    return _template("dca_cell.sch.j2").render(_context(sizing, name))
+    return template("dca_cell.sch.j2").render(_context(sizing, name))
 
 
 def render_symbol(sizing, name):
-    return _template("dca_cell.sym.j2").render(_context(sizing, name))
+    return template("dca_cell.sym.j2").render(_context(sizing, name))
 
 
 def write(sizing, name, folder=Path("xschem")):

@@ -1,11 +1,10 @@
 # Sizing file
 
-import json
 import math
 from pathlib import Path
 
 from . import kit
-from .errors import InputError
+from .errors import InputError, line_of, read_json
 
 DEFAULT = Path(__file__).resolve().parent.parent / "design" / "dca.json"
 
@@ -22,36 +21,20 @@ REQUIRED = {
 }
 
 
-def _line_of(text, key):
-    for number, line in enumerate(text.splitlines(), 1):
-        if f'"{key}"' in line:
-            return number
-    return None
-
-
 def load(path=DEFAULT):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(path, f"cannot read the sizing file ({error.strerror})")
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise InputError(path, f"garbled JSON: {error.msg}", error.lineno)
-    if not isinstance(data, dict):
-        raise InputError(path, "the sizing file must hold one JSON object", 1)
-    kit.check(data.get("kit", ""), f"{path}:{_line_of(text, 'kit') or 1}")
+    data, text = read_json(path, "sizing file")
+    kit.check(data.get("kit", ""), f"{path}:{line_of(text, 'kit') or 1}")
     for group, keys in REQUIRED.items():
         if group not in data:
             raise InputError(path, f"missing '{group}'")
         for key in keys:
             if key not in data[group]:
-                raise InputError(path, f"missing '{group}.{key}'", _line_of(text, group))
+                raise InputError(path, f"missing '{group}.{key}'", line_of(text, group))
     for name, cell in data["cells"].items():
         units = cell.get("units")
         if not isinstance(units, int) or not 1 <= units <= 16:
-            raise InputError(path, f"cell {name} needs a unit count from 1 to 16", _line_of(text, name))
+            raise InputError(path, f"cell {name} needs a unit count from 1 to 16", line_of(text, name))
     return data
 
 
