@@ -73,7 +73,8 @@ def run(tool, figures, arguments):
     else:
         print(f"{tool}: give the run's log, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
-    print(f"reading {path}")
+    # Flush now, so that an error stays the last line that signoff quotes
+    print(f"reading {path}", flush=True)
     try:
         values = figures(path)
     except PostError as error:

@@ -1,6 +1,9 @@
 # Onecell bench and post script
 
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -108,3 +111,14 @@ def test_slow_node_missing_fails(tmp_path, post):
     code, _, err = post(onecell_post, path)
     assert code == 1
     assert "no value for s_fall_3" in err
+
+
+def test_error_is_the_last_line_without_unbuffered_output():
+    path = CASES / "settle_1p01.log"
+    print(f"onecell_post {path.name} with stdout and stderr in one pipe")
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONUNBUFFERED"}
+    done = subprocess.run([sys.executable, str(POST), str(path)], stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, env=environment)
+    print(done.stdout)
+    assert done.returncode == 1
+    assert done.stdout.strip().splitlines()[-1].startswith("onecell_post: ")
