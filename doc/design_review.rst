@@ -54,7 +54,7 @@ Findings R1 to R12
      - After the operating point the lower plate of an off bank sits at 0 V, and the first edge drives it below ground through the switch. That edge is 24 % slow at tt (111 ps against 88 ps), so cells that start at Q = 0 read a quarter low.
      - high
      - Every bench discards one warm-up period, and its post script voids the run unless the Q = 0 delay agrees within 1 ps on two edges. The datasheet states how the first period after a clock stop behaves.
-     - The onecell post script voids a run when the Q = 0 delay differs by more than 1 ps on the two edges after the warm-up period, with pytest cases just inside and just past 1 ps in tests/test_onecell.py. On the extracted cell with the repaired flop the two edges differ by 0.12, 0.35 and 0.06 ps at tt, ss and ff (``make onecell`` in CI). The datasheet is not written yet.
+     - The onecell post script voids a run when the Q = 0 delay differs by more than 1 ps on the two edges after the warm-up period, with pytest cases just inside and just past 1 ps in tests/test_onecell.py. On the extracted cell of the step study the two edges differ by 0.13, 0.27 and 0.08 ps at tt, ss and ff (``make onecell`` in .ci/run on commit 55cdf85). The datasheet is not written yet.
    * - R9
      - Under a layout fault signoff reaches only nets labelled in the top cell, so ``.ic`` on nodes inside cells is dropped. With q16_wire_cut, cell 16's floating ``d`` settles near 0.6·VDD and loads one fixed value, which a one-shift bench cannot tell from a working cell.
      - medium
@@ -194,7 +194,7 @@ Findings S1 to S8
      - The master's feedback is a NOR of mb and clr, clocked like the feedback inverter it replaces, and an inverter drives mb from m. A high clr forces m to 0 and mb to 1 whenever the master holds, and the slave's NOR forces q to 0 in either phase. While co is low the master is transparent and mb follows d, as in normal operation. The step study later clocked the flop through a second clock inverter (ck), so it has 25 transistors.
      - The clear bench releases clr in the middle of a high phase and of a low phase of the cell output, on the extracted cell at tt, ss and ff (``make clear`` in CI). Its post script fails the run when q rises above 10 % of the supply before the next load edge, and checks that q loads a 1 afterwards. The landed_clear fault puts the landed master back, and ``signoff run`` credits it only when the bench fails.
 
-The clear bench gave the figures below on the extracted cell. The repaired cell's figures are from ``make clear`` in CI, and the landed master's from the same command on a copy with tests/faults/landed_clear.patch applied, whose post script stops at the first chain that fails. Its q_max figures were read from the run logs.
+The clear bench gave the figures below on the extracted cell of the step study. The repaired cell's figures are from ``make clear`` in .ci/run on a clean clone of commit 55cdf85, and the landed master's from ``make clear`` on a clone of commit 392ee62 with tests/faults/landed_clear.patch applied. That post script stops at the first chain that fails, so the landed master released while co is low was not read.
 
 .. list-table::
    :header-rows: 1
@@ -205,18 +205,14 @@ The clear bench gave the figures below on the extracted cell. The repaired cell'
      - ss
      - ff
    * - repaired, released while co is high
-     - 41.3 mV
-     - 42.1 mV
-     - 41.0 mV
+     - 33.95 mV
+     - 41.23 mV
+     - 29.64 mV
    * - repaired, released while co is low
-     - 41.3 mV
-     - 42.0 mV
-     - 41.0 mV
+     - 33.96 mV
+     - 41.23 mV
+     - 29.64 mV
    * - landed master, released while co is high
-     - 1.213 V
-     - 1.093 V
-     - 1.332 V
-   * - landed master, released while co is low
-     - 39.8 mV
-     - 42.1 mV
-     - 41.2 mV
+     - 1.280 V
+     - 1.158 V
+     - 1.399 V

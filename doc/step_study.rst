@@ -129,7 +129,7 @@ The passive share is the step read where the cell's slow node crosses half the s
 
 The falling step is 3 to 4 % longer than the rising step at every corner, so the greatest step is the falling one at slow-cold. It sits 0.4 % inside the 2 % margin.
 
-The tt, ss and ff rows came from ``make onecell`` in CI on commit CI_COMMIT, and the other four from ``make crossings`` on commit c0bb269.
+The tt, ss and ff rows came from ``make onecell`` in a run of .ci/run on a clean clone of commit 55cdf85, and the other four from ``make crossings`` on commit c0bb269.
 
 Bow against the unit count
 --------------------------
