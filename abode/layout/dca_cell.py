@@ -237,6 +237,7 @@ def build(sizing, name):
     right = snap(logic_end + 0.1)
 
     # Series segments in a meander, slow node at the last segment
+    via(drawing, "metal1", "metal2", *heads[0][1])
     riser(heads[0][1][0], "a", heads[0][1][1])
     for index in range(segments - 1):
         end = 0 if index % 2 == 0 else 1
@@ -246,7 +247,6 @@ def build(sizing, name):
     slow_head = heads[segments - 1][free]
     via(drawing, "metal1", "metal2", *slow_head)
     riser(slow_head[0], "s", slow_head[1])
-    via(drawing, "metal1", "metal2", *heads[0][1])
 
     # Source resistors of inverter 2, from their rails
     (p_low, p_high), (n_low, n_high) = heads[segments], heads[segments + 1]
@@ -261,18 +261,17 @@ def build(sizing, name):
     width = pair_bank_width(unit["w"], BANK_COLUMNS)
     half = pair_bank_height(unit["l"]) / 2
     middle = min(max(track_y["s"], half), top - half)
-    landing_s, (bar_x, _), bank_right = pair_bank(
+    landing_s, landing_b = pair_bank(
         drawing, snap(right - RULE["tm1_space"] / 2 - width), snap(middle), units, unit["w"], unit["l"], BANK_COLUMNS,
         track_y["b"])
     reach = RULE["topvia"] / 2 + RULE["tm1_topvia"]
     reach_s = unit["l"] + RULE["mim_m5"] + RULE["mim_m5_space"] / 2 + RULE["tm1_mim"]
     if abs(track_y["s"] - middle) > reach_s - reach:
         raise ValueError("the slow node's track does not meet its strip of the bank")
-    via_stack(drawing, snap(landing_s[0]), track_y["s"], "metal3", "topmetal1")
-    riser(snap(landing_s[0]), "s", track_y["s"])
-    via_stack(drawing, snap(bar_x), track_y["b"], "metal3", "topmetal1")
-    riser(snap(bar_x), "b", track_y["b"])
-    stacked = (snap(landing_s[0]), snap(bar_x))
+    stacked = (snap(landing_s), snap(landing_b))
+    for x, net in zip(stacked, ("s", "b")):
+        via_stack(drawing, x, track_y[net], "metal3", "topmetal1")
+        riser(x, net, track_y[net])
 
     # Risers and tracks
     spans = {}

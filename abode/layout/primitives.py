@@ -293,8 +293,8 @@ def pair_bank(drawing, x0, middle, units, width, height, columns, b_track):
     Pairs fill the columns from the bar leftwards, both rows of a column in
     turn, and the switched plate covers only the pairs drawn, so that its
     wiring grows with the unit count. The bar reaches the switched plate's track at
-    b_track. Returns the landing of the slow node (left of the islands), the
-    landing of the switched plate and the bar's right edge.
+    b_track. Returns the x of the slow node's landing, left of the islands,
+    and of the switched plate's landing on the bar.
     """
     margin = RULE["mim_m5"]
     space = RULE["mim_m5_space"]
@@ -348,4 +348,4 @@ def pair_bank(drawing, x0, middle, units, width, height, columns, b_track):
     if span[0] < rows[0][1] - over_b or span[1] > rows[1][1] + over_b:
         raise ValueError("the switched plate's track lies outside the bank")
     drawing.box("topmetal1", bar_x0, span[0], bar_x1, span[1])
-    return (landing_x, middle), ((bar_x0 + bar_x1) / 2, b_track), bar_x1
+    return landing_x, (bar_x0 + bar_x1) / 2
