@@ -292,8 +292,8 @@ def pair_bank(drawing, x0, middle, units, width, height, columns, b_track):
     under TopMetal1 strips that a bar on the right joins, the switched plate.
     Pairs fill the columns from the bar leftwards, both rows of a column in
     turn, and the switched plate covers only the pairs drawn, so that its
-    wiring grows with the unit count. The bar reaches the switched plate's track at
-    b_track. Returns the x of the slow node's landing, left of the islands,
+    wiring grows with the unit count. The bar reaches the switched plate's
+    track at b_track. Returns the x of the slow node's landing, left of the islands,
     and of the switched plate's landing on the bar.
     """
     margin = RULE["mim_m5"]
@@ -319,11 +319,10 @@ def pair_bank(drawing, x0, middle, units, width, height, columns, b_track):
     leftmost = {}
     for number in range(units):
         column, row = divmod(number, 2)
-        column = columns - 1 - column
-        leftmost[row] = first + column * pitch
+        left = first + (columns - 1 - column) * pitch
+        leftmost[row] = left
         near, far = rows[row]
         sign = 1 if row else -1
-        left = first + column * pitch
         low, high = sorted((near, far))
         drawing.box("metal5", left - margin, low - margin, left + width + margin, high + margin)
         for edge in (near, far - sign * height):
