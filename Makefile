@@ -4,7 +4,10 @@ PYTHON ?= python3
 ABODE = $(PYTHON) -m abode.cli
 CONFIGS = signoff/dca.toml
 
-.PHONY: all netlist gds signoff onecell clear crossings char test clean
+VARIANTS = $(shell seq -f 'u%02g' 1 16)
+VARIANT_DECKS = $(VARIANTS:%=build/bench/onecell_%.sp)
+
+.PHONY: all netlist gds signoff onecell clear crossings variants variants_cold sizing char test clean
 
 all: netlist gds signoff
 
@@ -32,6 +35,24 @@ clear: netlist gds
 crossings: netlist gds
 	signoff sim signoff/crossings.toml onecell --corner slow_cold,fast_hot,ss_bcs,ff_wcs --out build/sim/crossings
 
+# The onecell bench on every variant, between neighbours of its own kind
+build/bench/onecell_%.sp: benches/onecell.sp
+	mkdir -p build/bench
+	sed 's/dca_cell_u16/dca_cell_$*/g' $< > $@
+
+variants: netlist gds $(VARIANT_DECKS)
+	signoff sim signoff/variants.toml $(VARIANTS:%=onecell_%) --corner tt,ss,ff --out build/sim/variants
+	$(ABODE) profile build/sim/variants --corners tt,ss,ff --plot build/sim/variants/profile.png
+
+# The same at slow-cold, run outside CI
+variants_cold: netlist gds $(VARIANT_DECKS)
+	signoff sim signoff/variants.toml $(VARIANTS:%=onecell_%) --corner slow_cold --out build/sim/variants_cold
+	$(ABODE) profile build/sim/variants_cold --corners slow_cold
+
+# The variants' sizes, schematics and netlists from the characterisation; it rewrites design/dca.json and xschem
+sizing: | $(HOME)/.xschem
+	$(ABODE) size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle
+
 # The full characterisation, run outside CI; it rewrites design/char
 char:
 	$(ABODE) char --corners tt,ss,ff,sf,fs,sc,fh --vdd 1.08,1.2,1.32 --samples 30 --seed 11
@@ -42,6 +63,7 @@ test: netlist gds
 	@status=0; \
 	$(MAKE) --no-print-directory onecell || status=1; \
 	$(MAKE) --no-print-directory clear || status=1; \
+	$(MAKE) --no-print-directory variants || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -5,11 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import char, kit, sizing
+from . import char, kit, profile, size, sizing
 from .errors import InputError
 
 UNBUILT = {
-    "size": "abode size is not written yet: design/dca.json holds first-cut sizes written by hand",
     "bench": "abode bench is not written yet: run signoff sim signoff/dca.toml onecell --schematic",
     "spectrum": "abode spectrum is not written yet: it comes with the modulation bench",
     "views": "abode views is not written yet: LEF, Verilog-A and the datasheet come after the array",
@@ -21,6 +20,17 @@ def characterise(arguments):
         return char.main(arguments)
     except char.RunFailed as error:
         print(f"abode: {error}", file=sys.stderr)
+        return 1
+
+
+def solve(arguments):
+    if arguments.design == "ring":
+        print("abode: abode size ring is not written yet: the ring comes after the array", file=sys.stderr)
+        return 3
+    try:
+        return size.main(arguments)
+    except size.SizingFailed as error:
+        print(f"abode: {error}; nothing was written", file=sys.stderr)
         return 1
 
 
@@ -42,10 +52,10 @@ def layout(arguments):
 def schematic(arguments):
     data = sizing.load(arguments.sizing)
     from . import schematic as drawn
-    for name in data["cells"]:
-        for path in drawn.write(data, name, Path(arguments.folder)):
-            print(f"wrote {path}")
-        if arguments.netlist:
+    for path in drawn.write_all(data, Path(arguments.folder)):
+        print(f"wrote {path}")
+    if arguments.netlist:
+        for name in data["cells"]:
             print(f"wrote {drawn.netlist(Path(arguments.folder) / f'{name}.sch', Path(arguments.netlist))}")
     return 0
 
@@ -70,6 +80,14 @@ def parser():
     command = commands.add_parser("char", help="characterise the delay cell's parts and fit delay models")
     char.arguments_of(command)
     command.set_defaults(run=characterise)
+
+    command = commands.add_parser("size", help="solve every variant's units, switch and resistor for the profile")
+    size.arguments_of(command)
+    command.set_defaults(run=solve)
+
+    command = commands.add_parser("profile", help="the measured profile of the variants' onecell runs")
+    profile.arguments_of(command)
+    command.set_defaults(run=profile.main)
 
     command = commands.add_parser("layout", help="build the GDS of every cell")
     command.add_argument("design", choices=["dca", "ring"])

@@ -15,10 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 RCFILE = ROOT / "xschem" / "xschemrc"
 PORTS = ("ci", "co", "d", "q", "clr", "vdd", "vss")
+FLOP = "dca_flop"
+FLOP_PORTS = ("clk", "d", "clr", "q", "vdd", "vss")
 
 
 def micrometre(value):
-    text = repr(float(value))
+    text = repr(round(float(value), 4))
     return f"{text[:-2] if text.endswith('.0') else text}u"
 
 
@@ -31,15 +33,33 @@ def template(name):
         lstrip_blocks=True,
     )
     environment.filters["um"] = micrometre
+    environment.filters["kilohm"] = kilohm
     return environment.get_template(name)
+
+
+def kilohm(size):
+    """The rppd's nominal resistance by the kit symbol's own expression with b = 0, for its value text."""
+    w, l = (value * 1e-6 for value in size)
+    return f"{(70e-6 / w + 260.0 * l / (w + 6e-9)) / 1e3:.3g}k"
+
+
+def source_of(sizing):
+    """The sizing file's path as the generated notes name it."""
+    path = Path(sizing.get("source", "design/dca.json"))
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return path.name
 
 
 def _context(sizing, name):
     units = sizing_file.cell(sizing, name).get("units")
     if not isinstance(units, int) or isinstance(units, bool) or not 1 <= units <= 16:
-        raise InputError("design/dca.json", f"cell {name} needs a unit count from 1 to 16, not {units!r}")
+        raise InputError(source_of(sizing), f"cell {name} needs a unit count from 1 to 16, not {units!r}")
+    sizing = sizing_file.variant(sizing, name)
     width, fingers = sizing_file.switch(sizing, units)
     return {
+        "source": source_of(sizing),
         "name": name,
         "units": units,
         "l": sizing["l"],
@@ -61,14 +81,37 @@ def render_symbol(sizing, name):
     return template("dca_cell.sym.j2").render(_context(sizing, name))
 
 
-def write(sizing, name, folder=Path("xschem")):
+def render_flop(sizing):
+    context = {"source": source_of(sizing), "l": sizing["l"], **sizing["flop"]}
+    return template("dca_flop.sch.j2").render(context), template("dca_flop.sym.j2").render(context)
+
+
+def write_flop(sizing, folder=Path("xschem")):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    paths = [folder / f"{FLOP}.sch", folder / f"{FLOP}.sym"]
+    for path, text in zip(paths, render_flop(sizing)):
+        path.write_text(text)
+    return paths
+
+
+def write(sizing, name, folder=Path("xschem")):
+    """The schematic and symbol of one variant, with the flop that it places."""
+    folder = Path(folder)
+    paths = write_flop(sizing, folder)
     schematic = folder / f"{name}.sch"
     symbol = folder / f"{name}.sym"
     schematic.write_text(render(sizing, name))
     symbol.write_text(render_symbol(sizing, name))
-    return [schematic, symbol]
+    return paths + [schematic, symbol]
+
+
+def write_all(sizing, folder=Path("xschem")):
+    """The flop and every variant of the sizing file."""
+    written = write_flop(sizing, folder)
+    for name in sizing["cells"]:
+        written += write(sizing, name, folder)[2:]
+    return written
 
 
 def netlist(schematic_path, out_folder):
@@ -121,4 +164,7 @@ def netlist(schematic_path, out_folder):
         raise InputError(schematic_path, f"xschem wrote no .subckt {name} ... .ends")
     if tuple(header.group(1).split()) != PORTS:
         raise InputError(schematic_path, f"the ports are {header.group(1).strip()}, not {' '.join(PORTS)}")
+    flop = re.search(rf"^\.subckt {FLOP}\b(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if flop is not None and tuple(flop.group(1).split()) != FLOP_PORTS:
+        raise InputError(schematic_path, f"the flop's ports are {flop.group(1).strip()}, not {' '.join(FLOP_PORTS)}")
     return target

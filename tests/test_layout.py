@@ -171,7 +171,7 @@ def test_switch_scales_with_the_unit_count(units):
     data, name = variant(units)
     width, fingers = sizing.switch(data, units)
     print(f"{units} pairs: switch {width} um in {fingers} fingers")
-    assert width == pytest.approx(units * data["switch"]["w_per_unit"])
+    assert width == pytest.approx(max(units * data["switch"]["w_per_unit"], data["switch"]["w_min"]))
     assert fingers == max(1, math.ceil(width / data["switch"]["finger_w"] - 1e-9))
     _, finger_w, columns = dca_cell.groups(data, units)[-1]
     gates = [bottom for top, bottom in columns if bottom[0] == "g"]
@@ -181,7 +181,7 @@ def test_switch_scales_with_the_unit_count(units):
 
 def test_switch_figures_of_the_design():
     data = sizing.load()
-    for units, figures in ((1, (0.25, 1)), (4, (1.0, 1)), (5, (1.25, 2)), (6, (1.5, 2)), (8, (2.0, 2))):
+    for units, figures in ((1, (0.3, 1)), (2, (0.5, 1)), (4, (1.0, 1)), (5, (1.25, 2)), (6, (1.5, 2)), (8, (2.0, 2))):
         print(f"{units} pairs: switch {figures[0]} um in {figures[1]} fingers")
         assert sizing.switch(data, units) == figures
 
@@ -230,6 +230,29 @@ def test_resistor_too_long_for_the_cell_is_refused(segments):
     data["resistor"]["segments"] = segments
     with pytest.raises(ValueError, match="does not fit the cell"):
         dca_cell.build(data, name)
+
+
+def test_longest_resistor_keeps_metal1_space_to_the_rails():
+    data, name = variant(8)
+    longest = dca_cell.longest_resistor(data, 8)
+    print(f"series resistor of {longest - 0.015:.3f} um, the longest the cell holds")
+    data["resistor"]["l"] = longest - 0.015
+    drawing = dca_cell.build(data, name)
+    assert shapes(drawing, "metal1").space_check(nm(RULE["m1_space"])).count() == 0
+    data["resistor"]["l"] = longest + 0.03
+    with pytest.raises(ValueError, match="does not fit the cell"):
+        dca_cell.build(data, name)
+
+
+def test_variant_resistor_comes_from_its_own_entry():
+    data, name = variant(3)
+    data["cells"][name]["resistor_l"] = 21.81
+    drawing = dca_cell.build(data, name)
+    series = [box.bbox() for box in shapes(drawing, "polyres").each() if box.bbox().width() == nm(data["resistor"]["w"])]
+    lengths = sorted(box.height() for box in series)
+    print(f"bodies {lengths} nm; the shared sizes hold {data['resistor']['l']} um")
+    assert len(series) == data["resistor"]["segments"] + 2
+    assert sum(abs(length - nm(21.81 / 3)) <= 5 for length in lengths) == data["resistor"]["segments"]
 
 
 @pytest.mark.parametrize("segments", [3, 4, 5])

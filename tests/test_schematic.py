@@ -31,7 +31,7 @@ FLOP = [
 ]
 
 # Keys whose absence must be named
-DROPPED_KEYS = [("switch", "w_per_unit"), ("switch", "finger_w"), ("resistor", "segments"),
+DROPPED_KEYS = [("switch", "w_per_unit"), ("switch", "finger_w"), ("switch", "w_min"), ("resistor", "segments"),
             ("degeneration", "w"), ("degeneration", "ln"), ("degeneration", "lp")]
 
 
@@ -51,7 +51,7 @@ def expected(data, name):
     inverter1, inverter2, flop = data["inverter1"], data["inverter2"], data["flop"]
     resistor, sources, unit = data["resistor"], data["degeneration"], data["unit"]
     units = data["cells"][name]["units"]
-    switch_w = round(units * data["switch"]["w_per_unit"], 6)
+    switch_w = max(round(units * data["switch"]["w_per_unit"], 6), data["switch"]["w_min"])
     switch_fingers = max(1, math.ceil(switch_w / data["switch"]["finger_w"] - 1e-9))
     devices = {
         "XMN1": (("a", "ci", "vss", "vss"), "sg13_lv_nmos", {"w": um(inverter1["wn"]), "l": l, "ng": str(inverter1["fingers_n"])}),
@@ -83,20 +83,35 @@ def expected(data, name):
     return devices
 
 
-def parse(path):
-    text = path.read_text()
-    header = re.search(r"^\.subckt (\S+) (.*)$", text, re.MULTILINE)
-    assert header, f"{path}: no .subckt line"
+def parse_devices(lines, nets=None):
+    nets = nets or {}
     devices = {}
-    for line in text.splitlines():
+    for line in lines:
         if not line.startswith("X"):
             continue
         words = line.split()
         model = next(index for index, word in enumerate(words) if word in MODELS)
         parameters = dict(word.split("=", 1) for word in words[model + 1:])
         assert parameters.pop("m") == "1", line
-        devices[words[0]] = (tuple(words[1:model]), words[model], parameters)
-    return header.group(1), header.group(2).split(), devices
+        devices[words[0]] = (tuple(nets.get(net, net) for net in words[1:model]), words[model], parameters)
+    return devices
+
+
+def parse(path):
+    """The top subcircuit's name, ports and devices, with the flop's devices on the nets of its instance."""
+    text = path.read_text()
+    blocks = re.findall(r"^\.subckt (\S+) (.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    assert blocks, f"{path}: no .subckt block"
+    subcircuits = {name: (ports.split(), body.splitlines()) for name, ports, body in blocks}
+    top, ports, _ = blocks[0]
+    lines = subcircuits[top][1]
+    devices = parse_devices(lines)
+    placed = [line.split() for line in lines if line.startswith("x")]
+    assert [words[-1] for words in placed] == [schematic.FLOP], f"{path}: the flop is not placed once"
+    flop_ports, flop_lines = subcircuits[schematic.FLOP]
+    assert tuple(flop_ports) == schematic.FLOP_PORTS
+    devices.update(parse_devices(flop_lines, dict(zip(flop_ports, placed[0][1:-1]))))
+    return top, ports.split(), devices
 
 
 def build(data, name, tmp_path, monkeypatch):
@@ -183,6 +198,13 @@ def test_symbol_is_instantiated(tmp_path, monkeypatch):
     assert f".subckt {name} ci co d q clr vdd vss" in text
 
 
+def test_resistor_value_text_by_hand():
+    # 70e-6 / 0.5e-6 + 260 * 6.5 / (0.5 + 0.006) ohms, the kit symbol's expression with b = 0
+    print(f"rppd 0.5 x 6.5 um reads {schematic.kilohm((0.5, 6.5))}")
+    assert schematic.kilohm((0.5, 6.5)) == "3.48k"
+    assert schematic.kilohm((0.5, 25.77)) == "13.4k"
+
+
 def test_generated_note():
     data = sizing.load()
     for text in (schematic.render(data, "dca_cell_u16"), schematic.render_symbol(data, "dca_cell_u16")):
@@ -197,6 +219,12 @@ def test_committed_files_are_current():
         print(f"comparing xschem/{name}.sch and .sym")
         assert (ROOT / "xschem" / f"{name}.sch").read_text() == schematic.render(data, name)
         assert (ROOT / "xschem" / f"{name}.sym").read_text() == schematic.render_symbol(data, name)
+    print("comparing xschem/dca_flop.sch and .sym")
+    flop, symbol = schematic.render_flop(data)
+    assert (ROOT / "xschem" / "dca_flop.sch").read_text() == flop
+    assert (ROOT / "xschem" / "dca_flop.sym").read_text() == symbol
+    committed = {path.stem for path in (ROOT / "xschem").glob("*.sch")}
+    assert committed == set(data["cells"]) | {"dca_flop"}
 
 
 @pytest.mark.parametrize("units", [0, 17, 2.5])

@@ -5,5 +5,7 @@
 set env(PDK) ihp-sg13g2
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-# Project cells
+# Project cells. The working folder comes first, so that a netlist of
+# schematics rendered elsewhere uses the symbols rendered beside them.
+set XSCHEM_LIBRARY_PATH [pwd]:$XSCHEM_LIBRARY_PATH
 append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

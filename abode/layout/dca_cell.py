@@ -146,7 +146,39 @@ def strips_of(columns, widths, half):
     return runs
 
 
+def vertical(widths, order):
+    """Rails, diffusion edges and gate rows, from the bottom up."""
+    rail = 0.6
+    height_n = max(wn for _, wn in widths)
+    height_p = max(wp for wp, _ in widths)
+    n_bottom = rail / 2 + 0.2 + 0.03 + 0.3 + RULE["gate_endcap"] + 0.1
+    n_top = n_bottom + height_n
+    n_gate = n_top + GATE_PAD
+    p_gate = n_gate + TRACK * (len(order) + 1)
+    p_bottom = p_gate + GATE_PAD
+    p_top = p_bottom + height_p
+    vdd_y = p_top + RULE["psd_gate"] + 0.05 + 0.25
+    return rail, n_bottom, n_top, n_gate, p_gate, p_bottom, p_top, vdd_y, vdd_y + rail / 2
+
+
+def resistor_room(vdd_y, rail):
+    """The longest body between the rails, whose head via pads keep Metal1 space to the rails."""
+    pad = max(RULE["via"] + 2 * RULE["via_end"], RULE["m1_area"] / 0.21 + 0.01) / 2
+    reach = max(RULE["rppd_head"] - RULE["poly_cont"] - RULE["cont"] / 2 + pad + RULE["m1_space"],
+                RULE["rppd_head"] + RULE["rppd_psd"])
+    return (vdd_y - rail / 2) - rail - 2 * reach
+
+
+def longest_resistor(sizing, units):
+    """The longest series resistor that the cell holds in its segments, in um."""
+    columns, widths, _, _ = place(sizing, units)
+    order = track_order(columns, ["a", "s", "b", "sp", "sn"])
+    rail, *_, vdd_y, _ = vertical(widths, order)
+    return resistor_room(vdd_y, rail) * sizing["resistor"]["segments"]
+
+
 def build(sizing, name):
+    sizing = sizing_file.variant(sizing, name)
     units = sizing["cells"][name]["units"]
     peak = 2 * BANK_COLUMNS
     if not 1 <= units <= peak:
@@ -159,20 +191,8 @@ def build(sizing, name):
     logic_end = place(sizing, peak)[2]
     order = track_order(columns, ["a", "s", "b", "sp", "sn"])
     drawing = Drawing(name)
-
-    # Vertical plan
-    rail = 0.6
-    height_n = max(wn for _, wn in widths)
-    height_p = max(wp for wp, _ in widths)
-    n_bottom = rail / 2 + 0.2 + 0.03 + 0.3 + RULE["gate_endcap"] + 0.1
-    n_top = n_bottom + height_n
-    n_gate = n_top + GATE_PAD
+    rail, n_bottom, n_top, n_gate, p_gate, p_bottom, p_top, vdd_y, top = vertical(widths, order)
     track_y = {net: snap(n_gate + TRACK * (index + 1)) for index, net in enumerate(order)}
-    p_gate = n_gate + TRACK * (len(order) + 1)
-    p_bottom = p_gate + GATE_PAD
-    p_top = p_bottom + height_p
-    vdd_y = p_top + RULE["psd_gate"] + 0.05 + 0.25
-    top = vdd_y + rail / 2
 
     # Transistor strips
     risers = {}
@@ -226,7 +246,7 @@ def build(sizing, name):
     lengths = [resistor["l"] / segments] * segments + [sources["lp"], sources["ln"]]
     widths_r = [resistor["w"]] * segments + [sources["w"], sources["w"]]
     middle_y = snap(top / 2)
-    room = vdd_y - rail - 2 * (RULE["rppd_head"] + RULE["rppd_psd"])
+    room = resistor_room(vdd_y, rail)
     if max(lengths) > room:
         raise ValueError(f"a resistor of {max(lengths):.2f} um does not fit the cell's {room:.2f} um between the rails; "
                          f"draw the series resistor in more segments")

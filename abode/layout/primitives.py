@@ -42,6 +42,7 @@ RULE = {
     "poly_cont": 0.07,            # Cnt.d
     "cont_gate": 0.11,            # Cnt.f
     "m1_endcap": 0.05,            # M1.c1
+    "m1_space": 0.18,             # M1.b
     "via": 0.19,                  # V1.a .. V4.a
     "via_space": 0.22,            # V1.b
     "via_side": 0.005,            # M2.c
@@ -180,7 +181,8 @@ def contact_column(drawing, x, y0, y1):
     usable = (y1 - y0) - 2 * inset
     count = max(1, int((usable + space) // (size + space) + 1e-9))
     span = count * size + (count - 1) * space
-    start = (y0 + y1) / 2 - span / 2
+    # Start on the grid, so that every contact keeps its spacing after rounding
+    start = snap((y0 + y1) / 2 - span / 2)
     for number in range(count):
         bottom = start + number * (size + space)
         drawing.box("cont", x - size / 2, bottom, x + size / 2, bottom + size)

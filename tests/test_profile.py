@@ -1,0 +1,140 @@
+# Measured profile of the variants
+
+import json
+from pathlib import Path
+
+import pytest
+
+from abode import char, cli, profile, sizing
+from abode.errors import InputError
+
+ROOT = Path(__file__).resolve().parent.parent
+NAMES = [f"dca_cell_u{level:02d}" for level in range(1, 17)]
+
+
+def post_log(path, rise, fall, extra=""):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"reading {path.parent / 'run.log'}\ndd_ps = {rise:.3f}\ndd_fall_ps = {fall:.3f}\n"
+                    f"delay0_ps = 1125.200\n{extra}")
+    return path
+
+
+def runs(folder, corners, steps=None, bench="onecell_{}"):
+    """A signoff sim run tree of the variant benches; steps maps (variant, corner) to a rise and a fall."""
+    steps = steps or {}
+    for level, name in enumerate(NAMES, 1):
+        for corner in corners:
+            rise, fall = steps.get((name, corner), (6.0 * level, 6.25 * level))
+            post_log(folder / "spec" / bench.format(name[-3:]) / corner / "post.log", rise, fall)
+    return folder
+
+
+# Bench logs
+
+def test_figures_of_a_log(tmp_path):
+    path = post_log(tmp_path / "post.log", 92.9, 96.36)
+    print(f"reading {path}")
+    assert profile.read_figures(path) == {"dd_ps": 92.9, "dd_fall_ps": 96.36, "delay0_ps": 1125.2}
+
+
+def test_garbled_log_line_is_named(tmp_path):
+    path = post_log(tmp_path / "post.log", 92.9, 96.36, extra="skew_ps = -\n")
+    with pytest.raises(InputError, match=r"post.log:5: unparsed line"):
+        profile.read_figures(path)
+
+
+def test_log_without_a_step_voids_the_variant(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("dd_ps = 92.900\n")
+    with pytest.raises(InputError, match="no dd_fall_ps; the run is void"):
+        profile.steps_of(path)
+
+
+def test_missing_log_is_named(tmp_path):
+    with pytest.raises(InputError, match="cannot read the bench log"):
+        profile.steps_of(tmp_path / "post.log")
+
+
+# Profile
+
+def test_hand_calculated_profile(tmp_path, capsys):
+    folder = runs(tmp_path / "runs", ["tt"], {("dca_cell_u04", "tt"): (26.0, 24.0)})
+    steps = profile.measured([folder], NAMES, ["tt"])
+    result = profile.profile(steps, NAMES, ["tt"])
+    # The peak is 96 ps rising; u04 reads 26 / 96 = 0.2708 against 0.25
+    rise = result[("tt", "rise")]
+    print(f"worst rising {rise['worst']:.4f} at {rise['worst_variant']}")
+    assert rise["peak_ps"] == 96.0 and rise["worst_variant"] == "dca_cell_u04"
+    assert rise["worst"] == pytest.approx(26 / 96 - 0.25)
+    fall = result[("tt", "fall")]
+    assert fall["worst"] == pytest.approx(0.25 - 24 / 100) and fall["worst_variant"] == "dca_cell_u04"
+    assert fall["errors"][3] == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("offsets", [(0.0801, 0.0), (0.0, 0.0801), (0.0799, 0.0)])
+def test_limit_in_both_corner_orders(offsets, tmp_path, capsys):
+    steps = {("dca_cell_u08", corner): (48.0 + 96.0 * offset, 50.0) for corner, offset in zip(("tt", "ss"), offsets)}
+    folder = runs(tmp_path / "runs", ["tt", "ss"], steps)
+    print(f"u08 rising {offsets} of the peak above its level at tt, ss")
+    status = cli.main(["profile", str(folder), "--corners", "tt,ss", "--plot", str(tmp_path / "profile.png")])
+    out = capsys.readouterr().out
+    assert status == (1 if max(offsets) > 0.08 else 0)
+    assert (tmp_path / "profile.png").stat().st_size > 0
+    if status:
+        corner = ("tt", "ss")[offsets.index(max(offsets))]
+        assert f"past 0.08 at {corner} (0.0801)" in out
+
+
+def test_corners_from_two_run_folders(tmp_path):
+    warm = runs(tmp_path / "warm", ["tt", "ss", "ff"])
+    cold = runs(tmp_path / "cold", ["slow_cold"], {("dca_cell_u16", "slow_cold"): (133.0, 136.0)})
+    steps = profile.measured([warm, cold], NAMES, ["tt", "slow_cold"])
+    assert steps[("dca_cell_u16", "slow_cold")] == {"rise": 133.0, "fall": 136.0}
+
+
+def test_missing_corner_is_named(tmp_path, capsys):
+    folder = runs(tmp_path / "runs", ["tt"])
+    assert cli.main(["profile", str(folder), "--corners", "tt,ss"]) == 2
+    assert "no run of onecell_u01 at ss" in capsys.readouterr().err
+
+
+def test_missing_variant_is_named(tmp_path, capsys):
+    folder = runs(tmp_path / "runs", ["tt"])
+    (folder / "spec" / "onecell_u09" / "tt" / "post.log").unlink()
+    assert cli.main(["profile", str(folder), "--corners", "tt"]) == 2
+    assert "onecell_u09/tt/post.log: cannot read" in capsys.readouterr().err
+
+
+# Extracted steps for the solver
+
+def test_extracted_peak_steps(tmp_path):
+    folder = tmp_path / "runs"
+    for corner, rise in (("tt", 92.94), ("ss", 120.08), ("ff", 73.38), ("slow_cold", 133.51), ("fast_hot", 77.8)):
+        post_log(folder / "spec" / "onecell" / corner / "post.log", rise, rise + 3)
+    print("abode char --extracted on four corners and fast_hot")
+    assert cli.main(["char", "--sizing", str(sizing.CELL), "--extracted", str(folder), "--out", str(tmp_path)]) == 0
+    data = json.loads((tmp_path / "extracted.json").read_text())
+    assert data["steps"]["sc"] == {"rise": 133.51, "fall": 136.51} and "fh" not in data["steps"]
+    assert data["design"] == char.nominal(sizing.load(sizing.CELL))
+
+
+def test_extracted_peak_missing_a_corner(tmp_path, capsys):
+    folder = tmp_path / "runs"
+    for corner in ("tt", "ss", "ff"):
+        post_log(folder / "spec" / "onecell" / corner / "post.log", 90.0, 93.0)
+    assert cli.main(["char", "--extracted", str(folder), "--out", str(tmp_path / "out")]) == 2
+    assert "no onecell run at sc" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_variant_steps_follow_the_sizing(tmp_path):
+    warm = runs(tmp_path / "warm", ["tt", "ss", "ff"], bench="onecell_{}")
+    cold = runs(tmp_path / "cold", ["slow_cold"])
+    assert cli.main(["char", "--sizing", str(sizing.CELL), "--variants", str(warm), str(cold),
+                     "--out", str(tmp_path)]) == 0
+    data = json.loads((tmp_path / "variants.json").read_text())
+    drawn = sizing.load()["cells"]["dca_cell_u07"]
+    entry = data["variants"]["dca_cell_u07"]
+    print(f"u07: {entry['units']} units, {entry['resistor_l']} um")
+    assert (entry["units"], entry["resistor_l"]) == (drawn["units"], drawn["resistor_l"])
+    assert entry["steps"]["sc"] == {"rise": 42.0, "fall": 43.75} and set(entry["steps"]) == {"tt", "ss", "ff", "sc"}
