@@ -64,12 +64,12 @@ Findings R1 to R12
      - The resistor was budgeted as 100 ps / (0.69 × 34.7 fF) = 4.2 kΩ, which ignores the transistor share. The study's 0.5 × 6 um rppd is 3.2 kΩ, and a step near 100 ps with real loads needs about 1.4 kΩ.
      - medium
      - The resistor comes from the fitted model with real loads.
-     - The chosen cell's resistor (25.85 um, about 13.4 kΩ) was centred on the extracted cell, and ``abode char`` fits the step against the resistor between real neighbours. A pytest case compares that fit at a point it was not fitted on with a fresh ngspice run. abode size dca and its test against a second simulation: not built yet.
+     - ``abode size dca`` sets every variant's resistor from the fitted model with real loads, scaled to the extracted peak cell and corrected by the extracted variants (doc/sizing.rst). The peak's resistor is 25.77 um. A pytest case compares the solver's model for u05 with a fresh ngspice run at tt and sf, within 0.1 ps.
    * - R11
      - With a fixed switch the step bows up to 0.04 above k/16 at k = 8, more than the 0.03 linearity budget.
      - low
      - The unit count or unit size is trimmed per variant, and the bow is budgeted at 0.03.
-     - With the switch at 0.25 um a pair, every unit count from 1 to 8 was extracted and run at tt: the step stays within 0.027 of k/8 of the peak (step study). The profile_error rows: not built yet (cells bench).
+     - The 16 variants trim their resistors on the extracted steps, and each variant between neighbours of its own kind stays within 0.0038, 0.0061, 0.0063 and 0.0115 of n/16 at tt, ss, ff and slow-cold (doc/sizing.rst, clean clone of a78c87a). The profile_error rows: not built yet (cells bench).
    * - R12
      - From ``signoff help spec`` it was read that ``signoff sim`` takes one bench and no seed.
      - rejected
@@ -172,7 +172,7 @@ Findings S1 to S8
      - With a fixed 2 um switch the step of a small bank falls up to 0.088 of the peak below k/8.
      - high
      - Switch width 0.25 um a pair, and half units or a trimmed resistor for the odd levels.
-     - The switch is 0.25 um a pair, and the bank generator lets the wiring of the switched plate grow with the bank. Extracted cells of 1 to 8 units stay within 0.027 of k/8 at tt (step study). Half units or a trimmed resistor for the odd levels, and the per-variant runs of abode size dca: not built yet.
+     - The switch is 0.25 um a pair and at least 0.3 um, and the bank generator lets the wiring of the switched plate grow with the bank. The odd levels use a trimmed resistor. ``make variants`` runs every extracted variant in CI, and the worst error is 0.0063 at ff (doc/sizing.rst). Half units were not needed.
    * - S5
      - The 32-cell chain takes 13.7 to 22.6 ns, so a modulation bench with en low for two periods sees no settled output edge, and a 5-period cells bench ends too early at ss.
      - high

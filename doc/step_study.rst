@@ -11,7 +11,7 @@ The chosen cell
    :widths: 30 40
 
    * - Part
-     - Size (design/dca.json)
+     - Size (design/cell.json)
    * - inverter 1
      - 1 / 2 um (N / P), L 0.13 um
    * - series resistor

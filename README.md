@@ -10,7 +10,7 @@ architecture, and the design review table is in doc/design_review.rst.
 On a fresh machine with the tools below, two commands build and check everything:
 
     make          # builds every netlist and GDS from source and runs abode signoff dca
-    make test     # builds, runs pytest, the onecell and clear benches and signoff run, prints signoff/pending
+    make test     # builds, runs pytest, the onecell, clear and variant benches and signoff run, prints signoff/pending
 
 `.ci/run` installs the Python packages and calls `make test`.
 
@@ -34,13 +34,14 @@ failing item is listed in signoff/pending, which CI prints. No release is cut wh
 |---|---|
 | abode/ | the package: command line, kit, sizing file, schematic rendering, layout primitives and cell generators |
 | abode/templates/ | jinja2 templates of the xschem schematics and symbols |
-| design/dca.json | the sizes that the schematic template and the layout generator both read |
-| design/char/ | the characterisation data and fits that `abode char` writes |
-| xschem/ | generated schematics and symbols, and the project's xschemrc |
+| design/cell.json | the chosen cell of the step study, which `abode char` characterises and `abode size dca` starts from |
+| design/dca.json | the sizes of every variant, written by `abode size dca`; the schematic template and the layout generator read only this file |
+| design/char/ | the characterisation data and fits that `abode char` writes, and the extracted steps that `abode char --extracted` and `--variants` write |
+| xschem/ | generated schematics and symbols of the flop and the variants, and the project's xschemrc |
 | benches/ | the signoff benches and their post scripts |
-| signoff/ | dca.toml (the delay cell, the array and the ring), crossings.toml (the crossing corners of the step study), the locked limits and the pending list |
+| signoff/ | dca.toml (the variants, the array and the ring), crossings.toml (the crossing corners of the step study), variants.toml (the onecell bench on every variant), the locked limits and the pending list |
 | tests/ | pytest cases, and faults/ for the planted faults |
-| doc/ | the design review table and the step study |
+| doc/ | the design review table, the step study and the sizing of the variants |
 
 ## Commands
 
@@ -49,13 +50,20 @@ failing item is listed in signoff/pending, which CI prints. No release is cut wh
 | abode layout dca | writes the GDS of every delay cell variant in design/dca.json to build/gds |
 | abode schematic | renders the xschem schematics and symbols into xschem/ (add `--folder build/xschem --netlist build/netlist` to netlist them, as make does) |
 | abode signoff dca | runs `signoff run signoff/dca.toml` |
-| abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage between real neighbours, fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit |
+| abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage of design/cell.json between real neighbours, fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit |
+| abode char --extracted build/sim/onecell | reads the extracted peak cell's steps at tt, ss, ff and slow_cold from onecell runs into design/char/extracted.json |
+| abode char --variants build/sim/variants build/sim/variants_cold | reads every extracted variant's steps into design/char/variants.json |
+| abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle | solves every variant's units, switch and resistor for the triangle, prints the predicted error of each at every corner, and writes design/dca.json, the schematics and symbols in xschem/ and the netlists in build/netlist (doc/sizing.rst); `--variants design/char/variants.json` corrects the model by the extracted variants |
+| abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past 0.08; `--plot FILE` draws it |
 | make onecell | runs the onecell bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
 | make clear | runs the clear bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
 | make crossings | runs the onecell bench on the extracted peak cell at slow-cold, fast-hot and the two passive crossings (outside CI) |
+| make variants | runs the onecell bench on every extracted variant at tt, ss and ff, between neighbours of its own kind, and `abode profile` on the runs |
+| make variants_cold | the same at slow-cold (outside CI) |
+| make sizing | runs `abode size dca` with the committed corrections, as design/dca.json names it |
 | make char | the full characterisation with the Monte Carlo (outside CI, about 8 minutes on 5 cores) |
 
-`abode size`, `abode bench`, `abode spectrum` and `abode views` are not written yet. They exit with a message
+`abode size ring`, `abode bench`, `abode spectrum` and `abode views` are not written yet. They exit with a message
 that says so.
 
 Every command takes `--kit`, which accepts only `ihp-sg13g2`. A missing or garbled input stops a command
@@ -63,11 +71,13 @@ with a message that names the file and line.
 
 ## The delay cell
 
-`dca_cell_u16` is the peak cell of the array, chosen by the step study (doc/step_study.rst). Inverter 1
-drives a series rppd resistor, drawn in three upright segments, into the slow node `s`. A bank of 8 units, each
-a pair of cap_cmim in series, reaches vss from `s` through an NMOS switch gated by the cell's state bit. The
-switch is 0.25 um wide for each unit. Inverter 2 restores the edge, with an rppd in the source of each of its
-devices. A static master-slave flop with an asynchronous clear holds the state bit. It is clocked from the
+The array uses 16 variants of one delay cell, `dca_cell_u01` to `dca_cell_u16`, where variant n adds n/16 of
+the peak step (doc/sizing.rst). `dca_cell_u16` is the peak cell, chosen by the step study (doc/step_study.rst).
+Inverter 1 drives a series rppd resistor, drawn in three upright segments, into the slow node `s`. A bank of 1 to
+8 units, each a pair of cap_cmim in series, reaches vss from `s` through an NMOS switch gated by the cell's state
+bit. The switch is 0.25 um wide for each unit and at least 0.3 um. Each variant has its own unit count and
+resistor. Inverter 2 restores the edge, with an rppd in the source of each of its devices. A static master-slave
+flop with an asynchronous clear (`dca_flop`, its own xschem cell) holds the state bit. It is clocked from the
 cell output through two small inverters (ckb and ck), so that the output drives one gate of the flop. In the
 master, an inverter drives mb from m and a NOR of mb and clr feeds m back while ck is high. In the slave, a NOR
 of sl and clr drives q. A high clr therefore forces m to 0 and mb to 1 while the master holds, and q to 0 in
@@ -82,7 +92,7 @@ either phase, so the cleared state holds when clr falls in either phase of co.
 | clr | clears the flop while high |
 | vdd, vss | supplies |
 
-The onecell bench (benches/onecell.sp) places the cell between a driving and a loading cell of the
+The onecell bench (benches/onecell.sp) places the peak cell between a driving and a loading cell of the
 same kind, discards one warm-up period, loads the flop with 0 and then with 1, and prints dd_ps, the change
 of the delay from the cell's input to the loading cell's output. Its post script voids a run when an edge
 is missing or when the Q = 0 delay moves by more than 1 ps over the two edges after the warm-up. It also
@@ -105,8 +115,14 @@ load the 1 that d offers afterwards. It prints q_max_high_mv, q_max_low_mv, the 
 clock-to-q delays. The landed_clear fault puts the earlier master back, a NOR of m and clr that forces mb to
 0, and the bench must then fail.
 
+`make variants` writes one deck for each variant from benches/onecell.sp, with the variant's name in place of
+`dca_cell_u16`, and runs them through signoff/variants.toml. The benches run with KLU and a 20 ps time-step
+limit, set in signoff's `[spice]` table and in the deck. On the peak cell at tt, ss, ff and slow-cold these give
+the steps of a 5 ps run without KLU within 0.1 ps, in a sixth of its time.
+
 `signoff run` simulates only benches that a specification row names, so `make test` runs these benches
 through `signoff sim`.
 
-The layout generator takes the unit count from the sizing file, so a variant with fewer units needs only
-a new entry under `cells`. Every variant of 1 to 8 units has the footprint of the peak cell.
+The layout generator takes each variant's unit count and resistor from design/dca.json. Every variant has the
+footprint of the peak cell, and the generator refuses a bank of more than 8 pairs and a resistor longer than the
+cell holds.
