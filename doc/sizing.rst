@@ -14,7 +14,7 @@ How the solver works
 
 The solver starts from the fitted stage model of ``abode char`` (design/char/stage.json). It is a fit of the step of the schematic stage between real neighbours against the unit count, the series resistor, the switch and the source resistors, at each corner.
 
-1. The model is scaled at each corner and edge to the extracted peak cell, whose steps ``abode char --extracted`` reads from the onecell runs into design/char/extracted.json. Those runs were made with ``signoff sim signoff/crossings.toml onecell --corner tt,ss,ff,slow_cold --out build/sim/onecell`` on a copy of commit d011c86, the chosen cell with its 25.85 um resistor, with the KLU and 20 ps settings of commit a78c87a. They read 92.94 / 96.36, 120.08 / 124.31, 73.38 / 75.78 and 133.51 / 136.66 ps at tt, ss, ff and slow-cold, and the stage model reads 3 to 7 % higher, because it has lumped loads in place of the extracted wiring and neighbours.
+1. The model is scaled at each corner and edge to the extracted peak cell, whose steps ``abode char --extracted`` reads from the onecell runs into design/char/extracted.json. Those runs were made with ``signoff sim signoff/crossings.toml onecell --corner tt,ss,ff,slow_cold --out build/sim/onecell`` on a copy of commit d011c86, the chosen cell with its 25.85 um resistor, with the KLU and 20 ps settings of commit a78c87a. They read 92.94 / 96.36, 120.08 / 124.31, 73.38 / 75.78 and 133.51 / 136.66 ps at tt, ss, ff and slow-cold, and the stage model reads 3 to 7 % higher. The stage is a schematic with lumped loads in place of the neighbours' flops, and has no wiring.
 2. The peak variant keeps the 8 units of the chosen cell, and its resistor is set so that the log-midpoint of the slowest slow-cold step and the fastest ff step is δ·T0 = 100 ps.
 3. Every other variant gets the unit count and resistor whose worst normalised error over tt, ss, ff and slow-cold, both edges, is least. Predicted errors within 0.002 of each other count as equal, and then the resistor nearest the peak's wins.
 4. With ``--variants``, the model is also corrected by the measured steps of the extracted variants (design/char/variants.json, written by ``abode char --variants``). The correction is the ratio of measured to predicted step for each unit count, corner and edge, linear in the resistor between the measured lengths. A variant that was measured keeps its unit count, and only its resistor is trimmed.
