@@ -6,6 +6,7 @@ import shutil
 import tempfile
 from pathlib import Path
 
+import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
 from . import char, sizing
@@ -80,18 +81,24 @@ def check_request(f0, delta, cells, profile):
     return peak
 
 
-def read_extracted(path, centre):
-    """The extracted peak cell's steps at the solved corners."""
+def read_measured(path, what, body, centre):
+    """A generated file of extracted steps, whose design must be the characterised cell."""
     path = Path(path)
-    data, text = read_json(path, "extracted steps")
+    data, text = read_json(path, what)
     if next(iter(data), None) != "note":
         raise InputError(path, "the first key must be 'note'", 1)
-    for key in ("design", "steps"):
+    for key in ("design", body):
         if key not in data:
             raise InputError(path, f"missing '{key}'")
     if data["design"] != centre:
-        raise InputError(path, "the steps were measured on another cell than the one characterised",
+        raise InputError(path, f"the {what} were measured on another cell than the one characterised",
                          line_of(text, "design"))
+    return path, data, text
+
+
+def read_extracted(path, centre):
+    """The extracted peak cell's steps at the solved corners."""
+    path, data, text = read_measured(path, "extracted steps", "steps", centre)
     steps = {}
     for corner in SOLVED:
         entry = data["steps"].get(corner) if isinstance(data["steps"], dict) else None
@@ -108,16 +115,7 @@ def read_extracted(path, centre):
 
 def read_variants(path, centre):
     """The extracted variants' steps: (name, units, resistor, corner, edge, step) for every solved corner."""
-    path = Path(path)
-    data, text = read_json(path, "extracted variant steps")
-    if next(iter(data), None) != "note":
-        raise InputError(path, "the first key must be 'note'", 1)
-    for key in ("design", "variants"):
-        if key not in data:
-            raise InputError(path, f"missing '{key}'")
-    if data["design"] != centre:
-        raise InputError(path, "the variants were drawn from another cell than the one characterised",
-                         line_of(text, "design"))
+    path, data, text = read_measured(path, "extracted variant steps", "variants", centre)
     if not isinstance(data["variants"], dict) or not data["variants"]:
         raise InputError(path, "no variant", line_of(text, "variants"))
     points = []
@@ -176,14 +174,8 @@ class Model:
         measured = sorted(self.corrections.get((units, corner, edge), ()))
         if not measured:
             return 1.0
-        if length <= measured[0][0]:
-            return measured[0][1]
-        if length >= measured[-1][0]:
-            return measured[-1][1]
-        for (low, below), (high, above) in zip(measured, measured[1:]):
-            if low <= length <= high:
-                return below if high == low else below + (above - below) * (length - low) / (high - low)
-        return measured[-1][1]
+        lengths, ratios = zip(*measured)
+        return float(np.interp(length, lengths, ratios))
 
     def step(self, corner, edge, units, length):
         return (self.fitted(corner, edge, units, length) * self.scale[(corner, edge)]

@@ -267,3 +267,20 @@ def test_solver_step_of_an_unfitted_variant(tmp_path, monkeypatch, capsys):
             assert predicted[edge] == pytest.approx(measured[edge], rel=0.05)
         if corner == "sf":
             assert measured["fall"] - measured["rise"] == pytest.approx(predicted["fall"] - predicted["rise"], abs=1.5)
+
+
+def test_correction_by_measured_variants():
+    data = copy.deepcopy(sizing.load(sizing.CELL))
+    data["cells"] = {"dca_cell_u16": {"units": 16}}
+    stage = linear_stage(data)
+    # Two variants of 2 units, read 10 % low at 10 um and 10 % high at 20 um
+    points = [(name, 2, length, corner, edge, 2 * 0.52 * length * ratio)
+              for name, length, ratio in (("dca_cell_u03", 10.0, 0.9), ("dca_cell_u04", 20.0, 1.1))
+              for corner in size.SOLVED for edge in size.EDGES]
+    model = size.Model(data, stage, "linear.json", variants=points)
+    for length, ratio in ((10.0, 0.9), (15.0, 1.0), (17.5, 1.05), (5.0, 0.9), (30.0, 1.1)):
+        step = model.step("ss", "fall", 2, length)
+        print(f"2 units, {length} um: {step:.3f} ps, ratio {ratio}")
+        assert step == pytest.approx(2 * 0.52 * length * ratio)
+    assert model.step("ss", "fall", 3, 15.0) == pytest.approx(3 * 0.52 * 15.0)
+    assert model.drawn == {"dca_cell_u03": 2, "dca_cell_u04": 2}
