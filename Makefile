@@ -51,7 +51,7 @@ variants_cold: netlist gds $(VARIANT_DECKS)
 
 # The variants' sizes, schematics and netlists from the characterisation; it rewrites design/dca.json and xschem
 sizing: | $(HOME)/.xschem
-	$(ABODE) size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle
+	$(ABODE) size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle --variants design/char/variants.json
 
 # The full characterisation, run outside CI; it rewrites design/char
 char:
