@@ -95,22 +95,24 @@ def write_flop(sizing, folder=Path("xschem")):
     return paths
 
 
-def write(sizing, name, folder=Path("xschem")):
-    """The schematic and symbol of one variant, with the flop that it places."""
-    folder = Path(folder)
-    paths = write_flop(sizing, folder)
-    schematic = folder / f"{name}.sch"
-    symbol = folder / f"{name}.sym"
+def write_variant(sizing, name, folder):
+    schematic = Path(folder) / f"{name}.sch"
+    symbol = Path(folder) / f"{name}.sym"
     schematic.write_text(render(sizing, name))
     symbol.write_text(render_symbol(sizing, name))
-    return paths + [schematic, symbol]
+    return [schematic, symbol]
+
+
+def write(sizing, name, folder=Path("xschem")):
+    """The schematic and symbol of one variant, with the flop that it places."""
+    return write_flop(sizing, folder) + write_variant(sizing, name, folder)
 
 
 def write_all(sizing, folder=Path("xschem")):
     """The flop and every variant of the sizing file."""
     written = write_flop(sizing, folder)
     for name in sizing["cells"]:
-        written += write(sizing, name, folder)[2:]
+        written += write_variant(sizing, name, folder)
     return written
 
 
