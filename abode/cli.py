@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import char, kit, profile, size, sizing
+from . import char, design, kit, profile, size
 from .errors import InputError
 
 UNBUILT = {
@@ -38,7 +38,7 @@ def layout(arguments):
     if arguments.design != "dca":
         print("abode: the ring layout generator is not written yet", file=sys.stderr)
         return 3
-    data = sizing.load(arguments.sizing)
+    data = design.load(arguments.sizing)
     from .layout import build_cells
     try:
         paths = build_cells(data, arguments.out)
@@ -50,7 +50,7 @@ def layout(arguments):
 
 
 def schematic(arguments):
-    data = sizing.load(arguments.sizing)
+    data = design.load(arguments.sizing)
     from . import schematic as drawn
     for path in drawn.write_all(data, Path(arguments.folder)):
         print(f"wrote {path}")
@@ -91,12 +91,12 @@ def parser():
 
     command = commands.add_parser("layout", help="build the GDS of every cell")
     command.add_argument("design", choices=["dca", "ring"])
-    command.add_argument("--sizing", default=str(sizing.DEFAULT))
+    command.add_argument("--sizing", default=str(design.DEFAULT))
     command.add_argument("--out", default="build/gds")
     command.set_defaults(run=layout)
 
     command = commands.add_parser("schematic", help="render the xschem schematics and netlist them")
-    command.add_argument("--sizing", default=str(sizing.DEFAULT))
+    command.add_argument("--sizing", default=str(design.DEFAULT))
     command.add_argument("--folder", default="xschem")
     command.add_argument("--netlist", help="folder for the SPICE netlists")
     command.set_defaults(run=schematic)

@@ -7,12 +7,6 @@ from .errors import InputError
 
 KITS = ("ihp-sg13g2",)
 
-CORNERS = {
-    "tt": {"process": "tt", "vdd": 1.2, "temp": 27, "res": "typ", "cap": "typ"},
-    "ss": {"process": "ss", "vdd": 1.08, "temp": 125, "res": "wcs", "cap": "wcs"},
-    "ff": {"process": "ff", "vdd": 1.32, "temp": -40, "res": "bcs", "cap": "bcs"},
-}
-
 
 def check(name, source="--kit"):
     if name not in KITS:
@@ -33,7 +27,3 @@ def root(name="ihp-sg13g2"):
 
 def spiceinit(name="ihp-sg13g2"):
     return root(name) / "libs.tech" / "ngspice" / ".spiceinit"
-
-
-def xschemrc(name="ihp-sg13g2"):
-    return root(name) / "libs.tech" / "xschem" / "xschemrc"

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from . import size, sizing
+from . import design, size
 from .errors import InputError
 
 FIGURE = re.compile(r"^(\w+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
@@ -125,7 +125,7 @@ def plot(result, names, corners, path):
 
 
 def main(arguments):
-    data = sizing.load(arguments.sizing)
+    data = design.load(arguments.sizing)
     names = list(data["cells"])
     corners = [corner.strip() for corner in arguments.corners.split(",") if corner.strip()]
     if not corners:
@@ -147,5 +147,5 @@ def main(arguments):
 def arguments_of(command):
     command.add_argument("runs", nargs="+", help="folders of signoff sim runs of the variant benches")
     command.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners of the runs")
-    command.add_argument("--sizing", default=str(sizing.DEFAULT))
+    command.add_argument("--sizing", default=str(design.DEFAULT))
     command.add_argument("--plot", help="write a plot of measured against ideal here")

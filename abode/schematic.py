@@ -8,7 +8,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import sizing as sizing_file
+from . import design
 from .errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,11 +53,11 @@ def source_of(sizing):
 
 
 def _context(sizing, name):
-    units = sizing_file.cell(sizing, name).get("units")
+    units = design.cell(sizing, name).get("units")
     if not isinstance(units, int) or isinstance(units, bool) or not 1 <= units <= 16:
         raise InputError(source_of(sizing), f"cell {name} needs a unit count from 1 to 16, not {units!r}")
-    sizing = sizing_file.variant(sizing, name)
-    width, fingers = sizing_file.switch(sizing, units)
+    sizing = design.variant(sizing, name)
+    width, fingers = design.switch(sizing, units)
     return {
         "source": source_of(sizing),
         "name": name,

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-from . import char, sizing
+from . import char, design
 from .errors import InputError, line_of, read_json
 
 PROFILES = ("triangle",)
@@ -270,7 +270,7 @@ def solve(data, model, mismatch, target, cells):
             # A variant that was drawn and measured keeps its units, and only its resistor is trimmed
             counts = [model.drawn[name]] if name in model.drawn else None
             units, length = solve_variant(model, level, peaks, peak_units, peak_length, bounds, segments, counts)
-        width, fingers = sizing.switch(data, units)
+        width, fingers = design.switch(data, units)
         variants[name] = {
             "level": round(level, 6),
             "units": units,
@@ -356,7 +356,7 @@ def write_outputs(body, note, out, folder, netlists):
         scratch = Path(scratch)
         staged = scratch / "sizing.json"
         staged.write_text(json.dumps(data, indent=1) + "\n")
-        loaded = sizing.load(staged)
+        loaded = design.load(staged)
         loaded["source"] = str(out)
         views = scratch / "xschem"
         written = schematic.write_all(loaded, views)
@@ -393,14 +393,14 @@ def command_line(arguments):
 def shown(path):
     """A path as the notes name it, from the project's root where it lies inside."""
     try:
-        return str(Path(path).resolve().relative_to(sizing.DESIGN.parent))
+        return str(Path(path).resolve().relative_to(design.DESIGN.parent))
     except ValueError:
         return str(path)
 
 
 def main(arguments):
     target = check_request(arguments.f0, arguments.delta, arguments.cells, arguments.profile)
-    data = sizing.load(arguments.cell)
+    data = design.load(arguments.cell)
     folder = Path(arguments.char)
     stage_path, mismatch_path, extracted_path = (folder / "stage.json", folder / "mismatch.json",
                                                  folder / "extracted.json")
@@ -456,9 +456,9 @@ def arguments_of(command):
     command.add_argument("--delta", type=float, default=0.01, help="peak period step over the period")
     command.add_argument("--cells", type=int, default=32, help="cells in the array, even")
     command.add_argument("--profile", default="triangle", help="profile of the steps: " + ", ".join(PROFILES))
-    command.add_argument("--cell", default=str(sizing.CELL), help="the characterised cell")
+    command.add_argument("--cell", default=str(design.CELL), help="the characterised cell")
     command.add_argument("--char", default=str(char.OUT), help="folder of the characterisation files")
     command.add_argument("--variants", help="correct the model by the extracted variants' steps in this file")
-    command.add_argument("--out", default=str(sizing.DEFAULT), help="the sizing file to write")
+    command.add_argument("--out", default=str(design.DEFAULT), help="the sizing file to write")
     command.add_argument("--folder", default="xschem", help="folder of the symbols and schematics")
     command.add_argument("--netlist", default="build/netlist", help="folder of the netlists")

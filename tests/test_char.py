@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abode import char, cli, mismatch, sizing
+from abode import char, cli, design, mismatch
 from abode.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,7 +125,7 @@ def test_wrong_kit_option(tmp_path, capsys):
 
 def test_wrong_kit_in_sizing(tmp_path, capsys):
     copy = tmp_path / "cell.json"
-    copy.write_text(sizing.CELL.read_text().replace('"ihp-sg13g2"', '"nokit"'))
+    copy.write_text(design.CELL.read_text().replace('"ihp-sg13g2"', '"nokit"'))
     print(f"abode char --sizing {copy}")
     assert cli.main(["char", "--sizing", str(copy), *outputs(tmp_path)]) == 2
     error = capsys.readouterr().err
@@ -158,7 +158,7 @@ def test_fixed_supply_corners_say_so():
 # Fits on known data
 
 def test_step_fit_returns_known_coefficients():
-    data = sizing.load(sizing.CELL)
+    data = design.load(design.CELL)
     points = char.stage_points(data)
     variables = char.stage_variables(points, data)
     step = (0.7, 3.9, 0.11, 1.1, 0.36)
@@ -179,7 +179,7 @@ def test_step_fit_returns_known_coefficients():
 
 
 def test_inverter_fit_returns_known_coefficients():
-    points = char.inverter_points(sizing.load(sizing.CELL))
+    points = char.inverter_points(design.load(design.CELL))
     variables = np.array([[point[key] for point in points] for key in ("wn", "l", "load")])
     known = (2.0, 17.0, 95.0, 4.4, 30.0)
     delays = char.inverter_model(variables, *known)
@@ -212,7 +212,7 @@ def test_failed_measure_names_run_folder(tmp_path):
 
 
 def test_small_sweep_fit_predicts_a_new_point(tmp_path, monkeypatch, capsys):
-    data = sizing.load(sizing.CELL)
+    data = design.load(design.CELL)
     centre = char.nominal(data)
     small = [dict(centre, units=2), dict(centre, units=4), centre, dict(centre, resistor_l=centre["resistor_l"] * 0.75),
              dict(centre, resistor_l=centre["resistor_l"] * 1.5),
@@ -250,7 +250,7 @@ def test_small_sweep_fit_predicts_a_new_point(tmp_path, monkeypatch, capsys):
 
 
 def test_mismatch_seed_draws(tmp_path, capsys):
-    data = sizing.load(sizing.CELL)
+    data = design.load(design.CELL)
     planned = mismatch.runs(data, 2, 11, tmp_path, scales=(1.0,))
     with capsys.disabled():
         print(f"\n{len(planned)} mismatch runs: seeds 11 and 12 at q = 0 and 1, and seed 11 again")

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from abode import sizing
+from abode import design
 from abode.layout import dca_cell
 from abode.layout.primitives import LAYERS, RULE, Drawing, pair_bank
 
@@ -25,7 +25,7 @@ def shapes(drawing, name):
 
 
 def variant(units):
-    data = copy.deepcopy(sizing.load())
+    data = copy.deepcopy(design.load())
     data["cells"] = {f"dca_cell_u{units}": {"units": units}}
     return data, f"dca_cell_u{units}"
 
@@ -169,7 +169,7 @@ def test_ports_are_labelled_on_metal():
 @pytest.mark.parametrize("units", PAIRS)
 def test_switch_scales_with_the_unit_count(units):
     data, name = variant(units)
-    width, fingers = sizing.switch(data, units)
+    width, fingers = design.switch(data, units)
     print(f"{units} pairs: switch {width} um in {fingers} fingers")
     assert width == pytest.approx(max(units * data["switch"]["w_per_unit"], data["switch"]["w_min"]))
     assert fingers == max(1, math.ceil(width / data["switch"]["finger_w"] - 1e-9))
@@ -180,10 +180,10 @@ def test_switch_scales_with_the_unit_count(units):
 
 
 def test_switch_figures_of_the_design():
-    data = sizing.load()
+    data = design.load()
     for units, figures in ((1, (0.3, 1)), (2, (0.5, 1)), (4, (1.0, 1)), (5, (1.25, 2)), (6, (1.5, 2)), (8, (2.0, 2))):
         print(f"{units} pairs: switch {figures[0]} um in {figures[1]} fingers")
-        assert sizing.switch(data, units) == figures
+        assert design.switch(data, units) == figures
 
 
 def test_clock_inverters_drive_the_flop():
@@ -294,8 +294,8 @@ def test_track_order_puts_lower_nets_below():
 
 
 def test_layout_is_the_same_under_every_hash_seed(tmp_path):
-    script = ("import sys; from abode import sizing; from abode.layout import dca_cell; "
-              "print(dca_cell.track_order(dca_cell.place(sizing.load(), 8)[0], ['a', 's', 'b', 'sp', 'sn']))")
+    script = ("import sys; from abode import design; from abode.layout import dca_cell; "
+              "print(dca_cell.track_order(dca_cell.place(design.load(), 8)[0], ['a', 's', 'b', 'sp', 'sn']))")
     orders = set()
     for seed in ("0", "1", "2", "3", "4"):
         print(f"track order with PYTHONHASHSEED={seed}")

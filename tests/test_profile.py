@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from abode import char, cli, profile, sizing
+from abode import char, cli, design, profile
 from abode.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -112,10 +112,10 @@ def test_extracted_peak_steps(tmp_path):
     for corner, rise in (("tt", 92.94), ("ss", 120.08), ("ff", 73.38), ("slow_cold", 133.51), ("fast_hot", 77.8)):
         post_log(folder / "spec" / "onecell" / corner / "post.log", rise, rise + 3)
     print("abode char --extracted on four corners and fast_hot")
-    assert cli.main(["char", "--sizing", str(sizing.CELL), "--extracted", str(folder), "--out", str(tmp_path)]) == 0
+    assert cli.main(["char", "--sizing", str(design.CELL), "--extracted", str(folder), "--out", str(tmp_path)]) == 0
     data = json.loads((tmp_path / "extracted.json").read_text())
     assert data["steps"]["sc"] == {"rise": 133.51, "fall": 136.51} and "fh" not in data["steps"]
-    assert data["design"] == char.nominal(sizing.load(sizing.CELL))
+    assert data["design"] == char.nominal(design.load(design.CELL))
 
 
 def test_extracted_peak_missing_a_corner(tmp_path, capsys):
@@ -130,10 +130,10 @@ def test_extracted_peak_missing_a_corner(tmp_path, capsys):
 def test_variant_steps_follow_the_sizing(tmp_path):
     warm = runs(tmp_path / "warm", ["tt", "ss", "ff"], bench="onecell_{}")
     cold = runs(tmp_path / "cold", ["slow_cold"])
-    assert cli.main(["char", "--sizing", str(sizing.CELL), "--variants", str(warm), str(cold),
+    assert cli.main(["char", "--sizing", str(design.CELL), "--variants", str(warm), str(cold),
                      "--out", str(tmp_path)]) == 0
     data = json.loads((tmp_path / "variants.json").read_text())
-    drawn = sizing.load()["cells"]["dca_cell_u07"]
+    drawn = design.load()["cells"]["dca_cell_u07"]
     entry = data["variants"]["dca_cell_u07"]
     print(f"u07: {entry['units']} units, {entry['resistor_l']} um")
     assert (entry["units"], entry["resistor_l"]) == (drawn["units"], drawn["resistor_l"])

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from abode import schematic, sizing
+from abode import design, schematic
 from abode.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,7 +36,7 @@ DROPPED_KEYS = [("switch", "w_per_unit"), ("switch", "finger_w"), ("switch", "w_
 
 
 def variant(units, series=True):
-    data = copy.deepcopy(sizing.load())
+    data = copy.deepcopy(design.load())
     data["unit"]["series"] = series
     data["cells"] = {f"dca_cell_u{units}": {"units": units}}
     return data, f"dca_cell_u{units}"
@@ -206,7 +206,7 @@ def test_resistor_value_text_by_hand():
 
 
 def test_generated_note():
-    data = sizing.load()
+    data = design.load()
     for text in (schematic.render(data, "dca_cell_u16"), schematic.render_symbol(data, "dca_cell_u16")):
         first, second = text.splitlines()[:2]
         assert first.startswith("v {xschem version=")
@@ -214,7 +214,7 @@ def test_generated_note():
 
 
 def test_committed_files_are_current():
-    data = sizing.load()
+    data = design.load()
     for name in data["cells"]:
         print(f"comparing xschem/{name}.sch and .sym")
         assert (ROOT / "xschem" / f"{name}.sch").read_text() == schematic.render(data, name)
@@ -230,7 +230,7 @@ def test_committed_files_are_current():
 @pytest.mark.parametrize("units", [0, 17, 2.5])
 def test_unit_count_out_of_range(units):
     print(f"unit count {units}")
-    data = copy.deepcopy(sizing.load())
+    data = copy.deepcopy(design.load())
     data["cells"]["dca_cell_u16"]["units"] = units
     with pytest.raises(InputError, match="unit count from 1 to 16"):
         schematic.render(data, "dca_cell_u16")
@@ -250,7 +250,7 @@ def test_garbled_sizing_names_file_and_line(tmp_path):
     path = tmp_path / "dca.json"
     path.write_text('{\n  "kit": "ihp-sg13g2",\n  "l": 0.13,,\n}\n')
     with pytest.raises(InputError, match=re.escape(f"{path}:3:")):
-        sizing.load(path)
+        design.load(path)
 
 
 @pytest.mark.parametrize("group, key", DROPPED_KEYS)
@@ -263,7 +263,7 @@ def test_missing_new_key_names_file_and_key(group, key, tmp_path):
     path.write_text(text)
     line = next(number for number, row in enumerate(text.splitlines(), 1) if f'"{group}"' in row)
     with pytest.raises(InputError, match=re.escape(f"{path}:{line}: missing '{group}.{key}'")):
-        sizing.load(path)
+        design.load(path)
 
 
 def test_missing_degeneration_names_file(tmp_path):
@@ -273,7 +273,7 @@ def test_missing_degeneration_names_file(tmp_path):
     path = tmp_path / "dca.json"
     path.write_text(json.dumps(data, indent=2))
     with pytest.raises(InputError, match=re.escape(f"{path}: missing 'degeneration'")):
-        sizing.load(path)
+        design.load(path)
 
 
 def test_wrong_kit_names_file(tmp_path):
@@ -281,7 +281,7 @@ def test_wrong_kit_names_file(tmp_path):
     path = tmp_path / "dca.json"
     path.write_text((ROOT / "design" / "dca.json").read_text().replace('"ihp-sg13g2"', '"nokit"'))
     with pytest.raises(InputError, match=re.escape(str(path)) + ".*unknown kit 'nokit'"):
-        sizing.load(path)
+        design.load(path)
 
 
 def test_missing_symbol_fails(tmp_path, monkeypatch):

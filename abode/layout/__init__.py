@@ -2,7 +2,6 @@
 
 from pathlib import Path
 
-from .. import sizing
 from . import dca_cell
 
 
@@ -18,10 +17,3 @@ def build_cells(data, folder):
         drawing.write(path)
         written.append(path)
     return written
-
-
-def main(argv=None):
-    import sys
-    folder = (argv or sys.argv[1:] or ["build/gds"])[0]
-    for path in build_cells(sizing.load(), folder):
-        print(f"wrote {path}")

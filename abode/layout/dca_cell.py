@@ -2,7 +2,7 @@
 
 from graphlib import CycleError, TopologicalSorter
 
-from .. import sizing as sizing_file
+from .. import design
 from .primitives import RULE, Drawing, metal_pad, pair_bank, pair_bank_height, pair_bank_width, poly_contact, rppd, snap, strip, tap_row, via, via_stack
 
 PITCH = 0.42           # column pitch: one Metal2 riser per column
@@ -42,7 +42,7 @@ def switch(gate, plate, fingers):
 def groups(sizing, units):
     """The cell's devices as column groups: (P width, N width, columns)."""
     inv1, inv2, flop = sizing["inverter1"], sizing["inverter2"], sizing["flop"]
-    switch_w, switch_fingers = sizing_file.switch(sizing, units)
+    switch_w, switch_fingers = design.switch(sizing, units)
     for inv in (inv1, inv2):
         if inv["fingers_n"] != inv["fingers_p"]:
             raise ValueError("an inverter needs as many PMOS as NMOS fingers")
@@ -178,7 +178,7 @@ def longest_resistor(sizing, units):
 
 
 def build(sizing, name):
-    sizing = sizing_file.variant(sizing, name)
+    sizing = design.variant(sizing, name)
     units = sizing["cells"][name]["units"]
     peak = 2 * BANK_COLUMNS
     if not 1 <= units <= peak:

@@ -29,24 +29,6 @@ m=1
 value={{ (w, l)|kilohm }}
 }
 {% endmacro %}
-{# A device with a short stub and a label at each terminal; the body wire clears the device's texts #}
-{% macro labelled(symbol, name, x, y, top, gate, bottom, body, w, l, ng=1) %}
-{{ device(symbol, name, x, y, w, ng, l) -}}
-{{ wire(x - 20, y, x - 40, y, gate) -}}
-{{ wire(x + 20, y - 30, x + 20, y - 50, top) -}}
-{{ wire(x + 20, y + 30, x + 20, y + 50, bottom) -}}
-{{ wire(x + 20, y, x + 110, y, body) -}}
-{{ label("l_" ~ name ~ "_g", x - 40, y, gate) -}}
-{{ label("l_" ~ name ~ "_t", x + 20, y - 50, top, true) -}}
-{{ label("l_" ~ name ~ "_b", x + 20, y + 50, bottom, true) -}}
-{{ label("l_" ~ name ~ "_x", x + 110, y, body, true) -}}
-{% endmacro %}
-{% macro nmos(name, x, y, d, g, s, b, w, l, ng=1) %}
-{{ labelled("sg13_lv_nmos", name, x, y, d, g, s, b, w, l, ng) -}}
-{% endmacro %}
-{% macro pmos(name, x, y, d, g, s, b, w, l, ng=1) %}
-{{ labelled("sg13_lv_pmos", name, x, y, s, g, d, b, w, l, ng) -}}
-{% endmacro %}
 {# An inverter drawn whole: input on the left, output on the right, sources on sp and sn #}
 {% macro inverter(stage, x, input, output, sizes, l, sp="vdd", sn="vss") %}
 {{ device("sg13_lv_pmos", "MP" ~ stage, x, -100, sizes.wp, sizes.fingers_p, l) -}}
