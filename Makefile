@@ -5,9 +5,8 @@ ABODE = $(PYTHON) -m abode.cli
 CONFIGS = signoff/dca.toml
 
 VARIANTS = $(shell seq -f 'u%02g' 1 16)
-VARIANT_DECKS = $(VARIANTS:%=build/bench/onecell_%.sp)
 
-.PHONY: all netlist gds signoff onecell clear crossings variants variants_cold sizing char test clean
+.PHONY: all netlist gds decks signoff onecell clear crossings variants variants_cold sizing char test clean
 
 all: netlist gds signoff
 
@@ -21,31 +20,31 @@ netlist: | $(HOME)/.xschem
 gds:
 	$(ABODE) layout dca
 
-signoff: netlist gds
+# The onecell deck of every variant, and of the peak cell
+decks:
+	$(ABODE) decks --out build/bench
+
+signoff: netlist gds decks
 	$(ABODE) signoff dca
 
 # signoff run simulates only benches that a row names, so these benches run here
-onecell: netlist gds
+onecell: netlist gds decks
 	signoff sim signoff/dca.toml onecell --corner tt,ss,ff --out build/sim/onecell
 
 clear: netlist gds
 	signoff sim signoff/dca.toml clear --corner tt,ss,ff --out build/sim/clear
 
 # The crossing corners of the step study, run outside CI
-crossings: netlist gds
+crossings: netlist gds decks
 	signoff sim signoff/crossings.toml onecell --corner slow_cold,fast_hot,ss_bcs,ff_wcs --out build/sim/crossings
 
 # The onecell bench on every variant, between neighbours of its own kind
-build/bench/onecell_%.sp: benches/onecell.sp
-	mkdir -p build/bench
-	sed 's/dca_cell_u16/dca_cell_$*/g' $< > $@
-
-variants: netlist gds $(VARIANT_DECKS)
+variants: netlist gds decks
 	signoff sim signoff/variants.toml $(VARIANTS:%=onecell_%) --corner tt,ss,ff --out build/sim/variants
 	$(ABODE) profile build/sim/variants --corners tt,ss,ff --plot build/sim/variants/profile.png
 
 # The same at slow-cold, run outside CI
-variants_cold: netlist gds $(VARIANT_DECKS)
+variants_cold: netlist gds decks
 	signoff sim signoff/variants.toml $(VARIANTS:%=onecell_%) --corner slow_cold --out build/sim/variants_cold
 	$(ABODE) profile build/sim/variants_cold --corners slow_cold
 
@@ -55,10 +54,10 @@ sizing: | $(HOME)/.xschem
 
 # The full characterisation, run outside CI; it rewrites design/char
 char:
-	$(ABODE) char --corners tt,ss,ff,sf,fs,sc,fh --vdd 1.08,1.2,1.32 --samples 30 --seed 11
+	$(ABODE) char --corners tt,ss,ff,sf,fs,slow_cold,fast_hot --vdd 1.08,1.2,1.32 --samples 30 --seed 11
 
-test: netlist gds
-	$(PYTHON) -m pytest -q
+test: netlist gds decks
+	$(PYTHON) -m pytest -v
 	signoff lock
 	@status=0; \
 	$(MAKE) --no-print-directory onecell || status=1; \

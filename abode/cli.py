@@ -6,7 +6,10 @@ import sys
 from pathlib import Path
 
 from . import char, design, kit, profile, size
+from . import schematic as drawn
 from .errors import InputError
+from .layout import build_cells
+from .spice import RunFailed, bench_decks
 
 UNBUILT = {
     "bench": "abode bench is not written yet: run signoff sim signoff/dca.toml onecell --schematic",
@@ -18,7 +21,7 @@ UNBUILT = {
 def characterise(arguments):
     try:
         return char.main(arguments)
-    except char.RunFailed as error:
+    except RunFailed as error:
         print(f"abode: {error}", file=sys.stderr)
         return 1
 
@@ -39,7 +42,6 @@ def layout(arguments):
         print("abode: the ring layout generator is not written yet", file=sys.stderr)
         return 3
     data = design.load(arguments.sizing)
-    from .layout import build_cells
     try:
         paths = build_cells(data, arguments.out)
     except ValueError as error:
@@ -51,12 +53,21 @@ def layout(arguments):
 
 def schematic(arguments):
     data = design.load(arguments.sizing)
-    from . import schematic as drawn
     for path in drawn.write_all(data, Path(arguments.folder)):
         print(f"wrote {path}")
     if arguments.netlist:
         for name in data["cells"]:
             print(f"wrote {drawn.netlist(Path(arguments.folder) / f'{name}.sch', Path(arguments.netlist))}")
+    return 0
+
+
+def decks(arguments):
+    data = design.load(arguments.sizing)
+    folder = Path(arguments.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in bench_decks(data).items():
+        (folder / name).write_text(text)
+        print(f"wrote {folder / name}")
     return 0
 
 
@@ -100,6 +111,11 @@ def parser():
     command.add_argument("--folder", default="xschem")
     command.add_argument("--netlist", help="folder for the SPICE netlists")
     command.set_defaults(run=schematic)
+
+    command = commands.add_parser("decks", help="write the onecell bench deck of every variant")
+    command.add_argument("--sizing", default=str(design.DEFAULT))
+    command.add_argument("--out", default="build/bench")
+    command.set_defaults(run=decks)
 
     command = commands.add_parser("signoff", help="run signoff on the array, its cells and the ring")
     command.add_argument("design", choices=["dca"])

@@ -1,7 +1,9 @@
-# Sizing file
+# Sizing and characterisation files
 
 import copy
+import json
 import math
+import os
 from pathlib import Path
 
 from . import kit
@@ -9,6 +11,7 @@ from .errors import InputError, line_of, read_json
 
 DESIGN = Path(__file__).resolve().parent.parent / "design"
 DEFAULT = DESIGN / "dca.json"
+CHAR = DESIGN / "char"
 CELL = DESIGN / "cell.json"
 
 REQUIRED = {
@@ -67,3 +70,77 @@ def variant(data, name):
     sizes = copy.deepcopy(data)
     sizes["resistor"]["l"] = entry.get("resistor_l", data["resistor"]["l"])
     return sizes
+
+
+# Characterisation files
+
+def write_json(path, note, body):
+    """Write a generated file whole, so an interrupted write leaves the old one."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(path.suffix + ".partial")
+    partial.write_text(json.dumps({"note": note, **body}, indent=1) + "\n")
+    os.replace(partial, path)
+    return path
+
+
+CHARACTERISED = {
+    "stage": ("design", "conditions"),
+    "inverter": ("conditions",),
+    "mismatch": ("condition", "samples", "seed", "nominal", "pelgrom", "scales"),
+}
+CONDITION_KEYS = ("corner", "label", "vdd", "temp", "points", "fit")
+FITS = {
+    "stage": ("step_rise", "step_fall", "base_rise", "base_fall"),
+    "inverter": ("rise", "fall"),
+}
+
+
+def read_characterisation(path, kind):
+    """Read a characterisation file back; stops on a missing, garbled or incomplete one."""
+    path = Path(path)
+    data, text = read_json(path, "characterisation file")
+    if not data:
+        raise InputError(path, "the characterisation file must hold one JSON object", 1)
+    if next(iter(data)) != "note":
+        raise InputError(path, "the first key must be 'note'", 1)
+    for key in CHARACTERISED[kind]:
+        if key not in data:
+            raise InputError(path, f"missing '{key}' in a {kind} characterisation")
+    if kind == "mismatch":
+        pelgrom = data["pelgrom"]
+        for edge in ("rise", "fall"):
+            if not isinstance(pelgrom, dict) or not isinstance(pelgrom.get(edge), dict) or "a_um" not in pelgrom[edge]:
+                raise InputError(path, f"no Pelgrom fit of the {edge} step", line_of(text, "pelgrom"))
+        return data
+
+    # Conditions and their fits
+    if not isinstance(data["conditions"], dict) or not data["conditions"]:
+        raise InputError(path, "no condition", line_of(text, "conditions"))
+    for name, condition in data["conditions"].items():
+        line = line_of(text, name)
+        if not isinstance(condition, dict):
+            raise InputError(path, f"condition '{name}' must be an object", line)
+        for key in CONDITION_KEYS:
+            if key not in condition:
+                raise InputError(path, f"condition '{name}' is missing '{key}'", line)
+        for key in FITS[kind]:
+            fitted = condition["fit"].get(key) if isinstance(condition["fit"], dict) else None
+            if not isinstance(fitted, dict) or not isinstance(fitted.get("coefficients"), dict):
+                raise InputError(path, f"condition '{name}' has no fit '{key}'", line)
+    return data
+
+
+def read_measured(path, what, body, centre):
+    """A generated file of extracted steps, whose design must be the characterised cell."""
+    path = Path(path)
+    data, text = read_json(path, what)
+    if next(iter(data), None) != "note":
+        raise InputError(path, "the first key must be 'note'", 1)
+    for key in ("design", body):
+        if key not in data:
+            raise InputError(path, f"missing '{key}'")
+    if data["design"] != centre:
+        raise InputError(path, f"the {what} were measured on another cell than the one characterised",
+                         line_of(text, "design"))
+    return path, data, text

@@ -5,10 +5,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-from . import char
+from . import corners, model
+from .spice import STAGE_MEASURES, Run, RunFailed, folder_name, run_all, stage_deck
 
 SCALES = (1.0, 1.5, 2.0, 3.0)
-CONDITION = char.Condition("tt", "tt", 27, "typ", "typ", 1.2)
+CONDITION = corners.condition("tt")
 
 
 def area(data, scale):
@@ -18,22 +19,22 @@ def area(data, scale):
 
 def runs(data, samples, seed, work, scales=SCALES, condition=CONDITION):
     """Two decks a sample, q = 0 and q = 1, with the same seed, and one repeat of the first sample."""
-    centre = char.nominal(data)
+    centre = model.nominal(data)
     planned = []
     for scale in scales:
         point = dict(centre, scale=scale)
         for index in range(samples):
             for q in (0, 1):
                 label = f"scale {scale:g} seed {seed + index}"
-                folder = Path(work) / "mismatch" / char.folder_name(f"scale{scale:g}", f"seed{seed + index}", f"q{q}")
-                deck = char.stage_deck(data, point, condition, q, seed=seed + index, title=f"{label} q={q}")
-                planned.append(char.Run("mismatch", condition, point, q, folder, deck, label, char.STAGE_MEASURES,
+                folder = Path(work) / "mismatch" / folder_name(f"scale{scale:g}", f"seed{seed + index}", f"q{q}")
+                deck = stage_deck(data, point, condition, q, seed=seed + index, title=f"{label} q={q}")
+                planned.append(Run("mismatch", condition, point, q, folder, deck, label, STAGE_MEASURES,
                                         seed + index))
 
     # Repeat the first deck in its own folder to show the draw is reproducible
     first = planned[0]
-    planned.append(char.Run("mismatch", condition, first.point, first.q, first.folder.with_name("repeat"),
-                            first.deck, first.label + " repeat", char.STAGE_MEASURES, first.seed))
+    planned.append(Run("mismatch", condition, first.point, first.q, first.folder.with_name("repeat"),
+                            first.deck, first.label + " repeat", STAGE_MEASURES, first.seed))
     return planned
 
 
@@ -41,17 +42,17 @@ def check_draws(planned, results):
     """Both states of a sample share one draw, a repeat agrees exactly, and every seed draws differently."""
     repeat = results[-1]
     if repeat != results[0]:
-        raise char.RunFailed(planned[-1].folder, f"the repeat of seed {planned[0].seed} does not agree exactly "
+        raise RunFailed(planned[-1].folder, f"the repeat of seed {planned[0].seed} does not agree exactly "
                                                  f"with {planned[0].folder}")
     seen = {}
     for index in range(0, len(planned) - 1, 2):
         states = planned[index], planned[index + 1]
         if results[index]["draws"] != results[index + 1]["draws"]:
-            raise char.RunFailed(states[1].folder, f"q = 0 and q = 1 drew differently with seed {states[0].seed}")
+            raise RunFailed(states[1].folder, f"q = 0 and q = 1 drew differently with seed {states[0].seed}")
         signature = tuple(sorted(results[index]["draws"].items()))
         key = (states[0].point["scale"], signature)
         if key in seen:
-            raise char.RunFailed(states[0].folder, f"seed {states[0].seed} drew the same as seed {seen[key]}")
+            raise RunFailed(states[0].folder, f"seed {states[0].seed} drew the same as seed {seen[key]}")
         seen[key] = states[0].seed
 
 
@@ -94,7 +95,7 @@ def characterise(data, samples, seed, work, jobs, scales=SCALES):
     """Monte Carlo of the nominal stage at tt at each area scale, and its Pelgrom fit."""
     planned = runs(data, samples, seed, work, scales)
     print(f"abode char: mismatch, {samples} samples at {len(scales)} area scales, {len(planned)} runs", flush=True)
-    results = char.run_all(planned, jobs)
+    results = run_all(planned, jobs)
     check_draws(planned, results)
 
     # Spread at each scale

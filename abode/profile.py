@@ -1,59 +1,23 @@
 # Measured profile of the variants
 
-import re
 from pathlib import Path
 
-from . import design, size
+from . import design
 from .errors import InputError
-
-FIGURE = re.compile(r"^(\w+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
-READING = re.compile(r"^reading \S+$")
-EDGES = {"rise": "dd_ps", "fall": "dd_fall_ps"}
-
-
-def read_figures(path):
-    """The 'name = number' figures of a post script's log."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise InputError(path, f"cannot read the bench log ({error.strerror})")
-    figures = {}
-    for number, line in enumerate(lines, 1):
-        line = line.strip()
-        if not line or READING.match(line):
-            continue
-        found = FIGURE.match(line)
-        if not found:
-            raise InputError(path, f"unparsed line: {line[:80]!r}", number)
-        figures[found[1]] = float(found[2])
-    return figures
-
-
-def steps_of(path):
-    """The rising and falling step of one onecell run."""
-    figures = read_figures(path)
-    missing = [name for name in EDGES.values() if name not in figures]
-    if missing:
-        raise InputError(path, f"no {', '.join(missing)}; the run is void")
-    return {edge: figures[name] for edge, name in EDGES.items()}
+from .runs import EDGES, PROFILE_LIMIT, bench_of, profile_error, read_steps
 
 
 def measured(folders, names, corners):
-    """Steps of every variant at every corner, from RUNS/spec/onecell_<variant>/<corner>/post.log in the first of
-    the run folders that holds the corner."""
+    """Steps of every variant at every corner, each from the first of the run folders that holds it."""
     steps = {}
-    for corner in corners:
-        held = [Path(folder) for folder in folders if (Path(folder) / "spec" / bench_of(names[0]) / corner).is_dir()]
-        if not held:
-            raise InputError(folders[0], f"no run of {bench_of(names[0])} at {corner} in {', '.join(map(str, folders))}")
-        for name in names:
-            steps[(name, corner)] = steps_of(held[0] / "spec" / bench_of(name) / corner / "post.log")
+    for name in names:
+        found = read_steps(folders, bench_of(name), corners)
+        for corner in corners:
+            if corner not in found:
+                held = ", ".join(map(str, folders))
+                raise InputError(folders[0], f"no run of {bench_of(name)} at {corner} in {held}")
+            steps[(name, corner)] = found[corner][0]
     return steps
-
-
-def bench_of(name):
-    return f"onecell_{name.rsplit('_', 1)[-1]}"
 
 
 def profile(steps, names, corners):
@@ -63,7 +27,7 @@ def profile(steps, names, corners):
     for corner in corners:
         for edge in EDGES:
             values = [steps[(name, corner)][edge] for name in names]
-            worst, index, errors = size.profile_error(values, levels)
+            worst, index, errors = profile_error(values, levels)
             peak = max(values)
             result[(corner, edge)] = {
                 "normalised": [value / peak for value in values],
@@ -107,7 +71,7 @@ def plot(result, names, corners, path):
                        label=f"{corner} {edge}")
             lower.plot(range(1, len(names) + 1), entry["errors"], marker + "-", markersize=3, linewidth=0.6,
                        label=f"{corner} {edge}")
-    for limit in (size.PROFILE_LIMIT, -size.PROFILE_LIMIT):
+    for limit in (PROFILE_LIMIT, -PROFILE_LIMIT):
         lower.axhline(limit, color="r", linewidth=0.8)
     upper.set_ylabel("dD_n / peak")
     upper.legend(fontsize=7, ncol=2)
@@ -135,12 +99,12 @@ def main(arguments):
     worst = report(result, names, corners)
     if arguments.plot:
         print(f"wrote {plot(result, names, corners, arguments.plot)}")
-    past = {corner: value for corner, value in worst.items() if value > size.PROFILE_LIMIT}
+    past = {corner: value for corner, value in worst.items() if value > PROFILE_LIMIT}
     if past:
-        print(f"abode profile: past {size.PROFILE_LIMIT} at " + ", ".join(f"{corner} ({value:.4f})"
+        print(f"abode profile: past {PROFILE_LIMIT} at " + ", ".join(f"{corner} ({value:.4f})"
                                                                       for corner, value in past.items()))
         return 1
-    print(f"abode profile: every corner within {size.PROFILE_LIMIT}")
+    print(f"abode profile: every corner within {PROFILE_LIMIT}")
     return 0
 
 

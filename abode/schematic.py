@@ -6,35 +6,19 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import jinja2
-
 from . import design
 from .errors import InputError
+from .spice import environment
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = Path(__file__).resolve().parent / "templates"
 RCFILE = ROOT / "xschem" / "xschemrc"
 PORTS = ("ci", "co", "d", "q", "clr", "vdd", "vss")
 FLOP = "dca_flop"
 FLOP_PORTS = ("clk", "d", "clr", "q", "vdd", "vss")
 
 
-def micrometre(value):
-    text = repr(round(float(value), 4))
-    return f"{text[:-2] if text.endswith('.0') else text}u"
-
-
 def template(name):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-        trim_blocks=True,
-        lstrip_blocks=True,
-    )
-    environment.filters["um"] = micrometre
-    environment.filters["kilohm"] = kilohm
-    return environment.get_template(name)
+    return environment(kilohm=kilohm).get_template(name)
 
 
 def kilohm(size):

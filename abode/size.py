@@ -9,23 +9,19 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-from . import char, design
-from .errors import InputError, line_of, read_json
+from . import corners, design, schematic
+from .errors import InputError, line_of
+from .layout import dca_cell
+from .model import WINDOW, nominal, predict
+from .runs import PROFILE_LIMIT
 
 PROFILES = ("triangle",)
-PROFILE_LIMIT = 0.08
 SIGMA_LIMIT = 0.02
-WINDOW = char.WINDOW
 EDGES = ("rise", "fall")
 
 # The corners that the profile is solved over, and their conditions in the characterisation
-SOLVED = {
-    "tt": "tt 1.20 V 27 C",
-    "ss": "ss 1.08 V 125 C",
-    "ff": "ff 1.32 V -40 C",
-    "sc": "sc 1.08 V -40 C",
-}
-SLOW, FAST = "sc", "ff"
+SOLVED = {name: corners.condition(name).key for name in corners.SOLVED}
+SLOW, FAST = corners.SLOW, corners.FAST
 
 SHORTEST_SEGMENT = 1.0
 SEGMENT_GRID = 0.005
@@ -36,19 +32,6 @@ TIE = 0.002
 def ideal(cells):
     """The triangle: ideal_n = min(n, N + 1 - n) / (N / 2) for n = 1 .. N."""
     return [min(n, cells + 1 - n) / (cells / 2) for n in range(1, cells + 1)]
-
-
-def profile_error(steps, ideals):
-    """The worst |e_n|, its index and every e_n, with e_n = dD_n / peak - ideal_n and peak the largest dD_n."""
-    steps, ideals = list(steps), list(ideals)
-    if not steps or len(steps) != len(ideals):
-        raise ValueError(f"{len(steps)} steps against {len(ideals)} ideal levels")
-    peak = max(steps)
-    if not peak > 0:
-        raise ValueError("no step is positive")
-    errors = [step / peak - level for step, level in zip(steps, ideals)]
-    worst = max(range(len(errors)), key=lambda index: abs(errors[index]))
-    return abs(errors[worst]), worst, errors
 
 
 def over_limit(errors, limit=None):
@@ -81,24 +64,9 @@ def check_request(f0, delta, cells, profile):
     return peak
 
 
-def read_measured(path, what, body, centre):
-    """A generated file of extracted steps, whose design must be the characterised cell."""
-    path = Path(path)
-    data, text = read_json(path, what)
-    if next(iter(data), None) != "note":
-        raise InputError(path, "the first key must be 'note'", 1)
-    for key in ("design", body):
-        if key not in data:
-            raise InputError(path, f"missing '{key}'")
-    if data["design"] != centre:
-        raise InputError(path, f"the {what} were measured on another cell than the one characterised",
-                         line_of(text, "design"))
-    return path, data, text
-
-
 def read_extracted(path, centre):
     """The extracted peak cell's steps at the solved corners."""
-    path, data, text = read_measured(path, "extracted steps", "steps", centre)
+    path, data, text = design.read_measured(path, "extracted steps", "steps", centre)
     steps = {}
     for corner in SOLVED:
         entry = data["steps"].get(corner) if isinstance(data["steps"], dict) else None
@@ -115,7 +83,7 @@ def read_extracted(path, centre):
 
 def read_variants(path, centre):
     """The extracted variants' steps: (name, units, resistor, corner, edge, step) for every solved corner."""
-    path, data, text = read_measured(path, "extracted variant steps", "variants", centre)
+    path, data, text = design.read_measured(path, "extracted variant steps", "variants", centre)
     if not isinstance(data["variants"], dict) or not data["variants"]:
         raise InputError(path, "no variant", line_of(text, "variants"))
     points = []
@@ -142,7 +110,7 @@ class Model:
 
     def __init__(self, data, stage, stage_path, extracted=None, variants=None):
         self.data = data
-        self.centre = char.nominal(data)
+        self.centre = nominal(data)
         if stage["design"] != self.centre:
             raise InputError(stage_path, "the stage was characterised around another cell than the sizing file's")
         self.fits = {}
@@ -166,7 +134,7 @@ class Model:
 
     def fitted(self, corner, edge, units, length):
         point = dict(self.centre, units=units, resistor_l=length)
-        return char.predict(self.fits[corner], point, self.data, f"step_{edge}")
+        return predict(self.fits[corner], point, self.data, f"step_{edge}")
 
     def correction(self, corner, edge, units, length):
         """1 where no variant of this unit count was measured; else the measured ratio, linear in the resistor
@@ -292,7 +260,6 @@ def solve(data, model, mismatch, target, cells):
 
 
 def layout_room(data, units):
-    from .layout import dca_cell
     return dca_cell.longest_resistor(data, units)
 
 
@@ -348,8 +315,6 @@ def sizing_body(data, solution, request, sources):
 
 def write_outputs(body, note, out, folder, netlists):
     """Render and netlist every view in a scratch folder, then put each file in place."""
-    from . import schematic
-
     out, folder = Path(out), Path(folder)
     data = {"note": note, **body}
     with tempfile.TemporaryDirectory(prefix="abode-size-") as scratch:
@@ -404,9 +369,9 @@ def main(arguments):
     folder = Path(arguments.char)
     stage_path, mismatch_path, extracted_path = (folder / "stage.json", folder / "mismatch.json",
                                                  folder / "extracted.json")
-    stage = char.read(stage_path, "stage")
-    mismatch = char.read(mismatch_path, "mismatch")
-    centre = char.nominal(data)
+    stage = design.read_characterisation(stage_path, "stage")
+    mismatch = design.read_characterisation(mismatch_path, "mismatch")
+    centre = nominal(data)
     extracted = read_extracted(extracted_path, centre)
     variants = read_variants(arguments.variants, centre) if arguments.variants else None
     model = Model(data, stage, stage_path, extracted, variants)
@@ -457,7 +422,7 @@ def arguments_of(command):
     command.add_argument("--cells", type=int, default=32, help="cells in the array, even")
     command.add_argument("--profile", default="triangle", help="profile of the steps: " + ", ".join(PROFILES))
     command.add_argument("--cell", default=str(design.CELL), help="the characterised cell")
-    command.add_argument("--char", default=str(char.OUT), help="folder of the characterisation files")
+    command.add_argument("--char", default=str(design.CHAR), help="folder of the characterisation files")
     command.add_argument("--variants", help="correct the model by the extracted variants' steps in this file")
     command.add_argument("--out", default=str(design.DEFAULT), help="the sizing file to write")
     command.add_argument("--folder", default="xschem", help="folder of the symbols and schematics")

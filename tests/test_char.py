@@ -6,13 +6,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abode import char, cli, design, mismatch
+from abode import char, cli, corners, design, mismatch, model, spice
 from abode.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
 JOBS = 2
-TT = char.Condition("tt", "tt", 27, "typ", "typ", 1.2)
+TT = corners.Condition("tt", "tt", 27, "typ", "typ", 1.2)
 
 
 def record(steps, current=(9.0, 10.0), bow=0.02):
@@ -21,25 +21,25 @@ def record(steps, current=(9.0, 10.0), bow=0.02):
 
 # Judge
 
-WITHIN = {"sc": {"rise": 130.0, "fall": 128.0}, "tt": {"rise": 100.0, "fall": 101.0}, "ff": {"rise": 75.0, "fall": 76.0}}
+WITHIN = {"slow_cold": {"rise": 130.0, "fall": 128.0}, "tt": {"rise": 100.0, "fall": 101.0}, "ff": {"rise": 75.0, "fall": 76.0}}
 
 
 @pytest.mark.parametrize("slowest, passed", [(71.4 * 1.921, False), (71.4 * 1.919, True)])
 def test_judge_ratio_limit(slowest, passed):
-    steps = {"sc": {"rise": slowest, "fall": 120.0}, "ff": {"rise": 71.4, "fall": 80.0}}
-    verdict = char.judge(record(steps))
+    steps = {"slow_cold": {"rise": slowest, "fall": 120.0}, "ff": {"rise": 71.4, "fall": 80.0}}
+    verdict = model.judge(record(steps))
     print(f"ratio {verdict['ratio']:.4f}: {'pass' if verdict['ratio_ok'] else 'fail'}")
     assert verdict["window_ok"]
     assert verdict["ratio_ok"] is passed and verdict["passed"] is passed
 
 
 @pytest.mark.parametrize("corner, edge, value, passed", [
-    ("ff", "rise", 71.3, False), ("ff", "fall", 71.4, True), ("sc", "fall", 137.3, False), ("sc", "rise", 137.2, True),
+    ("ff", "rise", 71.3, False), ("ff", "fall", 71.4, True), ("slow_cold", "fall", 137.3, False), ("slow_cold", "rise", 137.2, True),
 ])
 def test_judge_window_limits(corner, edge, value, passed):
     steps = json.loads(json.dumps(WITHIN))
     steps[corner][edge] = value
-    verdict = char.judge(record(steps))
+    verdict = model.judge(record(steps))
     print(f"{corner} {edge} {value} ps: outside {verdict['outside']}")
     assert verdict["window_ok"] is passed
     if not passed:
@@ -49,33 +49,33 @@ def test_judge_window_limits(corner, edge, value, passed):
 @pytest.mark.parametrize("current, passed", [((11.01,), False), ((10.0, 12.02), False), ((12.02, 10.0), False),
                                              ((10.98, 11.0), True)])
 def test_judge_current_limit(current, passed):
-    verdict = char.judge(record(WITHIN, current=current))
+    verdict = model.judge(record(WITHIN, current=current))
     print(f"currents {current}: mean {verdict['current_ua']:.3f} uA")
     assert verdict["current_ok"] is passed
 
 
 @pytest.mark.parametrize("bow, passed", [(0.031, False), (0.029, True), (None, False)])
 def test_judge_bow_limit(bow, passed):
-    verdict = char.judge(record(WITHIN, bow=bow))
+    verdict = model.judge(record(WITHIN, bow=bow))
     print(f"bow {bow}: {'pass' if verdict['bow_ok'] else 'fail'}")
     assert verdict["bow_ok"] is passed
 
 
-@pytest.mark.parametrize("order", [("sc", "tt", "ff"), ("ff", "tt", "sc"), ("tt", "ff", "sc")])
+@pytest.mark.parametrize("order", [("slow_cold", "tt", "ff"), ("ff", "tt", "slow_cold"), ("tt", "ff", "slow_cold")])
 def test_judge_picks_extremes_in_any_order(order):
-    steps = {"sc": {"rise": 128.0, "fall": 131.5}, "tt": {"rise": 101.0, "fall": 99.0}, "ff": {"rise": 74.5, "fall": 73.0}}
+    steps = {"slow_cold": {"rise": 128.0, "fall": 131.5}, "tt": {"rise": 101.0, "fall": 99.0}, "ff": {"rise": 74.5, "fall": 73.0}}
     ordered = {corner: steps[corner] for corner in order}
-    verdict = char.judge(record(ordered))
+    verdict = model.judge(record(ordered))
     print(f"order {order}: slowest {verdict['slowest']}, fastest {verdict['fastest']}")
-    assert verdict["slowest"] == {"corner": "sc", "edge": "fall", "step_ps": 131.5}
+    assert verdict["slowest"] == {"corner": "slow_cold", "edge": "fall", "step_ps": 131.5}
     assert verdict["fastest"] == {"corner": "ff", "edge": "fall", "step_ps": 73.0}
     assert verdict["ratio"] == pytest.approx(131.5 / 73.0)
-    assert verdict["rise_fall_ps"] == pytest.approx({"sc": 3.5, "tt": -2.0, "ff": -1.5})
+    assert verdict["rise_fall_ps"] == pytest.approx({"slow_cold": 3.5, "tt": -2.0, "ff": -1.5})
 
 
 def test_judge_picks_extremes_on_either_edge():
-    steps = {"ff": {"rise": 73.0, "fall": 74.0}, "sc": {"rise": 131.5, "fall": 128.0}}
-    verdict = char.judge(record(steps))
+    steps = {"ff": {"rise": 73.0, "fall": 74.0}, "slow_cold": {"rise": 131.5, "fall": 128.0}}
+    verdict = model.judge(record(steps))
     print(f"slowest {verdict['slowest']}, fastest {verdict['fastest']}")
     assert verdict["slowest"]["edge"] == "rise" and verdict["fastest"]["edge"] == "rise"
 
@@ -85,7 +85,7 @@ def test_judge_picks_extremes_on_either_edge():
 def test_missing_file_names_it(tmp_path):
     path = tmp_path / "stage.json"
     with pytest.raises(InputError) as error:
-        char.read(path, "stage")
+        design.read_characterisation(path, "stage")
     print(error.value)
     assert str(error.value).startswith(f"{path}: cannot read")
 
@@ -93,7 +93,7 @@ def test_missing_file_names_it(tmp_path):
 def test_garbled_file_names_line():
     path = CASES / "garbled_stage.json"
     with pytest.raises(InputError) as error:
-        char.read(path, "stage")
+        design.read_characterisation(path, "stage")
     print(error.value)
     assert str(error.value).startswith(f"{path}:5: garbled JSON")
 
@@ -105,7 +105,7 @@ def test_garbled_file_names_line():
 def test_incomplete_file_names_it(name, kind, words):
     path = CASES / name
     with pytest.raises(InputError) as error:
-        char.read(path, kind)
+        design.read_characterisation(path, kind)
     print(error.value)
     assert str(error.value).startswith(f"{path}{words}")
 
@@ -146,13 +146,23 @@ def test_bad_options_stop(tmp_path, capsys, option, value, words):
 
 
 def test_fixed_supply_corners_say_so():
-    runs, notes = char.conditions("tt,sc,fh", "1.2,1.32")
+    runs, notes = char.conditions("tt,slow_cold,fast_hot", "1.2,1.32")
     print(notes)
     assert [(run.corner, run.vdd, run.temp) for run in runs] == [
-        ("tt", 1.2, 27), ("tt", 1.32, 27), ("sc", 1.08, -40), ("fh", 1.08, 125)]
-    assert notes == ["sc keeps 1.08 V whatever --vdd says", "fh keeps 1.08 V whatever --vdd says"]
+        ("tt", 1.2, 27), ("tt", 1.32, 27), ("slow_cold", 1.08, -40), ("fast_hot", 1.08, 125)]
+    assert notes == ["slow_cold keeps 1.08 V whatever --vdd says", "fast_hot keeps 1.08 V whatever --vdd says"]
     runs, _ = char.conditions("ss,ff", "1.08", temp=60)
     assert [run.temp for run in runs] == [60, 60]
+
+
+def test_the_specification_command_finds_every_corner():
+    command = ["char", "--corners", "tt,ss,ff,sf,fs", "--vdd", "1.08,1.2,1.32"]
+    arguments = cli.parser().parse_args(command)
+    planned, notes = char.conditions(arguments.corners, arguments.vdd, arguments.temp)
+    print(f"abode {' '.join(command)}: {len(planned)} conditions")
+    assert [(run.corner, run.process, run.vdd) for run in planned] == [
+        (name, name, vdd) for name in ("tt", "ss", "ff", "sf", "fs") for vdd in (1.08, 1.2, 1.32)]
+    assert notes == []
 
 
 # Fits on known data
@@ -160,19 +170,19 @@ def test_fixed_supply_corners_say_so():
 def test_step_fit_returns_known_coefficients():
     data = design.load(design.CELL)
     points = char.stage_points(data)
-    variables = char.stage_variables(points, data)
+    variables = model.stage_variables(points, data)
     step = (0.7, 3.9, 0.11, 1.1, 0.36)
     base = (100.0, 12.0, 0.15, 34.0, 5.0)
     records = []
-    for point, rise, low in zip(points, char.step_model(variables, *step), char.base_model(variables, *base)):
+    for point, rise, low in zip(points, model.step_model(variables, *step), model.base_model(variables, *base)):
         records.append({"point": point, "step": {"rise": rise, "fall": 1.02 * rise},
                         "q0": {"base_rise": low, "base_fall": low + 7.0}})
     fits = char.fit_stage(records, data)
-    found = [fits["step_rise"]["coefficients"][name] for name in char.STEP_NAMES]
+    found = [fits["step_rise"]["coefficients"][name] for name in model.STEP_NAMES]
     print(f"step coefficients {np.round(found, 5)}, worst residual {fits['step_rise']['worst_residual_ps']:.2e} ps")
     assert found == pytest.approx(step, rel=1e-6)
     assert fits["step_fall"]["coefficients"]["k"] == pytest.approx(0.7 * 1.02, rel=1e-6)
-    found = [fits["base_rise"]["coefficients"][name] for name in char.BASE_NAMES]
+    found = [fits["base_rise"]["coefficients"][name] for name in model.BASE_NAMES]
     print(f"base coefficients {np.round(found, 5)}")
     assert found == pytest.approx(base, rel=1e-6)
     assert fits["base_fall"]["coefficients"]["a"] == pytest.approx(107.0, rel=1e-6)
@@ -182,10 +192,10 @@ def test_inverter_fit_returns_known_coefficients():
     points = char.inverter_points(design.load(design.CELL))
     variables = np.array([[point[key] for point in points] for key in ("wn", "l", "load")])
     known = (2.0, 17.0, 95.0, 4.4, 30.0)
-    delays = char.inverter_model(variables, *known)
+    delays = model.inverter_model(variables, *known)
     fits = char.fit_inverter([{"point": point, "delay": {"rise": delay, "fall": delay}}
                               for point, delay in zip(points, delays)])
-    found = [fits["rise"]["coefficients"][name] for name in char.INVERTER_NAMES]
+    found = [fits["rise"]["coefficients"][name] for name in model.INVERTER_NAMES]
     print(f"inverter coefficients {np.round(found, 4)}")
     assert found == pytest.approx(known, rel=1e-6)
 
@@ -204,16 +214,16 @@ def test_pelgrom_fit_returns_known_coefficients(floor):
 
 def test_failed_measure_names_run_folder(tmp_path):
     deck = "* failing measure\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 10n\nmeas tran never when v(a)=5\n.endc\n.end\n"
-    run = char.Run("stage", TT, {}, 0, tmp_path / "never", deck, "never", ("never",))
-    with pytest.raises(char.RunFailed) as error:
-        char.run_all([run], 1)
+    run = spice.Run("stage", TT, {}, 0, tmp_path / "never", deck, "never", ("never",))
+    with pytest.raises(spice.RunFailed) as error:
+        spice.run_all([run], 1)
     print(error.value)
     assert str(error.value).startswith(f"{tmp_path / 'never'}: measure never failed")
 
 
 def test_small_sweep_fit_predicts_a_new_point(tmp_path, monkeypatch, capsys):
     data = design.load(design.CELL)
-    centre = char.nominal(data)
+    centre = model.nominal(data)
     small = [dict(centre, units=2), dict(centre, units=4), centre, dict(centre, resistor_l=centre["resistor_l"] * 0.75),
              dict(centre, resistor_l=centre["resistor_l"] * 1.5),
              dict(centre, switch_w_per_unit=centre["switch_w_per_unit"] * 2),
@@ -225,9 +235,9 @@ def test_small_sweep_fit_predicts_a_new_point(tmp_path, monkeypatch, capsys):
     # Sweep through the command
     with capsys.disabled():
         print("\nabode char --corners tt --vdd 1.2 on a small sweep")
-        assert cli.main(["char", "--jobs", str(JOBS), *outputs(tmp_path)]) == 0
-    stage = char.read(tmp_path / "out" / "stage.json", "stage")
-    char.read(tmp_path / "out" / "inverter.json", "inverter")
+    assert cli.main(["char", "--jobs", str(JOBS), *outputs(tmp_path)]) == 0
+    stage = design.read_characterisation(tmp_path / "out" / "stage.json", "stage")
+    design.read_characterisation(tmp_path / "out" / "inverter.json", "inverter")
     assert next(iter(stage)) == "note" and "abode char --corners tt --vdd 1.2" in stage["note"]
     assert (tmp_path / "plots" / "step_units.png").stat().st_size > 0
     assert (tmp_path / "plots" / "step_corners.png").stat().st_size > 0
@@ -237,14 +247,14 @@ def test_small_sweep_fit_predicts_a_new_point(tmp_path, monkeypatch, capsys):
     point = dict(centre, units=5, resistor_l=centre["resistor_l"] * 1.25)
     runs = char.stage_runs(data, [point], TT, tmp_path / "fresh")
     with capsys.disabled():
-        results = char.run_all(runs, JOBS)
+        results = spice.run_all(runs, JOBS)
     measured = char.stage_records(runs, results)[0]
     for edge in ("rise", "fall"):
-        predicted = char.predict(fitted, point, data, f"step_{edge}")
+        predicted = model.predict(fitted, point, data, f"step_{edge}")
         print(f"units 5, resistor {point['resistor_l']} um, {edge}: fit {predicted:.1f} ps, "
               f"ngspice {measured['step'][edge]:.1f} ps")
         assert predicted == pytest.approx(measured["step"][edge], rel=0.10)
-        predicted = char.predict(fitted, point, data, f"base_{edge}")
+        predicted = model.predict(fitted, point, data, f"base_{edge}")
         print(f"  base: fit {predicted:.1f} ps, ngspice {measured['q0'][f'base_{edge}']:.1f} ps")
         assert predicted == pytest.approx(measured["q0"][f"base_{edge}"], rel=0.10)
 
@@ -254,7 +264,7 @@ def test_mismatch_seed_draws(tmp_path, capsys):
     planned = mismatch.runs(data, 2, 11, tmp_path, scales=(1.0,))
     with capsys.disabled():
         print(f"\n{len(planned)} mismatch runs: seeds 11 and 12 at q = 0 and 1, and seed 11 again")
-        results = char.run_all(planned, JOBS)
+        results = spice.run_all(planned, JOBS)
     mismatch.check_draws(planned, results)
     print(f"seed 11 draw {results[0]['draws']}")
     print(f"seed 12 draw {results[2]['draws']}")
@@ -264,7 +274,7 @@ def test_mismatch_seed_draws(tmp_path, capsys):
 
     # A draw that differs between the two states is refused
     results[1] = dict(results[1], draws=dict(results[1]["draws"], extra="1"))
-    with pytest.raises(char.RunFailed) as error:
+    with pytest.raises(spice.RunFailed) as error:
         mismatch.check_draws(planned, results)
     print(error.value)
     assert "drew differently with seed 11" in str(error.value)

@@ -9,10 +9,11 @@ from pathlib import Path
 import pytest
 
 import onecell_post
+from abode import cli, design
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "onecell"
-BENCH = ROOT / "benches" / "onecell.sp"
+BENCH = ROOT / "abode" / "templates" / "onecell.sp.j2"
 POST = ROOT / "benches" / "onecell_post.py"
 
 
@@ -122,3 +123,19 @@ def test_error_is_the_last_line_without_unbuffered_output():
     print(done.stdout)
     assert done.returncode == 1
     assert done.stdout.strip().splitlines()[-1].startswith("onecell_post: ")
+
+
+# Decks of the variants
+
+def test_every_variant_gets_its_own_deck(tmp_path, capsys):
+    print("abode decks on design/dca.json")
+    assert cli.main(["decks", "--out", str(tmp_path)]) == 0
+    names = list(design.load()["cells"])
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == sorted([f"onecell_{name[-3:]}.sp" for name in names] + ["onecell.sp"])
+    for name in names:
+        text = (tmp_path / f"onecell_{name[-3:]}.sp").read_text()
+        cells = re.findall(r"^x\w+ .* (\S+)$", text, re.MULTILINE)
+        assert text.startswith(f"onecell bench: {name} between")
+        assert cells.count(name) == 4 and "{{" not in text
+    assert (tmp_path / "onecell.sp").read_text() == (tmp_path / "onecell_u16.sp").read_text()

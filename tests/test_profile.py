@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from abode import char, cli, design, profile
+from abode import cli, design, profile
+from abode.model import nominal
+from abode.runs import read_figures, steps_of
 from abode.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,25 +36,25 @@ def runs(folder, corners, steps=None, bench="onecell_{}"):
 def test_figures_of_a_log(tmp_path):
     path = post_log(tmp_path / "post.log", 92.9, 96.36)
     print(f"reading {path}")
-    assert profile.read_figures(path) == {"dd_ps": 92.9, "dd_fall_ps": 96.36, "delay0_ps": 1125.2}
+    assert read_figures(path) == {"dd_ps": 92.9, "dd_fall_ps": 96.36, "delay0_ps": 1125.2}
 
 
 def test_garbled_log_line_is_named(tmp_path):
     path = post_log(tmp_path / "post.log", 92.9, 96.36, extra="skew_ps = -\n")
     with pytest.raises(InputError, match=r"post.log:5: unparsed line"):
-        profile.read_figures(path)
+        read_figures(path)
 
 
 def test_log_without_a_step_voids_the_variant(tmp_path):
     path = tmp_path / "post.log"
     path.write_text("dd_ps = 92.900\n")
     with pytest.raises(InputError, match="no dd_fall_ps; the run is void"):
-        profile.steps_of(path)
+        steps_of(path)
 
 
 def test_missing_log_is_named(tmp_path):
     with pytest.raises(InputError, match="cannot read the bench log"):
-        profile.steps_of(tmp_path / "post.log")
+        steps_of(tmp_path / "post.log")
 
 
 # Profile
@@ -114,8 +116,8 @@ def test_extracted_peak_steps(tmp_path):
     print("abode char --extracted on four corners and fast_hot")
     assert cli.main(["char", "--sizing", str(design.CELL), "--extracted", str(folder), "--out", str(tmp_path)]) == 0
     data = json.loads((tmp_path / "extracted.json").read_text())
-    assert data["steps"]["sc"] == {"rise": 133.51, "fall": 136.51} and "fh" not in data["steps"]
-    assert data["design"] == char.nominal(design.load(design.CELL))
+    assert data["steps"]["slow_cold"] == {"rise": 133.51, "fall": 136.51} and "fast_hot" not in data["steps"]
+    assert data["design"] == nominal(design.load(design.CELL))
 
 
 def test_extracted_peak_missing_a_corner(tmp_path, capsys):
@@ -123,7 +125,7 @@ def test_extracted_peak_missing_a_corner(tmp_path, capsys):
     for corner in ("tt", "ss", "ff"):
         post_log(folder / "spec" / "onecell" / corner / "post.log", 90.0, 93.0)
     assert cli.main(["char", "--extracted", str(folder), "--out", str(tmp_path / "out")]) == 2
-    assert "no onecell run at sc" in capsys.readouterr().err
+    assert "no onecell run at slow_cold" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
 
 
@@ -137,4 +139,4 @@ def test_variant_steps_follow_the_sizing(tmp_path):
     entry = data["variants"]["dca_cell_u07"]
     print(f"u07: {entry['units']} units, {entry['resistor_l']} um")
     assert (entry["units"], entry["resistor_l"]) == (drawn["units"], drawn["resistor_l"])
-    assert entry["steps"]["sc"] == {"rise": 42.0, "fall": 43.75} and set(entry["steps"]) == {"tt", "ss", "ff", "sc"}
+    assert entry["steps"]["slow_cold"] == {"rise": 42.0, "fall": 43.75} and set(entry["steps"]) == {"tt", "ss", "ff", "slow_cold"}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from abode import design, schematic
+from abode import design, schematic, spice
 from abode.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,7 +43,7 @@ def variant(units, series=True):
 
 
 def um(value):
-    return schematic.micrometre(value)
+    return spice.micrometre(value)
 
 
 def expected(data, name):

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from abode import char, cli, design, size
+from abode import char, cli, design, runs, size, spice
+from abode import model as stage_model
 from abode.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,7 +45,7 @@ def test_ideal_is_the_triangle():
 
 @pytest.mark.parametrize("step, past", [(58.01, True), (57.99, False), (58.0, False)])
 def test_profile_error_at_the_limit(step, past):
-    worst, index, errors = size.profile_error([step, 100.0], [0.5, 1.0])
+    worst, index, errors = runs.profile_error([step, 100.0], [0.5, 1.0])
     print(f"step {step} ps against a peak of 100 ps at level 0.5: worst {worst:.4f}")
     assert index == 0 and worst == pytest.approx(step / 100 - 0.5)
     assert bool(size.over_limit({("dca_cell_u08", "tt"): worst})) == past
@@ -56,7 +57,7 @@ def test_worst_cell_in_both_orders(order):
     errors = [0.01, -0.05]
     steps = [100 * (levels[i] + errors[i]) for i in order] + [100.0]
     ordered = [levels[i] for i in order] + [1.0]
-    worst, index, found = size.profile_error(steps, ordered)
+    worst, index, found = runs.profile_error(steps, ordered)
     print(f"errors {[errors[i] for i in order]}: worst {worst:.3f} at {index}")
     assert worst == pytest.approx(0.05) and index == order.index(1)
     assert found[index] == pytest.approx(-0.05)
@@ -64,7 +65,7 @@ def test_worst_cell_in_both_orders(order):
 
 @pytest.mark.parametrize("steps", [[100.0, 90.0], [90.0, 100.0]])
 def test_peak_is_the_greatest_step_in_both_orders(steps):
-    worst, index, errors = size.profile_error(steps, [1.0, 1.0])
+    worst, index, errors = runs.profile_error(steps, [1.0, 1.0])
     print(f"steps {steps}: worst {worst:.3f} at {index}")
     assert worst == pytest.approx(0.1) and steps[index] == 90.0
 
@@ -72,7 +73,7 @@ def test_peak_is_the_greatest_step_in_both_orders(steps):
 @pytest.mark.parametrize("steps, levels", [([], []), ([1.0], [0.5, 1.0]), ([0.0, -1.0], [0.5, 1.0])])
 def test_profile_error_refuses_bad_steps(steps, levels):
     with pytest.raises(ValueError):
-        size.profile_error(steps, levels)
+        runs.profile_error(steps, levels)
 
 
 # Solver
@@ -81,7 +82,7 @@ def linear_stage(data):
     """A stage whose step is 0.52 ps a unit for each um of series resistor at every solved corner."""
     fit = {"coefficients": {"k": 1.0, "r0": 0.0, "degeneration": 0.0, "area": 0.0, "width": 0.0}}
     conditions = {key: {"fit": {"step_rise": fit, "step_fall": fit}} for key in size.SOLVED.values()}
-    return {"design": char.nominal(data), "conditions": conditions}
+    return {"design": stage_model.nominal(data), "conditions": conditions}
 
 
 def mismatch_of(a_um=0.004, floor=0.006):
@@ -199,9 +200,9 @@ def test_extracted_steps_of_another_cell_are_refused(tmp_path, capsys):
 def test_extracted_step_missing_a_corner_is_named(tmp_path):
     folder = char_copy(tmp_path)
     data = json.loads((folder / "extracted.json").read_text())
-    del data["steps"]["sc"]
+    del data["steps"]["slow_cold"]
     (folder / "extracted.json").write_text(json.dumps(data, indent=1))
-    with pytest.raises(InputError, match="no extracted step at sc"):
+    with pytest.raises(InputError, match="no extracted step at slow_cold"):
         size.read_extracted(folder / "extracted.json", data["design"])
 
 
@@ -230,7 +231,7 @@ def test_committed_sizing_is_current(tmp_path, monkeypatch, capsys):
     print(f"abode {' '.join(command)}")
     assert cli.main([*command, *outputs(tmp_path)]) == 0
     report = capsys.readouterr().out
-    assert "worst at sc" in report and report.count("dca_cell_u") >= 16
+    assert "worst at slow_cold" in report and report.count("dca_cell_u") >= 16
     assert (tmp_path / "out" / "dca.json").read_text() == design.DEFAULT.read_text()
     views = sorted(path.name for path in (tmp_path / "xschem").iterdir())
     assert views == sorted(path.name for path in (ROOT / "xschem").glob("*.s[cy][hm]"))
@@ -246,11 +247,11 @@ def test_committed_sizing_is_current(tmp_path, monkeypatch, capsys):
 def test_solver_step_of_an_unfitted_variant(tmp_path, monkeypatch, capsys):
     data = design.load(design.CELL)
     drawn = design.load()["cells"]["dca_cell_u05"]
-    stage = char.read(CHAR / "stage.json", "stage")
+    stage = design.read_characterisation(CHAR / "stage.json", "stage")
     # sf pulls the rising and falling steps 11 % apart, so a swap shows
     monkeypatch.setitem(size.SOLVED, "sf", "sf 1.20 V 27 C")
     model = size.Model(data, stage, CHAR / "stage.json")
-    point = dict(char.nominal(data), units=drawn["units"], resistor_l=drawn["resistor_l"])
+    point = dict(stage_model.nominal(data), units=drawn["units"], resistor_l=drawn["resistor_l"])
     fitted = [record["point"] for record in stage["conditions"]["tt 1.20 V 27 C"]["points"]]
     assert point not in fitted
 
@@ -258,7 +259,7 @@ def test_solver_step_of_an_unfitted_variant(tmp_path, monkeypatch, capsys):
         condition = next(item for item in char.conditions(corner, "1.2")[0])
         runs = char.stage_runs(data, [point], condition, tmp_path / corner)
         with capsys.disabled():
-            measured = char.stage_records(runs, char.run_all(runs, JOBS))[0]["step"]
+            measured = char.stage_records(runs, spice.run_all(runs, JOBS))[0]["step"]
         predicted = {edge: model.step(corner, edge, point["units"], point["resistor_l"]) for edge in size.EDGES}
         print(f"{corner}: {point['units']} units, {point['resistor_l']} um: predicted "
               f"{predicted['rise']:.2f} / {predicted['fall']:.2f} ps, ngspice {measured['rise']:.2f} / "
