@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan in "abode-spread architecture" was checked by a design review before any design work, and its findings R1 to R12 are listed in "Design review of the architecture". The later findings S1 to S8 of the same record came from a second review, the first extracted cell, a review of the degenerated restoring stage and an array trial. The tables below give each finding with the test or run in this project that covers it. The project so far has the peak cell dca_cell_u16 as chosen by the step study (doc/step_study.rst), ``abode char``, the onecell and clear benches (benches/onecell.sp and benches/clear.sp) with their post scripts and pytest cases, the crossing corners in signoff/crossings.toml, the cmim_spacing and landed_clear faults, and CI. CI runs both benches on the extracted cell at tt, ss and ff with ``signoff sim`` and then ``signoff run signoff/dca.toml``. Where a finding needs a part that does not exist yet, its row says "not built yet".
+The design under review is the delay-cell array of "abode-spread architecture", as far as this project has built it. It consists of the 16 variants of the delay cell, ``dca_cell_u01`` to ``dca_cell_u16``, sized by ``abode size dca`` ("Sizing the variants"), of which ``dca_cell_u16`` is the peak cell chosen by the step study ("Step study"), and of their flop ``dca_flop``. With them come ``abode char``, the onecell and clear benches (benches/onecell.sp and benches/clear.sp) with their post scripts and pytest cases, the onecell bench on every variant, the crossing corners in signoff/crossings.toml, the cmim_spacing and landed_clear faults, and CI. CI runs the onecell and clear benches on the extracted peak cell and the onecell bench on every extracted variant at tt, ss and ff with ``signoff sim``, and then ``signoff run signoff/dca.toml``.
+
+The plan was checked by a design review before any design work, and its findings R1 to R12 are listed in "Design review of the architecture". The findings S1 to S8 of the same record came from a second review, the first extracted cell, a review of the degenerated restoring stage and an array trial, and T1 to T5 from "Design review of the architecture, Review of the plan after the sized variants". Each finding is given with its failing case, severity, fix and the test or run in this project that covers it. Where that part does not exist yet, its row says "not built yet".
 
 Findings R1 to R12
 ------------------
@@ -18,22 +20,22 @@ Findings R1 to R12
    * - R1
      - A cells bench that probes each cell alone reads its own step minus the slowing caused by the bank of cell n-1 (137 ps at tt). The period jitter reads the own step plus the slowing it causes in cell n+1 (156 ps). The two peak rows then have no common sizing.
      - high
-     - The cells bench flips cells whose neighbours hold (pattern 0011) and probes from cell n's input to cell n+1's output. The onecell bench has a driving and a loading cell.
+     - The cells bench flips cells whose neighbours hold (pattern 0011, which finding T1 moves to 1001) and probes from cell n's input to cell n+1's output. The onecell bench has a driving and a loading cell.
      - The onecell bench places the peak cell between a driving and a loading cell, and the stage deck of ``abode char`` places the stage between the previous cell's inverter 2 and the next cell's inverter 1 and flop clock. peak_dd against peak_dd_edges: not built yet (cells and modulation benches).
    * - R2
      - Centred at 99 ps at tt, the study's resistor stage reads 141.7 ps at ss, above the 140 ps limit. With real loads its ss/ff spread is 2.03 to 2.07, above the window's factor of 2, and the passives span 1.54 rather than the 1.8 the plan assumed.
      - high
      - The step is characterised between real neighbours, its ss/ff spread is held to 1.85, it is centred at √(step_ss · step_ff) = 99 ps, and the passive share is reported with every sizing. Case 1 of the second review below moves the centring to slow-cold.
-     - The step study reads the spread on the centred, extracted cell: slow-cold/ff 1.817 and ss/ff 1.635 on the rising step, with the passive share at every corner (0.674 to 0.851). ``abode char`` characterises the stage between real neighbours. The peak_dd rows at ss and ff: not built yet (cells bench).
+     - The step study reads the spread on the centred, extracted cell and gives the passive share at every corner ("Step study, The chosen cell"). ``abode char`` characterises the stage between real neighbours. The peak_dd rows at ss and ff: not built yet (cells bench).
    * - R3
      - At 1.08 V the resistor stage is slower cold than hot (162 ps at -40 °C against 146 ps at 125 °C, ss, wcs), so the locked ss corner is not the slowest case for the step.
      - high
      - The locked ss corner stays the kit's slow library corner. Slow and cold is run as a crossing with every sizing and reported beside the ss/ff spread. A miss there becomes a new corner or is listed.
-     - ``make crossings`` runs the chosen cell at slow-cold, fast-hot and the two passive crossings (signoff/crossings.toml). Slow-cold is the slowest case, 133.5 ps rising against 120.1 ps at ss, and is kept as a corner there. The crossings of the array: not built yet, so the pending row stays.
+     - ``make crossings`` runs the chosen cell at slow-cold, fast-hot and the two passive crossings (signoff/crossings.toml). Slow-cold is the slowest case of the chosen cell ("Step study, The chosen cell") and is kept as a corner there. The crossings of the array: not built yet, so the pending row stays.
    * - R4
      - In a checkerboard the Johnson turn feeds cell 32 its own bit, so cell 32 is never seen in both states and its row passes on a wrong figure.
      - medium
-     - The pattern starts from 0011, the counter starts one period before its top bit changes, and a cell not seen in both states gets dD = 0 and fails on its figure.
+     - The pattern starts from 0011, the counter starts one period before its top bit changes, and a cell not seen in both states gets dD = 0 and fails on its figure. Finding T1 below moves the start to 1001, and T2 voids a run in which a cell is not seen in both states.
      - No test yet. The cells bench and its test case with one cell held are not written.
    * - R5
      - The 69-period modulation run took 15 minutes at the first measured rate, so CI needed 111 CPU minutes (56 minutes on 2 cores) before extraction.
@@ -49,12 +51,12 @@ Findings R1 to R12
      - With the RC-extracted netlist at twice the schematic's cost, CI takes 84 minutes on 2 cores and a single run exceeds signoff's 30-minute run limit.
      - medium
      - CI targets 60 minutes on 2 cores and 25 on 8, with at most 10 CPU minutes a modulation run. The budget in "abode-spread architecture, CI time" is rebuilt from the first extracted run.
-     - No test of the budget yet. CI runs the onecell and clear benches at three corners each and two planted faults, and each closing note gives the CI time. The array and the modulation bench are not written.
+     - No test of the budget yet. Each closing note gives the CI time. The array and the modulation bench are not written.
    * - R8
      - After the operating point the lower plate of an off bank sits at 0 V, and the first edge drives it below ground through the switch. That edge is 24 % slow at tt (111 ps against 88 ps), so cells that start at Q = 0 read a quarter low.
      - high
      - Every bench discards one warm-up period, and its post script voids the run unless the Q = 0 delay agrees within 1 ps on two edges. The datasheet states how the first period after a clock stop behaves.
-     - The onecell post script voids a run when the Q = 0 delay differs by more than 1 ps on the two edges after the warm-up period, with pytest cases just inside and just past 1 ps in tests/test_onecell.py. On the extracted cell of the step study the two edges differ by 0.13, 0.27 and 0.08 ps at tt, ss and ff (``make onecell`` in .ci/run on commit 55cdf85). The datasheet is not written yet.
+     - The onecell post script makes this check on the two edges after the warm-up period, with pytest cases just inside and just past the limit in tests/test_onecell.py. On the extracted cell of the step study the two edges differ by 0.13, 0.27 and 0.08 ps at tt, ss and ff (``make onecell`` in .ci/run on commit 55cdf85). The datasheet is not written yet.
    * - R9
      - Under a layout fault signoff reaches only nets labelled in the top cell, so ``.ic`` on nodes inside cells is dropped. With q16_wire_cut, cell 16's floating ``d`` settles near 0.6·VDD and loads one fixed value, which a one-shift bench cannot tell from a working cell.
      - medium
@@ -64,12 +66,12 @@ Findings R1 to R12
      - The resistor was budgeted as 100 ps / (0.69 × 34.7 fF) = 4.2 kΩ, which ignores the transistor share. The study's 0.5 × 6 um rppd is 3.2 kΩ, and a step near 100 ps with real loads needs about 1.4 kΩ.
      - medium
      - The resistor comes from the fitted model with real loads.
-     - ``abode size dca`` sets every variant's resistor from the fitted model with real loads, scaled to the extracted peak cell and corrected by the extracted variants (doc/sizing.rst). The peak's resistor is 25.77 um. A pytest case compares the solver's model for u05 with a fresh ngspice run at tt and sf, within 0.1 ps.
+     - ``abode size dca`` sets every variant's resistor from the fitted model with real loads, scaled to the extracted peak cell and corrected by the extracted variants ("Sizing the variants, How the solver works"). A pytest case compares the solver's model for u05 with a fresh ngspice run at tt and sf, within the tolerance given in "Sizing the variants, Checks of the model".
    * - R11
      - With a fixed switch the step bows up to 0.04 above k/16 at k = 8, more than the 0.03 linearity budget.
      - low
      - The unit count or unit size is trimmed per variant, and the bow is budgeted at 0.03.
-     - The 16 variants trim their resistors on the extracted steps, and each variant between neighbours of its own kind stays within 0.0038, 0.0061, 0.0063 and 0.0115 of n/16 at tt, ss, ff and slow-cold (doc/sizing.rst, clean clone of a78c87a). The profile_error rows: not built yet (cells bench).
+     - The 16 variants trim their resistors on the extracted steps, and each variant between neighbours of its own kind stays inside the bow budget at tt, ss, ff and slow-cold ("Sizing the variants, Measured profile", clean clone of a78c87a). The profile_error rows: not built yet (cells bench).
    * - R12
      - From ``signoff help spec`` it was read that ``signoff sim`` takes one bench and no seed.
      - rejected
@@ -90,9 +92,9 @@ A second review of the plan raised the case below without simulating it. It was 
      - What the simulation showed
      - Status
    * - 1
-     - The plan centres √(step_ss · step_ff) at 99 ps, but slow-cold is slower than ss. Scaling the best studied cell (ss 160, ff 91, slow-cold 174 ps) by 99/120.7 gives slow-cold 143 ps, above the 140 ps limit, while the three locked corners pass. The suggested fix centres √(step_sc · step_ff) at 99 ps and limits the slow-cold/ff spread to 1.92.
-     - The cell gives the study's figures. Centred as planned (rl 15.781 um) it reads 144.1 ps at slow-cold, so the case holds, 1 ps worse than its estimate. Centred on slow-cold and ff (rl 15.062 um) it spans 70.9 to 139.0 ps and fits with about 1 ps to spare at each end. Shortening the resistor raises the slow-cold/ff spread from 1.90 to 1.96, because the transistor share of the step does not scale, so the spread must be read at the centred resistor.
-     - Closed by the step study, which centres the chosen cell on √(step_sc · step_ff) = 99 ps and reads the spread on the centred, extracted cell (row S1).
+     - The plan centres √(step_ss · step_ff) at 99 ps, but slow-cold is slower than ss. Scaling the best studied cell (ss 160, ff 91, slow-cold 174 ps) by 99/120.7 gives slow-cold 143 ps, above the 140 ps limit, while the three locked corners pass. The suggested fix centres √(step_slow-cold · step_ff) at 99 ps and limits the slow-cold/ff spread to 1.92.
+     - The cell gives the study's figures (table below). Centred as planned it reads above 140 ps at slow-cold, so the case holds, 1 ps worse than its estimate. Centred on slow-cold and ff it fits with about 1 ps to spare at each end. Shortening the resistor raises the slow-cold/ff spread, because the transistor share of the step does not scale, so the spread must be read at the centred resistor.
+     - Closed by the step study, which centres the chosen cell on √(step_slow-cold · step_ff) = 99 ps and reads the spread on the centred, extracted cell (row S1).
 
 The rising step of the cell is given below in ps, at the study's 20 ps print step.
 
@@ -125,7 +127,7 @@ The rising step of the cell is given below in ps, at the study's 20 ps print ste
      - 1.76
      - 1.93
    * - 15.062 um
-     - √(sc · ff) = 99.3
+     - √(slow-cold · ff) = 99.3
      - 94.6
      - 126.9
      - 70.9
@@ -133,7 +135,7 @@ The rising step of the cell is given below in ps, at the study's 20 ps print ste
      - 1.79
      - 1.96
 
-The falling step at slow-cold is 140.2 ps in the last row. With a 5 ps print step the ff figures of the last two rows move by 0.3 and 0.5 ps, and every other rising figure by 0.1 ps or less. The resistor was found by bisection (rl 14, 17, 15.5, 16.25, 15.875, 15.688 and 15.781 um for ss and ff, then 14.5, 15.25, 14.875 and 15.062 um for slow-cold and ff). Each run used two workers and one ngspice thread. The rows above came from these commands, with the kit's PDK_ROOT set and WORK pointing to a scratch folder:
+The falling step at slow-cold is 140.2 ps in the last row. With a 5 ps print step the ff figures of the last two rows move by 0.3 and 0.5 ps, and every other rising figure by 0.1 ps or less. The resistor was found by bisection (rl 14, 17, 15.5, 16.25, 15.875 and 15.688 um before the second row for ss and ff, then 14.5, 15.25 and 14.875 um before the last row for slow-cold and ff). Each run used two workers and one ngspice thread. The rows above came from these commands, with the kit's PDK_ROOT set and WORK pointing to a scratch folder:
 
 .. code-block:: sh
 
@@ -154,10 +156,10 @@ Findings S1 to S8
      - Fix
      - Covered by
    * - S1
-     - Centring √(step_ss · step_ff) at 99 ps puts the best studied cell at 144.1 ps at slow-cold, above 140 ps, and the slow-cold/ff spread rises as the resistor is shortened.
+     - Centring √(step_ss · step_ff) at 99 ps puts the best studied cell above 140 ps at slow-cold, and the slow-cold/ff spread rises as the resistor is shortened (case 1 above).
      - high
      - Centre √(step_slow-cold · step_ff) at 99 ps and read slow-cold/ff on the centred, extracted cell, at 1.92 or less.
-     - The step study centres √(step_slow-cold · step_ff) at 99.05 ps on the extracted cell and reads slow-cold/ff there: 1.817 rising and 1.804 falling. Every step at tt, ss, ff, slow-cold and fast-hot lies within 73.5 to 136.7 ps.
+     - The step study centres √(step_slow-cold · step_ff) at 99 ps on the extracted cell and reads slow-cold/ff there, inside the limit on both edges. Every step at tt, ss, ff, slow-cold and fast-hot lies inside the window less 2 % ("Step study, The chosen cell").
    * - S2
      - The first extracted 16-unit cell reads 149, 213 and 106 ps at tt, ss and ff (ss/ff 2.02), with 114 ps of base delay added by the wiring.
      - high
@@ -172,27 +174,27 @@ Findings S1 to S8
      - With a fixed 2 um switch the step of a small bank falls up to 0.088 of the peak below k/8.
      - high
      - Switch width 0.25 um a pair, and half units or a trimmed resistor for the odd levels.
-     - The switch is 0.25 um a pair and at least 0.3 um, and the bank generator lets the wiring of the switched plate grow with the bank. The odd levels use a trimmed resistor. ``make variants`` runs every extracted variant in CI, and the worst error is 0.0063 at ff (doc/sizing.rst). Half units were not needed.
+     - The switch scales with the bank down to a least width ("Sizing the variants, How the solver works"), and the bank generator lets the wiring of the switched plate grow with the bank. The odd levels use a trimmed resistor. ``make variants`` runs every extracted variant in CI, and its worst errors are given in "Sizing the variants, Measured profile". Half units were not needed.
    * - S5
      - The 32-cell chain takes 13.7 to 22.6 ns, so a modulation bench with en low for two periods sees no settled output edge, and a 5-period cells bench ends too early at ss.
      - high
      - Benches are sized by output edges and find the first modulated edge from the data.
-     - The chosen cell's delay with Q = 0 is 562 ps at tt and 803 ps at slow-cold (step study), so 32 cells take about 18.0 and 25.7 ns. The cells and modulation benches: not built yet.
+     - With the chosen cell's base delay at tt and slow-cold ("Step study, The chosen cell"), 32 cells take about 18.0 and 25.7 ns. The cells and modulation benches: not built yet.
    * - S6
      - The degenerated stage's falling delay is 39.4 ps longer than its rising delay at tt, which gives 62.6 % output duty over 32 cells.
      - medium
      - Balance inverter 2's rising and falling delays at tt in the step study.
-     - The onecell bench prints skew_ps, the cell's falling delay minus its rising delay. The chosen cell reads +0.17 ps at tt (50.1 % over 32 cells) and -7.96 to +0.47 ps over the other corners (47.5 % to 50.2 %). The duty row of the modulation bench: not built yet.
+     - The onecell bench prints skew_ps, the cell's falling delay minus its rising delay. The chosen cell is balanced at tt, and its skew and the duty over 32 cells at every corner are given in "Step study, The chosen cell". The duty row of the modulation bench: not built yet.
    * - S7
      - The first edge after a clock stop is 42.5 ps slow per cell.
      - low
      - Covered by S5, because the reference and the warm-up take only settled edges.
-     - The onecell post script voids a run whose Q = 0 delay moves more than 1 ps over the two edges after the warm-up (row R8).
+     - The warm-up check of the onecell post script (row R8).
    * - S8
      - Released while ``co`` is high, the flop's clear left q = 1 with d = 0. The slave was transparent and took mb, which the master's NOR had forced to 0, so q = NOR(0, 0) = 1 once clr fell.
      - high
      - The master's feedback is a NOR of mb and clr, clocked like the feedback inverter it replaces, and an inverter drives mb from m. A high clr forces m to 0 and mb to 1 whenever the master holds, and the slave's NOR forces q to 0 in either phase. While co is low the master is transparent and mb follows d, as in normal operation. The step study later clocked the flop through a second clock inverter (ck), so it has 25 transistors.
-     - The clear bench releases clr in the middle of a high phase and of a low phase of the cell output, on the extracted cell at tt, ss and ff (``make clear`` in CI). Its post script fails the run when q rises above 10 % of the supply before the next load edge, and checks that q loads a 1 afterwards. The landed_clear fault puts the landed master back, and ``signoff run`` credits it only when the bench fails.
+     - The clear bench releases clr in the middle of a high phase and of a low phase of the cell output, on the extracted cell at tt, ss and ff (``make clear`` in CI). Its post script fails the run when q rises before the next load edge, and checks that q loads a 1 afterwards. The landed_clear fault puts the landed master back, and ``signoff run`` credits it only when the bench fails.
 
 The clear bench gave the figures below on the extracted cell of the step study. The repaired cell's figures are from ``make clear`` in .ci/run on a clean clone of commit 55cdf85, and the landed master's from ``make clear`` on a clone of commit 392ee62 with tests/faults/landed_clear.patch applied. That post script stops at the first chain that fails, so the landed master released while co is low was not read.
 

@@ -1,7 +1,7 @@
 Sizing the variants
 ===================
 
-The array of 32 cells needs 16 cell variants, ``dca_cell_u01`` to ``dca_cell_u16``, because cells n and 33 - n carry the same step. Variant n must add n/16 of the peak step, so that the steps follow the triangle of "abode-spread architecture, The array". Every variant is the chosen cell of the step study (doc/step_study.rst) with its own unit count, switch and series resistor. All of them share one footprint of 468.55 um2, so the array has a uniform pitch, and all of them are clean in DRC, LVS and RC extraction.
+The array of 32 cells needs 16 cell variants, ``dca_cell_u01`` to ``dca_cell_u16``, because cells n and 33 - n carry the same step. Variant n must add n/16 of the peak step, so that the steps follow the triangle of "abode-spread architecture, The array". Every variant is the chosen cell of the step study ("Step study") with its own unit count, switch and series resistor. All of them share one footprint of 468.55 um2, so the array has a uniform pitch, and all of them are clean in DRC, LVS and RC extraction.
 
 You size them with one command, which ``make sizing`` runs::
 
@@ -14,14 +14,14 @@ How the solver works
 
 The solver starts from the fitted stage model of ``abode char`` (design/char/stage.json). It is a fit of the step of the schematic stage between real neighbours against the unit count, the series resistor, the switch and the source resistors, at each corner.
 
-1. The model is scaled at each corner and edge to the extracted peak cell, whose steps ``abode char --extracted`` reads from the onecell runs into design/char/extracted.json. Those runs were made with ``signoff sim signoff/crossings.toml onecell --corner tt,ss,ff,slow_cold --out build/sim/onecell`` on a copy of commit d011c86, the chosen cell with its 25.85 um resistor, with the KLU and 20 ps settings of commit a78c87a. They read 92.94 / 96.36, 120.08 / 124.31, 73.38 / 75.78 and 133.51 / 136.66 ps at tt, ss, ff and slow-cold, and the stage model reads 3 to 7 % higher. The stage is a schematic with lumped loads in place of the neighbours' flops, and has no wiring.
+1. The model is scaled at each corner and edge to the extracted peak cell, whose steps ``abode char --extracted`` reads from the onecell runs into design/char/extracted.json. Those runs were made with ``signoff sim signoff/crossings.toml onecell --corner tt,ss,ff,slow_cold --out build/sim/onecell`` on a copy of commit d011c86, the chosen cell of the step study, with the KLU and 20 ps settings of commit a78c87a. They read 92.94 / 96.36, 120.08 / 124.31, 73.38 / 75.78 and 133.51 / 136.66 ps at tt, ss, ff and slow-cold, and the stage model reads 3 to 7 % higher. The stage is a schematic with lumped loads in place of the neighbours' flops, and has no wiring.
 2. The peak variant keeps the 8 units of the chosen cell, and its resistor is set so that the log-midpoint of the slowest slow-cold step and the fastest ff step is δ·T0 = 100 ps.
 3. Every other variant gets the unit count and resistor whose worst normalised error over tt, ss, ff and slow-cold, both edges, is least. Predicted errors within 0.002 of each other count as equal, and then the resistor nearest the peak's wins.
 4. With ``--variants``, the model is also corrected by the measured steps of the extracted variants (design/char/variants.json, written by ``abode char --variants``). The correction is the ratio of measured to predicted step for each unit count, corner and edge, linear in the resistor between the measured lengths. A variant that was measured keeps its unit count, and only its resistor is trimmed.
 
 The switch is 0.25 um for each unit, as the step study chose, but never narrower than 0.3 um, the narrowest diffusion that holds a contact. One unit therefore has a 0.3 um switch. The resistor is at most 33.435 um, the longest that the three segments hold between the rails while the via pads on their heads keep the Metal1 space to the rails.
 
-Odd levels need half a unit, and the solver trims the resistor instead. Variant u07, for example, holds 3 units with a 33.435 um resistor, where the 4 units of u08 use 26.52 um.
+Odd levels need half a unit, and the solver trims the resistor instead. Variant u07, for example, holds one unit fewer than u08 and makes up its level with the longest resistor that the cell holds.
 
 .. list-table:: The variants (design/dca.json), with the predicted error at tt / ss / ff / slow-cold and the predicted sigma of e_n
    :header-rows: 1
@@ -147,12 +147,12 @@ Odd levels need half a unit, and the solver trims the resistor instead. Variant 
      - 0.0000 / 0.0000 / 0.0000 / 0.0000
      - 0.0132
 
-The predicted error of u07 at slow-cold (0.0120) is the largest, because its resistor sits at the longest that the cell holds.
+The predicted error of u07 at slow-cold is the largest, because its resistor sits at the longest that the cell holds.
 
 Measured profile
 ----------------
 
-The onecell bench runs every extracted variant between a driving and a loading cell of its own kind, with ``make variants`` at tt, ss and ff and ``make variants_cold`` at slow-cold. ``abode profile`` then prints dD_n / peak against n/16 and the worst error of each corner. ``make variants`` is part of ``make test``, and fails when a corner is past 0.08. This is an estimate before the array exists, because a cell of the array has neighbours of other variants. The profile rows of the specification come with the cells bench of the array.
+The onecell bench runs every extracted variant between a driving and a loading cell of its own kind, with ``make variants`` at tt, ss and ff and ``make variants_cold`` at slow-cold. ``abode profile`` then prints dD_n / peak against n/16 and the worst error of each corner. ``make variants`` is part of ``make test``, and fails when a corner is past the limit that the solver keeps. This is an estimate before the array exists, because a cell of the array has neighbours of other variants. The profile rows of the specification come with the cells bench of the array.
 
 The figures below come from ``make variants``, ``make variants_cold`` and ``make onecell`` on a clean clone of commit a78c87a, and the plot from ``abode profile build/sim/variants build/sim/variants_cold --corners tt,ss,ff,slow_cold --plot doc/sizing_profile.png`` on the same runs in the working tree.
 
@@ -268,8 +268,8 @@ The figures below come from ``make variants``, ``make variants_cold`` and ``make
      - 119.82 / 124.06
      - 73.32 / 75.55
      - 133.22 / 136.38
-   * - worst |e_n|
-     - 0.08
+   * - worst \|e_n\|
+     - 
      - 0.0038 (u11, falling)
      - 0.0061 (u05, falling)
      - 0.0063 (u05, rising)
@@ -278,7 +278,7 @@ The figures below come from ``make variants``, ``make variants_cold`` and ``make
 .. image:: sizing_profile.png
    :alt: dD_n / peak against the ideal triangle, and e_n, at tt, ss, ff and slow-cold, both edges
 
-The peak variant reads 92.73 / 96.11 ps at tt, 119.82 / 124.06 ps at ss, 73.32 / 75.55 ps at ff and 133.22 / 136.38 ps at slow-cold, rising / falling. Its centring √(136.38 · 73.32) is 100.0 ps, and every step lies inside 71.4 to 137.2 ps (the window of 70 to 140 ps less 2 %). Its slow-cold/ff ratio is 1.817 rising and 1.805 falling.
+The peak variant's centring, the log-midpoint of its falling step at slow-cold and its rising step at ff, is 100.0 ps, and every step of the peak row lies inside the window of 70 to 140 ps less 2 %. Its slow-cold/ff ratio is 1.817 rising and 1.805 falling.
 
 At tt the 16 variants draw 9.57 uA (u01) to 10.82 uA (u16) from their own supply, the mean of a period with Q = 0 and one with Q = 1. Two cells of each variant therefore draw 332 uA, before the buffers and the controller. Their skew (falling minus rising delay with Q = 0) lies between -6.7 ps (u01) and +0.2 ps.
 
@@ -287,13 +287,13 @@ Iterations
 
 Each iteration was built, checked in DRC, LVS and extraction, and run with ``make variants`` and ``make variants_cold`` in the working tree.
 
-.. list-table:: Worst measured |e_n| at tt / ss / ff / slow-cold
+.. list-table:: Worst measured \|e_n\| at tt / ss / ff / slow-cold
    :header-rows: 1
    :widths: 10 50 30
 
    * - Iteration
      - Sizing
-     - Worst |e_n|
+     - Worst \|e_n\|
    * - 1
      - the model scaled to the extracted peak cell, with the switch at 0.3 um at one unit
      - 0.0268 / 0.0230 / 0.0308 / 0.0240
@@ -301,22 +301,22 @@ Each iteration was built, checked in DRC, LVS and extraction, and run with ``mak
      - corrected by the steps of iteration 1, every unit count free
      - 0.0032 / 0.0060 / 0.0072 / 0.0083, but u07 (3 units, 33.87 um) failed Metal1 spacing between a resistor head's via pad and the rail
    * - 3
-     - corrected by the steps of iteration 2, units kept, resistors trimmed, at most 33.435 um
-     - 0.0038 / 0.0061 / 0.0063 / 0.0115
+     - corrected by the steps of iteration 2, units kept, resistors trimmed, at most the longest that the cell holds
+     - the worst \|e_n\| row of the measured table above
 
 In iteration 1 the levels from 9/16 to 15/16 came out 0.002 to 0.031 of the peak low, the levels from 3/16 to 6/16 0.002 to 0.019 low, and u07 and u08 up to 0.011 high. The pattern follows the unit count, not the level. The schematic stage of the fit has no wiring of the switched plate, and the extracted bank adds a different capacitance to the plate for each arrangement of its pairs, so the extracted step does not scale with the unit count as the fit does. The correction by the measured steps takes that in. The limit on the resistor length came from the DRC failure of iteration 2, whose generator had checked the resistor's body against the rails but not the via pads on its heads.
 
 Checks of the model
 -------------------
 
-A pytest case (tests/test_size.py) runs the schematic stage of u05 (3 units, 21.81 um), which the fit did not hold, in ngspice at tt and sf and compares the solver's model with it. At tt the model gives 31.35 / 32.03 ps and ngspice 31.39 / 32.07 ps. At sf, where the rising and falling steps lie 11 % apart, the model gives 29.69 / 33.33 ps and ngspice 29.78 / 33.31 ps. The case allows 5 % on each step and 1.5 ps on their difference. A second case gives the solver a model that is linear in the unit count and the resistor, with a 16-unit peak, and checks that variant n gets n units and the peak's resistor.
+A pytest case (tests/test_size.py) runs the schematic stage of u05 with its units and resistor from the table above, a point that the fit did not hold, in ngspice at tt and sf and compares the solver's model with it. At tt the model gives 31.35 / 32.03 ps and ngspice 31.39 / 32.07 ps. At sf, where the rising and falling steps lie 11 % apart, the model gives 29.69 / 33.33 ps and ngspice 29.78 / 33.31 ps. The case allows 5 % on each step at both corners, and 1.5 ps on the difference of the falling and rising steps at sf. A second case gives the solver a model that is linear in the unit count and the resistor, with a 16-unit peak, and checks that variant n gets n units and the peak's resistor.
 
-Against the extracted variants of iteration 3, the predicted worst error of every variant at every corner holds within 0.0012 of the measured one. The worst case, u07 at slow-cold, was predicted at 0.0120 and measured at 0.0115.
+Against the extracted variants of iteration 3, the predicted worst error of every variant at every corner holds within 0.0012 of the measured one. The worst case is u07 at slow-cold in both.
 
 Mismatch
 --------
 
-The solver predicts the sigma of each cell's normalised error from the Pelgrom fit of design/char/mismatch.json. A variant's own σ(dD)/dD is sqrt(A² / (W·L) + floor²), with the floor scaled by the bank's and the resistor's area against the peak's at once, which bounds the units' and the resistor's own mismatch from above. The sigma of e_n is the level times the root sum of squares of the variant's and the peak's σ(dD)/dD. It is largest at the peak, 0.0132, against the solver's limit of 0.02 and the specification's 0.04. The fit itself was made on the schematic stage at tt with 30 samples (step study), not on the extracted variants.
+The solver predicts the sigma of each cell's normalised error from the Pelgrom fit of design/char/mismatch.json. A variant's own σ(dD)/dD is sqrt(A² / (W·L) + floor²), with the floor scaled by the bank's and the resistor's area against the peak's at once, which bounds the units' and the resistor's own mismatch from above. The sigma of e_n is the level times the root sum of squares of the variant's and the peak's σ(dD)/dD. It is largest at the peak (table above), against the solver's limit of 0.02 and the specification's 0.04. The fit itself was made on the schematic stage at tt with 30 samples (step study), not on the extracted variants.
 
 Bad input
 ---------

@@ -1,7 +1,7 @@
 Step study
 ==========
 
-The peak cell ``dca_cell_u16`` holds its extracted step inside the window of 70 to 140 ps, with 2 % of margin, from slow-cold to ff, and draws 10.8 uA at tt. It is the degenerated restoring stage of the restoring-stage study in "abode-spread architecture, Corner study", sized and centred on its extracted layout. Every figure below comes from the onecell bench (benches/onecell.sp) on the RC-extracted cell, unless its table says otherwise. The bench places the cell between a driving and a loading cell of the same kind, so the step includes the slowing that the cell's bank causes in its neighbour.
+The peak cell ``dca_cell_u16`` holds its extracted step inside the window of 70 to 140 ps, with 2 % of margin, from slow-cold to ff, and stays inside its current budget at tt. It is the degenerated restoring stage of the restoring-stage study in "abode-spread architecture, Corner study", sized and centred on its extracted layout. Every figure below comes from the onecell bench (benches/onecell.sp) on the RC-extracted cell, unless its table says otherwise. The bench places the cell between a driving and a loading cell of the same kind, so the step includes the slowing that the cell's bank causes in its neighbour.
 
 The chosen cell
 ---------------
@@ -109,20 +109,20 @@ The step is centred so that √(step_slow-cold · step_ff) = 99 ps on the rising
    * - ss/ff, rising / falling
      - 1.635 / 1.641
      - none
-   * - least step (ff, rising)
-     - 73.47 ps
+   * - least step
+     - ff, rising (table above)
      - 71.4 ps at least
-   * - greatest step (slow-cold, falling)
-     - 136.68 ps
+   * - greatest step
+     - slow-cold, falling (table above)
      - 137.2 ps at most
    * - mean current at tt, 100 MHz
-     - 10.81 uA (10.47 with Q = 0, 11.14 with Q = 1)
+     - table above (10.47 uA with Q = 0, 11.14 uA with Q = 1)
      - 11 uA at most
    * - bow against the unit count, tt
-     - 0.027 of the peak (rising), 0.025 (falling)
+     - 5 units ("Bow against the unit count" below)
      - 0.03 at most
    * - σ(dD)/dD at tt, 30 samples (schematic stage)
-     - 0.0093 (rising), 0.0097 (falling)
+     - scale 1 ("Mismatch" below)
      - budget 0.025
 
 The passive share is the step read where the cell's slow node crosses half the supply, over the whole step. The skew is the cell's falling delay minus its rising delay with Q = 0, and the duty over 32 cells is 50 % + 32 · skew / T0. The current is what the cell draws from its own supply, flop included, averaged over a period with Q = 0 and one with Q = 1. The base delay is half the delay through the cell and its loading cell with Q = 0.
@@ -181,8 +181,8 @@ The profile of the array needs steps in proportion to the unit count. Every unit
      - -0.010
      - -0.009
    * - 8
-     - 92.90
-     - 96.36
+     - the chosen cell at tt
+     - the chosen cell at tt
      - 0
      - 0
 
@@ -199,7 +199,9 @@ The switch scales with the bank, but the wiring of the switched plate has a fixe
    * - lower row first from the bar, plate strips over the pairs drawn
      - 0.033 (at 5 units)
    * - both rows of a column in turn from the bar, plate strips over the pairs drawn (chosen)
-     - 0.027 (at 5 units)
+     - the table above
+
+The variants below the peak follow the triangle with their own unit counts and trimmed resistors, which ``abode size dca`` sets ("Sizing the variants").
 
 Mismatch
 --------
@@ -231,7 +233,7 @@ Mismatch
      - 0.0074
      - 0.0091
 
-The fit gives A = 0.0043 um with a floor of 0.0067 for the rising step (worst residual 0.0003), and A = 0.0035 um with a floor of 0.0079 for the falling step (worst residual 0.0010). These figures come from ``make char`` (``abode char --corners tt,ss,ff,sf,fs,sc,fh --vdd 1.08,1.2,1.32 --samples 30 --seed 11``) on commit c0bb269 with the flop clock load of the stage deck updated to the flop's two clock inverters, and are stored in design/char/mismatch.json.
+The fit gives A = 0.0043 um with a floor of 0.0067 for the rising step (worst residual 0.0003), and A = 0.0035 um with a floor of 0.0079 for the falling step (worst residual 0.0010). These figures come from ``make char`` on commit c0bb269 with the flop clock load of the stage deck updated to the flop's two clock inverters, and are stored in design/char/mismatch.json. That run covered tt, ss, ff, sf and fs on the three supplies and slow-cold and fast-hot at their own, with ``--samples 30 --seed 11``.
 
 The floor does not scale with the transistors, so it is most likely the mismatch of the series resistor and of the units. With 30 samples each σ is uncertain by about 13 %, so A is known only roughly. The mismatch of the extracted cell was not run.
 
@@ -245,7 +247,7 @@ Each attempt was run on its extracted layout at tt, ss, ff, slow-cold and fast-h
    :widths: 8 62
 
    * - Attempt
-     - Design variables (8 series pairs, inverter 1 1/2 um, source rppds 0.5 x 6.5 um, switch 2 um in every attempt)
+     - Design variables (the bank, inverter 1, the source rppds and the switch of the chosen cell in every attempt)
    * - 1
      - inverter 2 4/6 um, flop 0.3/0.6 um clocked from co, rppd 24 um; bank and resistors right of the logic
    * - 2
@@ -253,9 +255,9 @@ Each attempt was run on its extracted layout at tt, ss, ff, slow-cold and fast-h
    * - 3
      - as 2, with the flop clocked through two inverters, so that co drives one gate of the flop
    * - 4
-     - as 3, with flop PMOS 0.3 um, the slave NOR moved away from the clock nets, inverter 2 4/6.15 um and rppd 25.85 um
+     - as 3, with flop PMOS 0.3 um, the slave NOR moved away from the clock nets, inverter 2 4/6.15 um and the chosen cell's rppd length
    * - 5 (chosen)
-     - as 4, with inverter 2 3.8/5.85 um
+     - as 4, with inverter 2 narrowed to the chosen cell's size
 
 .. list-table:: Extracted figures of the attempts
    :header-rows: 1
@@ -306,32 +308,25 @@ Each attempt was run on its extracted layout at tt, ss, ff, slow-cold and fast-h
      - 11.00
      - +0.1
      - 0.0090 (fit)
-   * - 5
-     - 92.9 / 120.1 / 73.5 / 133.5 / 77.9
-     - 96.4 / 124.3 / 75.8 / 136.7 / 81.1
-     - 1.817 / 1.804
-     - 1.635
-     - 0.824
-     - 10.81
-     - +0.2
-     - 0.0093
 
-The rise-fall skew of every attempt at the other corners, in ps a cell (ss / ff / slow-cold / fast-hot): attempt 1 -15.5 / -8.8 / -15.4 / -10.4, attempt 2 -8.5 / -3.3 / -7.7 / -5.2, attempt 3 -8.5 / -3.6 / -12.0 / -3.3, attempt 4 not run / -0.7 / -8.9 / not run. The bow against the unit count was run on the bank generator of the chosen cell only (table above). Attempts 1 to 4 used the first bank generator, whose bow was 0.060.
+Attempt 5 is the chosen cell, whose figures are given under "The chosen cell" above.
+
+The rise-fall skew of every attempt at the other corners, in ps a cell (ss / ff / slow-cold / fast-hot): attempt 1 -15.5 / -8.8 / -15.4 / -10.4, attempt 2 -8.5 / -3.3 / -7.7 / -5.2, attempt 3 -8.5 / -3.6 / -12.0 / -3.3, attempt 4 not run / -0.7 / -8.9 / not run. The bow against the unit count was run on the bank generator of the chosen cell only (table above). Attempts 1 to 4 used the first of the bank generators in "Bow against the unit count".
 
 What each attempt showed:
 
-1. The study's schematic cell read slow-cold/ff 1.81, but drawn with the real flop on its output it read 1.91 and drew 11.3 uA. The output net ran the whole width of the flop, and the slow node ran from inverter 2 to a landing at the far end of the bank. The extracted wiring added about 4 uA to the schematic's current.
-2. Placing inverter 2 beside the flop and the resistors and bank beside inverter 2 shortened both nets and cut the current to 10.75 uA, but the ratio stayed at 1.92, at its limit.
-3. Clocking the flop through two small inverters left inverter 2 with one gate of the flop, a short net and the next cell's inverter 1. The ratio fell to 1.83, because inverter 2 now drives a light load with the same overdrive, and the current rose to 11.2 uA, because the two clock nets now cross the flop.
-4. Smaller flop PMOS devices, the slave NOR moved away from the clock nets and a wider inverter 2 PMOS balanced the skew at tt (0.1 ps) and brought the ratio to 1.81, at 11.00 uA, on the limit.
-5. Inverter 2 narrowed by 5 % with its P/N ratio kept gives 10.81 uA at a ratio of 1.82, with the skew still balanced and the step centred without changing the resistor.
+1. The study's schematic cell read slow-cold/ff 1.81, but drawn with the real flop on its output its ratio neared the limit and its current passed it. The output net ran the whole width of the flop, and the slow node ran from inverter 2 to a landing at the far end of the bank.
+2. Placing inverter 2 beside the flop and the resistors and bank beside inverter 2 shortened both nets and cut the current, but the ratio stayed at its limit.
+3. Clocking the flop through two small inverters left inverter 2 with one gate of the flop, a short net and the next cell's inverter 1. The ratio fell, because inverter 2 now drives a light load with the same overdrive, and the current rose, because the two clock nets now cross the flop.
+4. Smaller flop PMOS devices, the slave NOR moved away from the clock nets and a wider inverter 2 PMOS balanced the skew at tt and lowered the ratio further, with the current on its limit.
+5. Inverter 2 narrowed by 5 % with its P/N ratio kept brought the current under the limit at nearly the same ratio, with the skew still balanced and the step centred without changing the resistor.
 
-Two runs on the schematic of attempt 2 (``signoff sim ... --schematic``) read the same ratio 0.04 lower (1.882) at 6.4 uA, so the wiring of the layout costs about 0.04 of ratio and 4 uA. A schematic screening of attempt 2 with inverter 2 at 5/7.5 um (1.841), flop PMOS at 0.3 um (1.864) and source rppds of 9.3 um (1.903) chose the directions of attempts 3 and 4.
+Two runs on the schematic of attempt 2 (``signoff sim ... --schematic``) read the ratio at 1.882 and the current at 6.4 uA, so the wiring of the layout costs about 0.04 of ratio and 4 uA. A schematic screening of attempt 2 with inverter 2 at 5/7.5 um (1.841), flop PMOS at 0.3 um (1.864) and source rppds of 9.3 um (1.903) chose the directions of attempts 3 and 4.
 
 Characterisation
 ----------------
 
-``abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32`` sweeps one inverter (delay against W, L and load) and one switched-load stage between real neighbours: the previous cell's degenerated inverter 2 drives the cell, and the next cell's inverter 1 and the flop's clock inverters load it. Slow-cold (``sc``) and fast-hot (``fh``) are two more named corners, which keep their 1.08 V. The stage is swept one variable at a time around design/dca.json: the unit count from 1 to the peak, the series resistor, the switch width a unit and both source resistors of inverter 2. Each run discards its first period. The fits, their data and a judgement of the nominal stage go to design/char/ (stage.json, inverter.json and mismatch.json), and the plots of step against unit count and against corner to build/char.
+``abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32`` sweeps one inverter (delay against W, L and load) and one switched-load stage between real neighbours: the previous cell's degenerated inverter 2 drives the cell, and the next cell's inverter 1 and the flop's clock inverters load it. Slow-cold (``slow_cold``) and fast-hot (``fast_hot``) are two more named corners, which keep their own supply. The stage is swept one variable at a time around design/dca.json: the unit count from 1 to the peak, the series resistor, the switch width a unit and both source resistors of inverter 2. Each run discards its first period. The fits, their data and a judgement of the nominal stage go to design/char/ (stage.json, inverter.json and mismatch.json), and the plots of step against unit count and against corner to build/char.
 
 The stage model is dD = k · n · (r0 + R) · (1 + g · √Rs) · n / (n + a · AD + b · W), with n units, R the series resistor, Rs a source resistor, AD the switch drain area and W the switch width, fitted at each corner and supply. The base delay and the inverter delay have polynomial fits.
 
@@ -363,18 +358,18 @@ The stage model is dD = k · n · (r0 + R) · (1 + g · √Rs) · n / (n + a · 
      - 0.69 / 0.68
      - 0.66 / 0.61
      - 0.74 / 0.68
-   * - sc
+   * - slow_cold
      - 1.28 / 1.41
      - not run
      - not run
-   * - fh
+   * - fast_hot
      - 0.56 / 0.44
      - not run
      - not run
 
 The worst residual of the base delay is 2.6 to 4.4 ps (under 1 % of it), and that of the inverter fit 0.4 to 0.7 ps. The run made 1057 ngspice runs (816 for the sweeps and 241 for the mismatch) in 298 s on 8 workers, while ``make crossings`` ran beside it.
 
-The characterisation is a schematic of the stage, with loads in place of the neighbours' flops, so its steps differ from the extracted cell's. Its judgement of the nominal stage is a check of the model, not of the cell. A pytest case compares the fit at a point it was not fitted on (5 units, 30 um resistor) with a fresh ngspice run of that point.
+The characterisation is a schematic of the stage, with loads in place of the neighbours' flops, so its steps differ from the extracted cell's. Its judgement of the nominal stage is a check of the model, not of the cell. A pytest case compares the fit at a point it was not fitted on (5 units and 1.25 times the chosen cell's resistor) with a fresh ngspice run of that point.
 
 Not done
 --------
@@ -382,4 +377,3 @@ Not done
 - The mismatch was run on the schematic stage only, not on the extracted cell, and σ(dD)/dD of attempts 1 to 4 is predicted by the fit, not run.
 - Attempt 4 was run at tt, ff and slow-cold only.
 - The crossings cover the peak cell. The array, whose corners they are meant to close, is not built, so the pending row of the crossings stays.
-- The variants below the peak are copies of the peak cell with fewer units. Their sizing to the triangle (half units or a trimmed resistor) is the work of ``abode size dca``.

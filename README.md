@@ -2,8 +2,8 @@
 
 abode-spread designs, lays out and signs off the delay-cell array (DCA) of a spread-spectrum clock
 generator, and the ring oscillator that clocks it, on IHP SG13G2 at 1.2 V. The Python package `abode`
-characterises, sizes, draws and measures the cells. The design is described in the abode-spread
-architecture, and the design review table is in doc/design_review.rst.
+characterises, sizes, draws and measures the cells. The design is described in "abode-spread
+architecture", and "Design review" lists the findings of its reviews with the test or run that covers each.
 
 ## Set-up
 
@@ -53,15 +53,15 @@ failing item is listed in signoff/pending, which CI prints. No release is cut wh
 | abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage of design/cell.json between real neighbours, fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit |
 | abode char --extracted build/sim/onecell | reads the extracted peak cell's steps at tt, ss, ff and slow_cold from onecell runs into design/char/extracted.json |
 | abode char --variants build/sim/variants build/sim/variants_cold | reads every extracted variant's steps into design/char/variants.json |
-| abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle | solves every variant's units, switch and resistor for the triangle, prints the predicted error of each at every corner, and writes design/dca.json, the schematics and symbols in xschem/ and the netlists in build/netlist (doc/sizing.rst); `--variants design/char/variants.json` corrects the model by the extracted variants |
-| abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past 0.08; `--plot FILE` draws it |
+| abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle | solves every variant's units, switch and resistor for the triangle, prints the predicted error of each at every corner, and writes design/dca.json, the schematics and symbols in xschem/ and the netlists in build/netlist ("Sizing the variants"); `--variants design/char/variants.json` corrects the model by the extracted variants |
+| abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past the profile limit that `abode size dca` keeps ("Sizing the variants"); `--plot FILE` draws it |
 | make onecell | runs the onecell bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
 | make clear | runs the clear bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
 | make crossings | runs the onecell bench on the extracted peak cell at slow-cold, fast-hot and the two passive crossings (outside CI) |
 | make variants | runs the onecell bench on every extracted variant at tt, ss and ff, between neighbours of its own kind, and `abode profile` on the runs |
 | make variants_cold | the same at slow-cold (outside CI) |
 | make sizing | runs `abode size dca` with the committed corrections, as design/dca.json names it |
-| make char | the full characterisation with the Monte Carlo (outside CI, about 8 minutes on 5 cores) |
+| make char | the full characterisation with the Monte Carlo, run outside CI ("Step study, Characterisation" gives the time of its recorded run) |
 
 `abode size ring`, `abode bench`, `abode spectrum` and `abode views` are not written yet. They exit with a message
 that says so.
@@ -72,16 +72,16 @@ with a message that names the file and line.
 ## The delay cell
 
 The array uses 16 variants of one delay cell, `dca_cell_u01` to `dca_cell_u16`, where variant n adds n/16 of
-the peak step (doc/sizing.rst). `dca_cell_u16` is the peak cell, chosen by the step study (doc/step_study.rst).
+the peak step ("Sizing the variants"). `dca_cell_u16` is the peak cell, chosen by the step study ("Step study").
 Inverter 1 drives a series rppd resistor, drawn in three upright segments, into the slow node `s`. A bank of 1 to
 8 units, each a pair of cap_cmim in series, reaches vss from `s` through an NMOS switch gated by the cell's state
-bit. The switch is 0.25 um wide for each unit and at least 0.3 um. Each variant has its own unit count and
-resistor. Inverter 2 restores the edge, with an rppd in the source of each of its devices. A static master-slave
-flop with an asynchronous clear (`dca_flop`, its own xschem cell) holds the state bit. It is clocked from the
-cell output through two small inverters (ckb and ck), so that the output drives one gate of the flop. In the
-master, an inverter drives mb from m and a NOR of mb and clr feeds m back while ck is high. In the slave, a NOR
-of sl and clr drives q. A high clr therefore forces m to 0 and mb to 1 while the master holds, and q to 0 in
-either phase, so the cleared state holds when clr falls in either phase of co.
+bit. The switch width follows the unit count ("Sizing the variants, How the solver works"). Each variant has
+its own unit count and resistor. Inverter 2 restores the edge, with an rppd in the source of each of its devices.
+A static master-slave flop with an asynchronous clear (`dca_flop`, its own xschem cell) holds the state bit. It
+is clocked from the cell output through two small inverters (ckb and ck), so that the output drives one gate of
+the flop. In the master, an inverter drives mb from m and a NOR of mb and clr feeds m back while ck is high. In
+the slave, a NOR of sl and clr drives q. A high clr therefore forces m to 0 and mb to 1 while the master holds,
+and q to 0 in either phase, so the cleared state holds when clr falls in either phase of co.
 
 | port | function |
 |---|---|
