@@ -218,3 +218,43 @@ The clear bench gave the figures below on the extracted cell of the step study. 
      - 1.280 V
      - 1.158 V
      - 1.399 V
+
+Findings T1 to T5
+-----------------
+
+One reviewer who had no part in the change read the specification and the plan, with the parts changed after the step study and the sizing named. The review was made by reading, without simulation, and each case was checked against the plan's own numbers before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 31 8 29 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - From the pattern 0011, cell 1 holds Q = 0 only on the warm-up edge and on edge 1, so the warm-up check finds one settled Q = 0 edge and voids every run. Read from cell N instead (1100), cell 32 needs d = 1, 1, 0, a top bit that changes after two periods. With the planned start one period before the change, cell 30 either never flips (e_30 = -0.1875) or flips with cell 31 (e_30 = -0.125).
+     - high
+     - The pattern starts from 1001, with the counter one period before its top bit changes. Cell 1 then holds Q = 0 on edges 1 and 2, and cell N receives 1, 0, 0, which continues the pattern.
+     - The cells bench, with post-script cases for a cell seen in one state only and for the warm-up check: not built yet.
+   * - T2
+     - Under q16_wire_cut the ``.ic`` on the counter's unlabelled bits is dropped, so the profile row fails in the fault copy whatever the cut does, and the entry is credited without showing that the cut is seen. A cell never seen in both states scores e = -ideal_n, which is -0.0625 for cells 1 and 32, inside the profile limit.
+     - medium
+     - The counter's state nets are labelled in the top cell. A run in which any cell is not seen in both states is void, with a message that names the cell, and the fault entry's ``says`` holds that message.
+     - The cells bench and the q16_wire_cut profile entry: not built yet.
+   * - T3
+     - The CI estimate already holds the shortest bench lengths, so those levers are spent. Three faulted copies and six cells runs take 20 to 25 CPU minutes, not 15, which brings the total to about 165. On 8 cores the floor is the build, the extraction of dca and one single-thread modulation run of about 20 minutes, so CI takes about 24 to 27 minutes against the target on 8 cores of row R7.
+     - high
+     - The CI time table is rebuilt from the timed run of the array. The remaining levers are the netlist's size, a cells bench whose length follows the corner, and, for the longest run, fill and drain modulation runs that start from labelled states and join. No row, corner or sample is dropped.
+     - The timed extracted run of the array, and the CI time table in the README that it rebuilds: not built yet.
+   * - T4
+     - The package's corner table lacked sf and fs, which ``abode char --corners tt,ss,ff,sf,fs`` names, so the command as written would stop. The passive crossings cannot be reached with ``signoff sim --at``, and as corners of signoff/dca.toml they would add four modulation runs (about 80 CPU minutes) to CI.
+     - medium
+     - sf and fs are characterisation corners of the package's corner table. The crossings stay in a configuration of their own, which includes signoff/dca.toml, as signoff/crossings.toml already does.
+     - The pytest case ``tests/test_char.py::test_the_specification_command_finds_every_corner`` checks that ``abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32``, as the specification writes it, finds every corner it names. ``make crossings`` runs the crossings with signoff/crossings.toml.
+   * - T5
+     - One bias branch (an rppd into a diode-connected NMOS) gives no voltage for the PMOS sources, so the rising half of each stage is not set by the bias current, and V_SG = vdd - V_GSn moves with the supply.
+     - low
+     - An NMOS mirror feeds a diode-connected PMOS, which biases the PMOS sources. Both branches count in the ring's 100 uA row.
+     - The ring bench at tt, ss and ff: not built yet.
