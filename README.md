@@ -32,16 +32,33 @@ failing item is listed in signoff/pending, which CI prints. No release is cut wh
 
 | path | contents |
 |---|---|
-| abode/ | the package: command line, kit, sizing file, schematic rendering, layout primitives and cell generators |
-| abode/templates/ | jinja2 templates of the xschem schematics and symbols |
+| abode/ | the package, one module for each step (table below) |
+| abode/templates/ | jinja2 templates of the characterisation decks, the onecell bench deck, and the xschem schematics and symbols |
 | design/cell.json | the chosen cell of the step study, which `abode char` characterises and `abode size dca` starts from |
 | design/dca.json | the sizes of every variant, written by `abode size dca`; the schematic template and the layout generator read only this file |
 | design/char/ | the characterisation data and fits that `abode char` writes, and the extracted steps that `abode char --extracted` and `--variants` write |
 | xschem/ | generated schematics and symbols of the flop and the variants, and the project's xschemrc |
-| benches/ | the signoff benches and their post scripts |
+| benches/ | the clear bench, the post scripts of the benches and their shared log reader |
 | signoff/ | dca.toml (the variants, the array and the ring), crossings.toml (the crossing corners of the step study), variants.toml (the onecell bench on every variant), the locked limits and the pending list |
 | tests/ | pytest cases, and faults/ for the planted faults |
 | doc/ | the design review table, the step study and the sizing of the variants |
+
+The package's modules follow the command line, and none imports another in a cycle.
+
+| module | contents |
+|---|---|
+| cli.py | the command line |
+| corners.py | the corner table, with signoff's names (tt, ss, ff, sf, fs, slow_cold, fast_hot, ss_bcs, ff_wcs) |
+| spice.py | deck rendering from the templates, the ngspice runner (one thread a run, one folder a worker) and its progress line |
+| runs.py | the one reader of signoff run folders and bench logs, and the profile error |
+| model.py | the fitted stage model (variables, nominal point, prediction) and the judge of the nominal stage |
+| char.py | the sweeps and fits of `abode char`, and their plots |
+| mismatch.py | the Monte Carlo and the Pelgrom fit |
+| size.py | the solver of `abode size` |
+| design.py | reading and checking the sizing and characterisation files under design/ |
+| schematic.py | xschem symbols, schematics and netlists |
+| profile.py | `abode profile` |
+| layout/ | primitives.py and one generator for each cell |
 
 ## Commands
 
@@ -49,6 +66,7 @@ failing item is listed in signoff/pending, which CI prints. No release is cut wh
 |---|---|
 | abode layout dca | writes the GDS of every delay cell variant in design/dca.json to build/gds |
 | abode schematic | renders the xschem schematics and symbols into xschem/ (add `--folder build/xschem --netlist build/netlist` to netlist them, as make does) |
+| abode decks | writes the onecell bench deck of every variant in design/dca.json to build/bench (onecell_u01.sp to onecell_u16.sp), and the peak cell's as onecell.sp |
 | abode signoff dca | runs `signoff run signoff/dca.toml` |
 | abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage of design/cell.json between real neighbours, fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit |
 | abode char --extracted build/sim/onecell | reads the extracted peak cell's steps at tt, ss, ff and slow_cold from onecell runs into design/char/extracted.json |
@@ -92,7 +110,7 @@ and q to 0 in either phase, so the cleared state holds when clr falls in either 
 | clr | clears the flop while high |
 | vdd, vss | supplies |
 
-The onecell bench (benches/onecell.sp) places the peak cell between a driving and a loading cell of the
+The onecell bench (the template abode/templates/onecell.sp.j2, written out by `abode decks`) places the peak cell between a driving and a loading cell of the
 same kind, discards one warm-up period, loads the flop with 0 and then with 1, and prints dd_ps, the change
 of the delay from the cell's input to the loading cell's output. Its post script voids a run when an edge
 is missing or when the Q = 0 delay moves by more than 1 ps over the two edges after the warm-up. It also
@@ -115,10 +133,11 @@ load the 1 that d offers afterwards. It prints q_max_high_mv, q_max_low_mv, the 
 clock-to-q delays. The landed_clear fault puts the earlier master back, a NOR of m and clr that forces mb to
 0, and the bench must then fail.
 
-`make variants` writes one deck for each variant from benches/onecell.sp, with the variant's name in place of
-`dca_cell_u16`, and runs them through signoff/variants.toml. The benches run with KLU and a 20 ps time-step
-limit, set in signoff's `[spice]` table and in the deck. On the peak cell at tt, ss, ff and slow-cold these give
-the steps of a 5 ps run without KLU within 0.1 ps, in a sixth of its time.
+`make variants` runs the deck of each variant, which `abode decks` writes from the same template, through
+signoff/variants.toml. The benches run with KLU and a 20 ps time-step limit, set in signoff's `[spice]` table
+and in the deck. These settings were chosen before the variants were sized, on onecell runs of the peak cell
+at tt, ss, ff and slow-cold. They gave the steps of the earlier 5 ps runs without KLU within 0.1 ps, and the
+tt run took 14 s against 92 s.
 
 `signoff run` simulates only benches that a specification row names, so `make test` runs these benches
 through `signoff sim`.
