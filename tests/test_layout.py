@@ -11,7 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from abode import design
-from abode.layout import dca_cell
+from abode.layout import dca_cell, dca_flop
 from abode.layout.primitives import LAYERS, RULE, Drawing, pair_bank
 
 PORTS = {"ci", "co", "d", "q", "clr", "vdd", "vss"}
@@ -276,6 +276,98 @@ def test_unequal_inverter_fingers_are_refused(stage):
     data[stage]["fingers_n"] = data[stage]["fingers_p"] + 1
     with pytest.raises(ValueError, match="fingers"):
         dca_cell.build(data, name)
+
+
+# Flop
+
+def flattened(drawing):
+    """Each layer's merged polygons and texts, through every level of the hierarchy."""
+    found = {}
+    for index in drawing.layout.layer_indexes():
+        info = drawing.layout.get_info(index)
+        texts = []
+        shapes = drawing.cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                text = shapes.shape().text.transformed(shapes.trans())
+                texts.append((text.string, text.x, text.y))
+            shapes.next()
+        found[(info.layer, info.datatype)] = (kdb.Region(drawing.cell.begin_shapes_rec(index)).merged(), sorted(texts))
+    return found
+
+
+def gates(cell, layout):
+    """The channels drawn in one cell, not in its children."""
+    poly = kdb.Region(cell.shapes(layout.layer(*LAYERS["gatpoly"])))
+    activ = kdb.Region(cell.shapes(layout.layer(*LAYERS["activ"])))
+    return (poly & activ).merged().count()
+
+
+def gate_count(groups):
+    return sum(element is not None and element[0] == "g" for group in groups if group for column in group[2] for element in column)
+
+
+def test_every_variant_places_one_flop():
+    data = design.load()
+    drawings = {}
+    for name in data["cells"]:
+        drawing = dca_cell.build(data, name)
+        instances = list(drawing.cell.each_inst())
+        print(f"{name}: {len(instances)} instance of {sorted({instance.cell.name for instance in instances})}")
+        assert len(instances) == 1
+        assert instances[0].cell.name == dca_flop.NAME
+        assert instances[0].cell.child_cells() == 0
+        drawings[name] = drawing
+    first, *others = drawings
+    flop = drawings[first].layout.cell(dca_flop.NAME)
+    for name in others:
+        print(f"comparing the flop of {name} with that of {first}")
+        assert kdb.LayoutDiff().compare(flop, drawings[name].layout.cell(dca_flop.NAME), kdb.LayoutDiff.SmartCellMapping)
+
+
+@pytest.mark.parametrize("units", PAIRS)
+def test_flattened_variant_equals_a_flat_drawing(units):
+    print(f"flattening {units} pairs against the flop drawn in the cell itself")
+    data, name = variant(units)
+    # Keep both drawings alive while their regions are read
+    drawings = dca_cell.build(data, name), dca_cell.build(data, name, flat=True)
+    placed, flat = (flattened(drawing) for drawing in drawings)
+    assert set(placed) == set(flat)
+    for layer, (region, texts) in flat.items():
+        assert (placed[layer][0] ^ region).is_empty(), f"layer {layer[0]}/{layer[1]} differs"
+        assert placed[layer][1] == texts
+
+
+@pytest.mark.parametrize("units", PAIRS)
+def test_every_track_is_one_piece(units):
+    data, name = variant(units)
+    order = dca_cell.track_order(dca_cell.place(data, units)[0], dca_cell.PASSIVE_NETS)
+    drawing = dca_cell.build(data, name)
+    pieces = shapes(drawing, "metal3").merged().count()
+    print(f"{units} pairs: {pieces} Metal3 pieces for {len(order)} tracks")
+    # A track that the flop shares must join its part in the flop
+    assert pieces == len(order)
+
+
+def test_flop_devices_sit_in_the_flop_cell():
+    data, name = variant(8)
+    drawing = dca_cell.build(data, name)
+    flop = drawing.layout.cell(dca_flop.NAME)
+    in_flop = gate_count(dca_flop.groups(data))
+    expected = (in_flop, gate_count(dca_cell.groups(data, 8)) - in_flop)
+    found = (gates(flop, drawing.layout), gates(drawing.cell, drawing.layout))
+    print(f"channels in the flop and in the cell {found}, expected {expected}")
+    assert found == expected
+    # The variant labels the ports, so the flop adds no text
+    assert not any(flop.shapes(drawing.layout.layer(*LAYERS[f"{metal}.text"])).size() for metal in ("metal1", "metal2", "metal3"))
+
+
+def test_flop_needs_a_track_for_each_net():
+    data, _ = variant(8)
+    row = dca_cell.flop_frame(dca_cell.frame(data, 8))
+    row = row._replace(tracks={net: y for net, y in row.tracks.items() if net != "sl"})
+    with pytest.raises(ValueError, match="no track for the flop's nets sl"):
+        dca_flop.build(data, row)
 
 
 # Tracks

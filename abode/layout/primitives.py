@@ -1,5 +1,7 @@
 # Layout primitives
 
+from typing import NamedTuple
+
 import klayout.db as kdb
 
 LAYERS = {
@@ -108,6 +110,13 @@ class Drawing:
         self.box(f"{metal}.pin", x0, y0, x1, y1)
         self.cell.shapes(self.layer(f"{metal}.text")).insert(kdb.DText(text, kdb.DTrans(snap(x), snap(y))))
         self.cell.shapes(self.layer(f"{metal}.pin")).insert(kdb.DText(text, kdb.DTrans(snap(x), snap(y))))
+
+    def place(self, child, x=0, y=0):
+        """An instance of another drawing's cell of the same layout."""
+        self.cell.insert(kdb.DCellInstArray(child.cell.cell_index(), kdb.DTrans(snap(x), snap(y))))
+        # Sort the instances at once, because klayout fails an internal check when a region read through
+        # unsorted instances is evaluated inside a loop over a cell's shapes
+        self.layout.update()
 
     def region(self, layer):
         return kdb.Region(self.cell.begin_shapes_rec(self.layer(layer)))
@@ -220,6 +229,153 @@ def strip(drawing, kind, xs, elements, y_edge, width, length):
         margin = RULE["psd_gate"]
         drawing.box("psd", xs[0] - half - margin, y0 - margin, xs[-1] + half + margin, y1 + margin)
     return y0, y1, terminals
+
+
+# Transistor columns
+
+PITCH = 0.42           # column pitch: one Metal2 riser per column
+FIRST_COLUMN = 0.6
+SUPPLIES = ("vdd", "vss")
+REACH = RULE["via"] / 2 + RULE["via_end"]   # via centre to the end of its metal
+
+
+class Frame(NamedTuple):
+    """A row's rails, diffusion edges and gate rows from the bottom up, and the y of each net's Metal3 track."""
+    rail: float
+    n_bottom: float
+    n_top: float
+    n_gate: float
+    p_gate: float
+    p_bottom: float
+    p_top: float
+    vdd_y: float
+    top: float
+    tracks: dict
+
+
+def diffusion(net, contacted=True):
+    return ("d", net, contacted)
+
+
+def gate(net):
+    return ("g", net)
+
+
+def is_terminal(element):
+    """True where an element needs a Metal2 riser to a track."""
+    if element is None:
+        return False
+    if element[0] == "g":
+        return True
+    return element[2] and element[1] not in SUPPLIES
+
+
+def place_groups(groups, x):
+    """Columns of (P width, N width, columns) groups from x on, one empty column between groups; returns the next free x too."""
+    columns, widths = [], []
+    for wp, wn, devices in groups:
+        for top, bottom in devices:
+            columns.append((snap(x), top, bottom))
+            widths.append((wp, wn))
+            x += PITCH
+        x += PITCH
+    return columns, widths, x
+
+
+def strips_of(columns, widths, half):
+    """Runs of consecutive elements in one half (0 top, 1 bottom)."""
+    runs, current = [], []
+    previous_x = None
+    for (x, top, bottom), (wp, wn) in zip(columns, widths):
+        element = (top, bottom)[half]
+        if element is not None and (previous_x is None or abs(x - previous_x - PITCH) < 1e-6 or not current):
+            current.append((x, element, (wp, wn)[half]))
+        else:
+            if current:
+                runs.append(current)
+            current = [(x, element, (wp, wn)[half])] if element is not None else []
+        previous_x = x
+    if current:
+        runs.append(current)
+    return runs
+
+
+def draw_columns(drawing, columns, widths, frame, length):
+    """Strips, supply straps and gate contacts of placed columns on a frame.
+
+    Returns the y of every Via1 that a riser must join to its track, by
+    column and net.
+    """
+    risers = {}
+
+    def riser(x, net, y):
+        risers.setdefault((x, net), []).append(y)
+
+    def contact_at(x, y, net):
+        poly_contact(drawing, x, y)
+        via(drawing, "metal1", "metal2", x, y, pads=False)
+        riser(x, net, y)
+
+    # Transistor strips
+    for half, kind, edge in ((0, "pmos", frame.p_bottom), (1, "nmos", frame.n_top)):
+        for run in strips_of(columns, widths, half):
+            xs = [x for x, _, _ in run]
+            elements = [element for _, element, _ in run]
+            width = run[0][2]
+            _, _, contacts = strip(drawing, kind, xs, elements, edge, width, length)
+            for (x, low, high), element in zip(contacts, [e for e in elements if e[0] == "d" and e[2]]):
+                net = element[1]
+                if net == "vdd":
+                    drawing.box("metal1", x - 0.105, low, x + 0.105, frame.vdd_y)
+                elif net == "vss":
+                    drawing.box("metal1", x - 0.105, frame.rail / 2, x + 0.105, high)
+                else:
+                    y = low + REACH if kind == "pmos" else high - REACH
+                    via(drawing, "metal1", "metal2", x, y, pads=False)
+                    riser(x, net, y)
+
+    # Gate connections
+    for x, top_element, bottom_element in columns:
+        top_gate = top_element is not None and top_element[0] == "g"
+        bottom_gate = bottom_element is not None and bottom_element[0] == "g"
+        shared = top_gate and bottom_gate and top_element[1] == bottom_element[1]
+        alone_top = top_gate and not is_terminal(bottom_element)
+        alone_bottom = bottom_gate and not is_terminal(top_element)
+        if shared:
+            net = top_element[1]
+            drawing.box("gatpoly", x - length / 2, frame.n_top, x + length / 2, frame.p_bottom)
+            contact_at(x, frame.tracks[net], net)
+            continue
+        if top_gate:
+            net = top_element[1]
+            y = frame.tracks[net] if alone_top else frame.p_gate
+            drawing.box("gatpoly", x - length / 2, y, x + length / 2, frame.p_bottom)
+            contact_at(x, y, net)
+        if bottom_gate:
+            net = bottom_element[1]
+            y = frame.tracks[net] if alone_bottom else frame.n_gate
+            drawing.box("gatpoly", x - length / 2, frame.n_top, x + length / 2, y)
+            contact_at(x, y, net)
+    return risers
+
+
+def draw_riser(drawing, x, ys, track):
+    """A Metal2 riser at x from its Via1 cuts to a track, and the Via2 onto the track."""
+    low, high = min(ys + [track]), max(ys + [track])
+    metal_pad(drawing, "metal2", x, (low + high) / 2, length=high - low + 2 * REACH)
+    via(drawing, "metal2", "metal3", x, track, pads=False)
+
+
+def track_span(xs):
+    """The Metal3 span that reaches the Via2 of every riser at xs."""
+    return min(xs) - REACH, max(xs) + REACH
+
+
+def draw_track(drawing, y, x0, x1):
+    """A Metal3 track of 0.2 um from x0 to x1."""
+    if x1 - x0 < 0.75:
+        x1 = x0 + 0.75
+    drawing.box("metal3", x0, y - 0.1, x1, y + 0.1)
 
 
 # Taps
