@@ -16,11 +16,12 @@ FLOP_NETS = {"clk": "co"}   # flop ports on cell nets of another name
 GATE_PAD = 0.35        # gate contact centre to the diffusion edge
 
 
-def inverter(inp, out, fingers, sources=("vdd", "vss")):
+def inverter(input_net, output_net, fingers, sources=("vdd", "vss")):
     columns = [(diffusion(sources[0]), diffusion(sources[1]))]
     for finger in range(fingers):
-        columns.append((gate(inp), gate(inp)))
-        columns.append((diffusion(out), diffusion(out)) if finger % 2 == 0 else (diffusion(sources[0]), diffusion(sources[1])))
+        columns.append((gate(input_net), gate(input_net)))
+        columns.append((diffusion(output_net), diffusion(output_net)) if finger % 2 == 0
+                       else (diffusion(sources[0]), diffusion(sources[1])))
     return columns
 
 
@@ -41,20 +42,21 @@ def on_cell(element):
 
 def groups(sizing, units):
     """The cell's devices as column groups, the flop's first: (P width, N width, columns)."""
-    inv1, inv2 = sizing["inverter1"], sizing["inverter2"]
+    inverter1, inverter2 = sizing["inverter1"], sizing["inverter2"]
     switch_w, switch_fingers = design.switch(sizing, units)
-    for inv in (inv1, inv2):
-        if inv["fingers_n"] != inv["fingers_p"]:
+    for stage in (inverter1, inverter2):
+        if stage["fingers_n"] != stage["fingers_p"]:
             raise ValueError("an inverter needs as many PMOS as NMOS fingers")
     flop = [(wp, wn, [(on_cell(top), on_cell(bottom)) for top, bottom in columns])
             for wp, wn, columns in dca_flop.groups(sizing)]
     return flop + [
         # inverter 2, an rppd in each source
-        (inv2["wp"] / inv2["fingers_p"], inv2["wn"] / inv2["fingers_n"], inverter("s", "co", inv2["fingers_p"], ("sp", "sn"))),
+        (inverter2["wp"] / inverter2["fingers_p"], inverter2["wn"] / inverter2["fingers_n"],
+         inverter("s", "co", inverter2["fingers_p"], ("sp", "sn"))),
         # resistors
         None,
         # inverter 1
-        (inv1["wp"] / inv1["fingers_p"], inv1["wn"] / inv1["fingers_n"], inverter("ci", "a", inv1["fingers_p"])),
+        (inverter1["wp"] / inverter1["fingers_p"], inverter1["wn"] / inverter1["fingers_n"], inverter("ci", "a", inverter1["fingers_p"])),
         # bank switch
         (0, switch_w / switch_fingers, switch("q", "b", switch_fingers)),
     ]
@@ -101,6 +103,8 @@ def vertical(widths, order):
     rail = 0.6
     height_n = max(wn for _, wn in widths)
     height_p = max(wp for wp, _ in widths)
+    # Set the NMOS diffusion above the ptap row's Activ (0.2 over the rail's centre) and pSD (0.03) by the pSD space
+    # to an NMOS gate (0.3) and the gate end cap, so that the tap's pSD keeps clear of every gate. The last 0.1 um is margin.
     n_bottom = rail / 2 + 0.2 + 0.03 + 0.3 + RULE["gate_endcap"] + 0.1
     n_top = n_bottom + height_n
     n_gate = n_top + GATE_PAD

@@ -373,6 +373,7 @@ def track_span(xs):
 
 def draw_track(drawing, y, x0, x1):
     """A Metal3 track of 0.2 um from x0 to x1."""
+    # Lengthen a short track to 0.75 um, so that at 0.2 um wide it keeps the Metal3 least area (M3.d)
     if x1 - x0 < 0.75:
         x1 = x0 + 0.75
     drawing.box("metal3", x0, y - 0.1, x1, y + 0.1)
