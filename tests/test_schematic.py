@@ -16,17 +16,17 @@ MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 
 # Flop devices: name, drain, gate, source, bulk
 FLOP = [
-    ("MN3", "ckb", "co", "vss", "vss"), ("MP3", "ckb", "co", "vdd", "vdd"),
-    ("MN15", "ck", "ckb", "vss", "vss"), ("MP15", "ck", "ckb", "vdd", "vdd"),
-    ("MN4", "d", "ckb", "m", "vss"), ("MP4", "d", "ck", "m", "vdd"),
-    ("MP5", "mb", "m", "vdd", "vdd"), ("MN5", "mb", "m", "vss", "vss"),
-    ("MP6", "n1", "mb", "vdd", "vdd"), ("MP7", "n2", "clr", "n1", "vdd"), ("MP8", "m", "ckb", "n2", "vdd"),
-    ("MN6", "m", "ck", "n3", "vss"), ("MN7", "n3", "mb", "vss", "vss"),
-    ("MN8", "m", "ck", "n7", "vss"), ("MN14", "n7", "clr", "vss", "vss"),
-    ("MN9", "mb", "ck", "sl", "vss"), ("MP9", "mb", "ckb", "sl", "vdd"),
-    ("MP10", "n4", "sl", "vdd", "vdd"), ("MP11", "q", "clr", "n4", "vdd"),
+    ("MN1", "ckb", "co", "vss", "vss"), ("MP1", "ckb", "co", "vdd", "vdd"),
+    ("MN2", "ck", "ckb", "vss", "vss"), ("MP2", "ck", "ckb", "vdd", "vdd"),
+    ("MN3", "d", "ckb", "m", "vss"), ("MP3", "d", "ck", "m", "vdd"),
+    ("MP4", "mb", "m", "vdd", "vdd"), ("MN4", "mb", "m", "vss", "vss"),
+    ("MP5", "n1", "mb", "vdd", "vdd"), ("MP6", "n2", "clr", "n1", "vdd"), ("MP7", "m", "ckb", "n2", "vdd"),
+    ("MN5", "m", "ck", "n3", "vss"), ("MN6", "n3", "mb", "vss", "vss"),
+    ("MN7", "m", "ck", "n7", "vss"), ("MN8", "n7", "clr", "vss", "vss"),
+    ("MN9", "mb", "ck", "sl", "vss"), ("MP8", "mb", "ckb", "sl", "vdd"),
+    ("MP9", "n4", "sl", "vdd", "vdd"), ("MP10", "q", "clr", "n4", "vdd"),
     ("MN10", "q", "sl", "vss", "vss"), ("MN11", "q", "clr", "vss", "vss"),
-    ("MP12", "n5", "q", "vdd", "vdd"), ("MP13", "sl", "ck", "n5", "vdd"),
+    ("MP11", "n5", "q", "vdd", "vdd"), ("MP12", "sl", "ck", "n5", "vdd"),
     ("MN12", "sl", "ckb", "n6", "vss"), ("MN13", "n6", "q", "vss", "vss"),
 ]
 
@@ -169,9 +169,9 @@ def test_clock_reaches_the_flop_through_ck(tmp_path, monkeypatch):
     for device, (nodes, model, _) in devices.items():
         if model.startswith("sg13_lv_"):
             gated.setdefault(nodes[1], set()).add(device)
-    assert gated["co"] == {"XMP3", "XMN3"}
-    assert gated["ckb"] == {"XMP15", "XMN15", "XMN4", "XMP8", "XMP9", "XMN12"}
-    assert gated["ck"] == {"XMP4", "XMN6", "XMN8", "XMN9", "XMP13"}
+    assert gated["co"] == {"XMP1", "XMN1"}
+    assert gated["ckb"] == {"XMP2", "XMN2", "XMN3", "XMP7", "XMP8", "XMN12"}
+    assert gated["ck"] == {"XMP3", "XMN5", "XMN7", "XMN9", "XMP12"}
 
 
 def test_parallel_units(tmp_path, monkeypatch):
