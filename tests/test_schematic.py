@@ -4,11 +4,12 @@ import copy
 import json
 import math
 import re
+import shutil
 from pathlib import Path
 
 import pytest
 
-from abode import design, schematic
+from abode import design, kit, schematic
 from abode.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -298,3 +299,91 @@ def test_missing_schematic_fails(tmp_path):
     print("schematic file that does not exist")
     with pytest.raises(InputError, match="absent.sch"):
         schematic.netlist(tmp_path / "absent.sch", tmp_path / "netlist")
+
+
+# Drawing checks on the rendered schematics
+LABELLED = {"ck", "ckb", "clr", "vdd", "vss"}
+PORTS = {"ipin.sym", "opin.sym", "iopin.sym"}
+
+
+DRAWN = ["dca_flop"] + list(design.load()["cells"])
+
+
+def drawing(name):
+    data = design.load()
+    return schematic.render_flop(data)[0] if name == "dca_flop" else schematic.render(data, name)
+
+
+def symbol_pins(symbol):
+    """Pin centres of a symbol, from its own file in the kit, the xschem library or the project."""
+    devices = Path(shutil.which("xschem")).resolve().parent.parent / "share" / "xschem" / "xschem_library" / "devices"
+    folders = [kit.root() / "libs.tech" / "xschem", devices, ROOT / "xschem"]
+    path = next(folder / symbol for folder in folders if (folder / symbol).is_file())
+    boxes = re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=", path.read_text(), re.MULTILINE)
+    return [((float(x0) + float(x1)) / 2, (float(y0) + float(y1)) / 2) for x0, y0, x1, y1 in boxes]
+
+
+def placed(x, y, rotation, flip, point):
+    px, py = point
+    if flip:
+        px = -px
+    for _ in range(rotation):
+        px, py = -py, px
+    return (round(x + px, 3), round(y + py, 3))
+
+
+def on_wire(point, wire):
+    (x, y), (x0, y0, x1, y1) = point, wire
+    inside = min(x0, x1) <= x <= max(x0, x1) and min(y0, y1) <= y <= max(y0, y1)
+    return inside and (x - x0) * (y1 - y0) == (y - y0) * (x1 - x0)
+
+
+def test_flop_labels_only_clocks_clear_and_supplies():
+    text = schematic.render_flop(design.load())[0]
+    labels = re.findall(r"^C \{lab_pin\.sym\}.*lab=(\S+)\}", text, re.MULTILINE)
+    names = re.findall(r"^C \{lab_wire\.sym\}.*lab=(\S+)\}", text, re.MULTILINE)
+    print(f"{len(labels)} labels on {sorted(set(labels))}, names on {names}")
+    assert set(labels) <= LABELLED
+    assert len(names) == len(set(names))
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_wires_meet_pins(name):
+    text = drawing(name)
+    wires = [tuple(float(value) for value in match)
+             for match in re.findall(r"^N (\S+) (\S+) (\S+) (\S+) ", text, re.MULTILINE)]
+    pins = {}
+    for symbol, x, y, rotation, flip in re.findall(r"^C \{(\S+)\} (\S+) (\S+) (\d) (\d) ", text, re.MULTILINE):
+        points = [placed(float(x), float(y), int(rotation), int(flip), point) for point in symbol_pins(symbol)]
+        pins.setdefault(symbol, []).extend(points)
+    print(f"{name}: {len(wires)} wires, {sum(len(points) for points in pins.values())} pins")
+
+    # Every pin but a bare port lies on a wire
+    for symbol, points in pins.items():
+        if symbol in PORTS:
+            continue
+        for point in points:
+            assert any(on_wire(point, wire) for wire in wires), f"{name}: pin of {symbol} at {point} is not wired"
+
+    # Every wire ends on a pin or on another wire
+    every_pin = {point for points in pins.values() for point in points}
+    for index, wire in enumerate(wires):
+        for end in (wire[:2], wire[2:]):
+            others = [other for number, other in enumerate(wires) if number != index]
+            assert end in every_pin or any(on_wire(end, other) for other in others), f"{name}: wire end {end} is open"
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_texts_inside_the_frame(name):
+    text = drawing(name)
+    # An exported page ends at the frame, because xschem fits the page to lines, wires and symbols only
+    frame = [tuple(float(value) for value in match) for match in re.findall(r"^L 2 (\S+) (\S+) (\S+) (\S+) ", text, re.MULTILINE)]
+    assert len(frame) == 4
+    left, right = min(line[0] for line in frame), max(line[0] for line in frame)
+    top, bottom = min(line[1] for line in frame), max(line[1] for line in frame)
+    texts = re.findall(r"^T \{([^}]*)\} (\S+) (\S+) 0 0 (\S+) ", text, re.MULTILINE)
+    print(f"{name}: {len(texts)} texts in {left} {top} {right} {bottom}")
+    for words, x, y, size in texts:
+        # Allow 32 units a character at size 1, wider than the sans font that xschem exports
+        width = 32 * float(size) * len(words)
+        assert left < float(x) and float(x) + width < right and top < float(y) < bottom, f"{name}: {words!r} leaves the page"
