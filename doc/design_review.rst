@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design under review is the delay-cell array of "abode-spread architecture", as far as this project has built it. It consists of the 16 variants of the delay cell, ``dca_cell_u01`` to ``dca_cell_u16``, sized by ``abode size dca`` ("Sizing the variants"), of which ``dca_cell_u16`` is the peak cell chosen by the step study ("Step study"), and of their flop ``dca_flop``. With them come ``abode char``, the onecell and clear benches (benches/onecell.sp and benches/clear.sp) with their post scripts and pytest cases, the onecell bench on every variant, the crossing corners in signoff/crossings.toml, the cmim_spacing and landed_clear faults, and CI. CI runs the onecell and clear benches on the extracted peak cell and the onecell bench on every extracted variant at tt, ss and ff with ``signoff sim``, and then ``signoff run signoff/dca.toml``.
+The design under review is the delay-cell array of "abode-spread architecture", as far as this project has built it. It consists of the 16 variants of the delay cell, ``dca_cell_u01`` to ``dca_cell_u16``, sized by ``abode size dca`` ("Sizing the variants"), of which ``dca_cell_u16`` is the peak cell chosen by the step study ("Step study"), and of their flop ``dca_flop``. With them come ``abode char``, the onecell and clear benches (the onecell template abode/templates/onecell.sp.j2 and benches/clear.sp) with their post scripts and pytest cases, the onecell bench on every variant, the crossing corners in signoff/crossings.toml, the cmim_spacing and landed_clear faults, and CI. CI runs the onecell and clear benches on the extracted peak cell and the onecell bench on every extracted variant at tt, ss and ff with ``signoff sim``, and then ``signoff run signoff/dca.toml``.
 
 The plan was checked by a design review before any design work, and its findings R1 to R12 are listed in "Design review of the architecture". The findings S1 to S8 of the same record came from a second review, the first extracted cell, a review of the degenerated restoring stage and an array trial, and T1 to T5 from "Design review of the architecture, Review of the plan after the sized variants". Each finding is given with its failing case, severity, fix and the test or run in this project that covers it. Where that part does not exist yet, its row says "not built yet".
 

@@ -1,7 +1,7 @@
 Step study
 ==========
 
-The peak cell ``dca_cell_u16`` holds its extracted step inside the window of 70 to 140 ps, with 2 % of margin, from slow-cold to ff, and stays inside its current budget at tt. It is the degenerated restoring stage of the restoring-stage study in "abode-spread architecture, Corner study", sized and centred on its extracted layout. Every figure below comes from the onecell bench (benches/onecell.sp) on the RC-extracted cell, unless its table says otherwise. The bench places the cell between a driving and a loading cell of the same kind, so the step includes the slowing that the cell's bank causes in its neighbour.
+The peak cell ``dca_cell_u16`` holds its extracted step inside the window of 70 to 140 ps, with 2 % of margin, from slow-cold to ff, and stays inside its current budget at tt. It is the degenerated restoring stage of the restoring-stage study in "abode-spread architecture, Corner study", sized and centred on its extracted layout. Every figure below comes from the onecell bench (the deck that ``abode decks`` writes from abode/templates/onecell.sp.j2) on the RC-extracted cell, unless its table says otherwise. The bench places the cell between a driving and a loading cell of the same kind, so the step includes the slowing that the cell's bank causes in its neighbour.
 
 The chosen cell
 ---------------
