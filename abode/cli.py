@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import char, design, kit, profile, size
+from . import char, design, dummies, kit, profile, size
 from . import schematic as drawn
 from .errors import InputError
 from .layout import build_cells
@@ -105,6 +105,10 @@ def parser():
     command.add_argument("--sizing", default=str(design.DEFAULT))
     command.add_argument("--out", default="build/gds")
     command.set_defaults(run=layout)
+
+    command = commands.add_parser("dummies", help="check the dummy cells at both ends of the array's built GDS")
+    dummies.arguments_of(command)
+    command.set_defaults(run=dummies.main)
 
     command = commands.add_parser("schematic", help="render the xschem schematics and netlist them")
     command.add_argument("--sizing", default=str(design.DEFAULT))
