@@ -57,7 +57,8 @@ def tie_up(top, x, missing=()):
     pillar(top, x + 3.2, RAIL / 2, "metal1", "topmetal1", missing)
 
 
-def draw(path, cells=CELLS, shifts=None, lifts=None, variants=None, ties=None, missing=None, drop=(), label=True):
+def draw(path, cells=CELLS, shifts=None, lifts=None, variants=None, ties=None, missing=None, drop=(), label=True,
+         pitch=PITCH):
     """A top cell dca with a row of delay cells, the first and the last tied as dummies unless told otherwise.
 
     shifts and lifts move cells by index in x and y (um), variants give a cell (width, height), ties name the
@@ -78,7 +79,7 @@ def draw(path, cells=CELLS, shifts=None, lifts=None, variants=None, ties=None, m
         name = f"dca_cell_u{len(children) + 1:02d}" if size not in children else children[size].cell.name
         if size not in children:
             children[size] = delay_cell(layout, name, *size)
-        x, y = index * PITCH + shifts.get(index, 0.0), lifts.get(index, 0.0)
+        x, y = index * pitch + shifts.get(index, 0.0), lifts.get(index, 0.0)
         top.cell.insert(kdb.DCellInstArray(children[size].cell.cell_index(), kdb.DTrans(x, y)))
         if index in ties:
             route = tie_up if index == last else tie_down
@@ -87,15 +88,15 @@ def draw(path, cells=CELLS, shifts=None, lifts=None, variants=None, ties=None, m
 
     # Chain between the inner cells
     for index in range(1, cells):
-        x = index * PITCH
-        top.box("metal3", x + WIDTH - 1.0, CO - 0.1, x + PITCH + 0.5, CO + 0.1)
-        top.box("metal3", x + PITCH + 0.3, TRACKS["ci"] - 0.1, x + PITCH + 0.5, CO + 0.1)
+        x = index * pitch
+        top.box("metal3", x + WIDTH - 1.0, CO - 0.1, x + pitch + 0.5, CO + 0.1)
+        top.box("metal3", x + pitch + 0.3, TRACKS["ci"] - 0.1, x + pitch + 0.5, CO + 0.1)
 
     # Other cells and the top cell's vss
     buffer = Drawing("dca_buffer", layout)
     buffer.box("metal1", 0, 0, 5.0, RAIL)
     top.cell.insert(kdb.DCellInstArray(buffer.cell.cell_index(), kdb.DTrans(-7.0, 0)))
-    top.box("metal1", -8.0, 0, (last + 1) * PITCH + 1.0, RAIL)
+    top.box("metal1", -8.0, 0, (last + 1) * pitch + 1.0, RAIL)
     if label:
         top.cell.shapes(top.layer("metal1.text")).insert(kdb.DText("vss", kdb.DTrans(-7.5, RAIL / 2)))
     top.write(path)
@@ -179,6 +180,12 @@ def test_dummy_off_grid_fails(tmp_path):
 def test_inner_cell_off_row_fails(tmp_path):
     path = draw(tmp_path / "dca.gds", lifts={2: 0.005})
     failed(path, "do not lie in one row", "0.005 to 13.855 um at cell 3,")
+
+
+def test_abutting_cells_pass(tmp_path):
+    path = draw(tmp_path / "dca.gds", pitch=WIDTH)
+    row = dummies.check(path)
+    assert {round(gap * row.dbu, 3) for gap in row.gaps} == {WIDTH}
 
 
 def test_overlapping_dummy_fails(tmp_path):
