@@ -58,6 +58,7 @@ The package's modules follow the command line, and none imports another in a cyc
 | design.py | reading and checking the sizing and characterisation files under design/ |
 | schematic.py | xschem symbols, schematics and netlists |
 | profile.py | `abode profile` |
+| dummies.py | `abode dummies`, the check of the dummy cells in the array's GDS |
 | layout/ | primitives.py and one generator for each cell |
 
 ## Commands
@@ -68,6 +69,7 @@ The package's modules follow the command line, and none imports another in a cyc
 | abode schematic | renders the xschem schematics and symbols into xschem/ (add `--folder build/xschem --netlist build/netlist` to netlist them, as make does) |
 | abode decks | writes the onecell bench deck of every variant in design/dca.json to build/bench (onecell_u01.sp to onecell_u16.sp), and the peak cell's as onecell.sp |
 | abode signoff dca | runs `signoff run signoff/dca.toml` |
+| abode dummies [GDS] | checks the dummy cells of the array's top cell `dca` in build/gds/dca.gds or the GDS you name, and exits with 1 when a check fails and 2 when the GDS is missing or cannot be read |
 | abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage of design/cell.json between real neighbours, fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit |
 | abode char --extracted build/sim/onecell | reads the extracted peak cell's steps at tt, ss, ff and slow_cold from onecell runs into design/char/extracted.json |
 | abode char --variants build/sim/variants build/sim/variants_cold | reads every extracted variant's steps into design/char/variants.json |
@@ -138,6 +140,24 @@ signoff/variants.toml. The benches run with KLU and a 20 ps time-step limit, set
 and in the deck. These settings were chosen before the variants were sized, on onecell runs of the peak cell
 at tt, ss, ff and slow-cold. They gave the steps of the earlier 5 ps runs without KLU within 0.1 ps, and the
 tt run took 14 s against 92 s.
+
+`abode dummies` reads the delay-cell instances (dca_cell_u01 to dca_cell_u16) that the top cell `dca` places
+directly. They must lie in one row at one pitch, exactly on the 5 nm grid, and there must be at least three.
+The first and the last must be dummies, which means that their `ci` label on Metal3 reaches a `vss` label of the
+top cell's own Metal1 through Metal1 to TopMetal1 and their vias, and no other cell's `ci` may reach it. Both
+dummies must have the bounding box size of the inner cells. The command prints every cell it found and each
+problem with the GDS named. It does not check that a dummy's flop is held clear.
+
+The controller's post script (benches/controller_post.py) reads the run's waveforms from controller.txt in
+$SIGNOFF_DIR. The deck writes them with `set wr_vecnames` and `wrdata controller.txt v(c_n) v(ctrl_out)
+v(q_1) ... v(q_N)`, so the file starts with the header of vector names, and N is taken from the number of
+columns. The script needs SIGNOFF_VDD. It finds the rising edges of c_N through vdd/2 after the time that
+`--start` or CONTROLLER_START gives in seconds (1 ns into the run by default) and samples every other signal in
+the middle of each period. A sample between 20 % and 80 % of vdd, fewer than 2N + 1 edges, a period outside
+0.5 to 1.5 times the median period, a ctrl_out that is not 1 for exactly N periods and then 0 for exactly N,
+or a q_n that does not repeat q_n+1 (q_N repeating ctrl_out) of the period before voids the run. Note that
+q_n is read in the middle of c_N's period, so a run in which a state net changes more than half a period
+before c_N rises is voided although the array works.
 
 `signoff run` simulates only benches that a specification row names, so `make test` runs these benches
 through `signoff sim`.
