@@ -6,7 +6,7 @@ CONFIGS = signoff/dca.toml
 
 VARIANTS = $(shell seq -f 'u%02g' 1 16)
 
-.PHONY: all netlist gds decks signoff onecell clear crossings variants variants_cold sizing char test clean
+.PHONY: all netlist gds decks dummies signoff onecell clear controller crossings variants variants_cold sizing char test clean
 
 all: netlist gds signoff
 
@@ -19,6 +19,10 @@ netlist: | $(HOME)/.xschem
 
 gds:
 	$(ABODE) layout dca
+
+# The dummy cells of the array
+dummies: gds
+	$(ABODE) dummies build/gds/dca.gds
 
 # The onecell deck of every variant, and of the peak cell
 decks:
@@ -33,6 +37,10 @@ onecell: netlist gds decks
 
 clear: netlist gds
 	signoff sim signoff/dca.toml clear --corner tt,ss,ff --out build/sim/clear
+
+# The extracted array from the clear through one modulation period, at tt and ss, run outside CI
+controller: netlist gds
+	signoff sim signoff/dca.toml controller --corner tt,ss --out build/sim/controller
 
 # The crossing corners of the step study, run outside CI
 crossings: netlist gds decks
@@ -59,6 +67,7 @@ char:
 test: netlist gds decks
 	$(PYTHON) -m pytest -v
 	signoff lock
+	$(ABODE) dummies build/gds/dca.gds
 	@status=0; \
 	$(MAKE) --no-print-directory onecell || status=1; \
 	$(MAKE) --no-print-directory clear || status=1; \

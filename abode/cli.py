@@ -56,7 +56,7 @@ def schematic(arguments):
     for path in drawn.write_all(data, Path(arguments.folder)):
         print(f"wrote {path}")
     if arguments.netlist:
-        for name in data["cells"]:
+        for name in drawn.netlisted(data):
             print(f"wrote {drawn.netlist(Path(arguments.folder) / f'{name}.sch', Path(arguments.netlist))}")
     return 0
 

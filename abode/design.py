@@ -58,6 +58,20 @@ def switch(data, units):
     return width, fingers
 
 
+def array_row(data):
+    """The array's row as (instance, variant): a dummy, cells 1 to N, where cell n takes variant min(n, N + 1 - n),
+    and a dummy. The dummies take the end cells' variant."""
+    cells = data["array"]["cells"]
+    names = list(data["cells"])
+    if cells < 2 or cells % 2 or len(names) != cells // 2:
+        raise InputError(data.get("source", DEFAULT), f"an array of {cells} cells needs {cells // 2} variants, "
+                         f"and the sizing names {len(names)}")
+    digits = max(2, len(str(cells)))
+    row = [("xdummy_first", names[0])]
+    row += [(f"xcell_{index:0{digits}d}", names[min(index, cells + 1 - index) - 1]) for index in range(1, cells + 1)]
+    return row + [("xdummy_last", names[0])]
+
+
 def cell(data, name):
     if name not in data["cells"]:
         raise InputError(data.get("source", "design/dca.json"), f"no cell named {name}")

@@ -15,6 +15,8 @@ RCFILE = ROOT / "xschem" / "xschemrc"
 PORTS = ("ci", "co", "d", "q", "clr", "vdd", "vss")
 FLOP = "dca_flop"
 FLOP_PORTS = ("clk", "d", "clr", "q", "vdd", "vss")
+ARRAY = "dca"
+ARRAY_PORTS = ("clk_in", "en", "clk_out", "vdd", "vss")
 
 
 def template(name):
@@ -70,6 +72,43 @@ def render_flop(sizing):
     return template("dca_flop.sch.j2").render(context), template("dca_flop.sym.j2").render(context)
 
 
+def render_array(sizing):
+    """The top cell: the buffers, the clear inverter and the row of cells."""
+    cells = sizing["array"]["cells"]
+    row = design.array_row(sizing)
+    slots = []
+    for index, (instance, name) in enumerate(row):
+        if index in (0, len(row) - 1):
+            nets = {"ci": "vss", "d": "vss", "clr": "vdd", "co": f"{instance[1:]}_co", "q": f"{instance[1:]}_q"}
+        else:
+            nets = {"ci": f"c_{index - 1}", "co": f"c_{index}", "q": f"q_{index}", "clr": "clr",
+                    "d": f"q_{index + 1}" if index < cells else "ctrl_out"}
+        slots.append({"symbol": name, "instance": instance, **nets})
+    inverter1 = sizing["inverter1"]
+
+    def inverter(wn, wp, fingers=1):
+        return {"wn": wn, "wp": wp, "fingers_n": fingers, "fingers_p": fingers}
+
+    context = {
+        "source": source_of(sizing),
+        "cells": cells,
+        "l": sizing["l"],
+        "slots": slots,
+        "input_first": inverter(inverter1["wn"] / 2, inverter1["wp"] / 2),
+        "input_second": inverter(inverter1["wn"], inverter1["wp"]),
+        "clear": inverter(inverter1["wn"], inverter1["wp"]),
+        "output_first": inverter(inverter1["wn"] / 2, inverter1["wp"] / 2),
+        "output_second": inverter(inverter1["wn"], inverter1["wp"], 2),
+    }
+    return template("dca.sch.j2").render(context)
+
+
+def write_array(sizing, folder):
+    path = Path(folder) / f"{ARRAY}.sch"
+    path.write_text(render_array(sizing))
+    return [path]
+
+
 def write_flop(sizing, folder=Path("xschem")):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -97,7 +136,14 @@ def write_all(sizing, folder=Path("xschem")):
     written = write_flop(sizing, folder)
     for name in sizing["cells"]:
         written += write_variant(sizing, name, folder)
+    if "array" in sizing:
+        written += write_array(sizing, folder)
     return written
+
+
+def netlisted(sizing):
+    """The cells whose netlists signoff compares: every variant and the array."""
+    return list(sizing["cells"]) + ([ARRAY] if "array" in sizing else [])
 
 
 def netlist(schematic_path, out_folder):
@@ -148,8 +194,9 @@ def netlist(schematic_path, out_folder):
     header = re.search(rf"^\.subckt {re.escape(name)}\b(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if header is None or not re.search(r"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
         raise InputError(schematic_path, f"xschem wrote no .subckt {name} ... .ends")
-    if tuple(header.group(1).split()) != PORTS:
-        raise InputError(schematic_path, f"the ports are {header.group(1).strip()}, not {' '.join(PORTS)}")
+    ports = ARRAY_PORTS if name == ARRAY else PORTS
+    if tuple(header.group(1).split()) != ports:
+        raise InputError(schematic_path, f"the ports are {header.group(1).strip()}, not {' '.join(ports)}")
     flop = re.search(rf"^\.subckt {FLOP}\b(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if flop is not None and tuple(flop.group(1).split()) != FLOP_PORTS:
         raise InputError(schematic_path, f"the flop's ports are {flop.group(1).strip()}, not {' '.join(FLOP_PORTS)}")

@@ -2,6 +2,7 @@
 # Controller sequence
 
 import argparse
+import bisect
 import math
 import os
 import statistics
@@ -10,39 +11,32 @@ from pathlib import Path
 
 from benchlog import PostError
 
-# wrdata with wr_vecnames: a header "time v(c_n) time v(ctrl_out) time v(q_1) .. time v(q_N)", rows of numbers
+# wrdata with wr_singlescale and wr_vecnames: a header "time v(ctrl_out) v(c_1) .. v(c_N) v(q_1) .. v(q_N)",
+# then one row of numbers per time point
 WAVEFORM = "controller.txt"
-CLOCK, OUTPUT = "c_n", "ctrl_out"
+OUTPUT = "ctrl_out"
+# The deck may name the vectors inside the array instance, as v(xdut.c_1)
+INSTANCE = "xdut"
 LOW, HIGH = 0.2, 0.8
-SETTLE = 1e-9
 LEAST_ROWS = 2
 # A period this far from the median one means a missing or an extra edge of c_N
 LONG, SHORT = 1.5, 0.5
 
 
 class Waveforms:
-    """Time and value columns of one wrdata file, by signal name."""
+    """The columns of one wrdata file, by signal name."""
 
-    def __init__(self, path, names, times, values):
+    def __init__(self, path, cells, times, values):
         self.path = path
-        self.names = names
+        self.cells = cells
         self.times = times
         self.values = values
-
-    @property
-    def cells(self):
-        return len(self.names) - 2
 
     def at(self, name, time):
         """The value of one signal at a time, linear between rows."""
         times, values = self.times, self.values[name]
-        low, high = 0, len(times) - 1
-        while high - low > 1:
-            middle = (low + high) // 2
-            if times[middle] <= time:
-                low = middle
-            else:
-                high = middle
+        high = min(max(bisect.bisect_right(times, time), 1), len(times) - 1)
+        low = high - 1
         if times[high] == times[low]:
             return values[high]
         share = (time - times[low]) / (times[high] - times[low])
@@ -52,11 +46,12 @@ class Waveforms:
 # Reading
 
 def signal_names(cells):
-    return [CLOCK, OUTPUT] + [f"q_{n}" for n in range(1, cells + 1)]
+    cell_range = range(1, cells + 1)
+    return [OUTPUT] + [f"c_{n}" for n in cell_range] + [f"q_{n}" for n in cell_range]
 
 
 def read(path):
-    """The waveforms of a wrdata file; a missing column, a non-number or too few rows stop it."""
+    """The waveforms of a wrdata file; a wrong header, a non-number or too few rows stop it."""
     path = Path(path)
     try:
         lines = path.read_text(errors="replace").split("\n")
@@ -70,14 +65,15 @@ def read(path):
     # Header
     header = lines[0].split()
     if not header or header[0].lower() != "time":
-        raise PostError(f"{path}:1: no header of vector names (write it with set wr_vecnames): {lines[0][:60]!r}")
-    if len(header) % 2 or len(header) < 6:
-        raise PostError(f"{path}:1: {len(header)} columns; the header needs pairs of time and value for "
-                        f"v({CLOCK}), v({OUTPUT}) and at least v(q_1)")
-    names = signal_names(len(header) // 2 - 2)
-    columns = [word for name in names for word in ("time", f"v({name})")]
+        raise PostError(f"{path}:1: no header of vector names (write it with set wr_singlescale and set "
+                        f"wr_vecnames): {lines[0][:60]!r}")
+    if len(header) % 2 or len(header) < 4:
+        raise PostError(f"{path}:1: {len(header)} columns give no whole number of cells, because the header "
+                        f"needs time and v({OUTPUT}), then v(c_n) and v(q_n) of at least one cell")
+    names = signal_names((len(header) - 2) // 2)
+    columns = ["time"] + [f"v({name})" for name in names]
     for index, (column, expected) in enumerate(zip(header, columns), 1):
-        if column.lower() != expected:
+        if column.lower() not in (expected, expected.replace("v(", f"v({INSTANCE}.")):
             raise PostError(f"{path}:1: column {index} is {column}, not {expected}")
 
     # Rows
@@ -96,16 +92,14 @@ def read(path):
                 raise PostError(f"{path}:{number}: column {index + 1} ({header[index]}) is not a number: {word!r}")
             row.append(value)
         time = row[0]
-        if any(row[index] != time for index in range(0, len(row), 2)):
-            raise PostError(f"{path}:{number}: the time columns differ within the row")
         if times and time < times[-1]:
             raise PostError(f"{path}:{number}: time {time:g} s comes before the previous row's {times[-1]:g} s")
         times.append(time)
-        for name, value in zip(names, row[1::2]):
+        for name, value in zip(names, row[1:]):
             values[name].append(value)
     if len(times) < LEAST_ROWS:
         raise PostError(f"{path}: too few rows: {len(times)} of data, at least {LEAST_ROWS} needed")
-    return Waveforms(path, names, times, values)
+    return Waveforms(path, len(names) // 2, times, values)
 
 
 def supply(path):
@@ -124,9 +118,9 @@ def supply(path):
 
 # Clock edges
 
-def rising_edges(waveforms, vdd, start):
-    """The times at which c_N rises through vdd/2 after start."""
-    times, values, half = waveforms.times, waveforms.values[CLOCK], vdd / 2
+def rising_edges(waveforms, name, vdd, start=-math.inf):
+    """The times at which one signal rises through vdd/2 after start."""
+    times, values, half = waveforms.times, waveforms.values[name], vdd / 2
     edges = []
     for index in range(1, len(times)):
         before, after = values[index - 1], values[index]
@@ -138,79 +132,104 @@ def rising_edges(waveforms, vdd, start):
 
 
 def check_edges(waveforms, edges, start):
-    """At least 2N + 1 edges, none missing or extra between them; returns the median period."""
-    path, needed = waveforms.path, 2 * waveforms.cells + 1
+    """Edges e_0 .. e_2N+1 at least, none missing or extra between them; returns the median period."""
+    path, clock, needed = waveforms.path, f"c_{waveforms.cells}", 2 * waveforms.cells + 2
     periods = [second - first for first, second in zip(edges, edges[1:])]
     median = statistics.median(periods) if periods else math.nan
     for index, period in enumerate(periods if len(periods) > 2 else []):
         span = f"{edges[index] * 1e9:.3f} to {edges[index + 1] * 1e9:.3f} ns"
         if period > LONG * median:
-            raise PostError(f"{path}: an edge of c_{waveforms.cells} is missing after edge {index + 1}: period "
-                            f"{index + 1} ({span}) lasts {period / median:.2f} times the median period")
-        if period < SHORT * median:
-            raise PostError(f"{path}: edge {index + 2} of c_{waveforms.cells} is extra: period {index + 1} ({span}) "
+            raise PostError(f"{path}: an edge of {clock} is missing after edge {index}: period {index + 1} ({span}) "
                             f"lasts {period / median:.2f} times the median period")
+        if period < SHORT * median:
+            raise PostError(f"{path}: edge {index + 1} of {clock} is extra: period {index + 1} ({span}) lasts "
+                            f"{period / median:.2f} times the median period")
     if len(edges) < needed:
-        after = f"after edge {len(edges)} at {edges[-1] * 1e9:.3f} ns" if edges else f"after {start * 1e9:.3f} ns"
-        raise PostError(f"{path}: edge {len(edges) + 1} of the {needed} rising edges of c_{waveforms.cells} that "
-                        f"2N + 1 needs is missing: none {after} up to the end at {waveforms.times[-1] * 1e9:.3f} ns")
+        after = (f"edge {len(edges) - 1} at {edges[-1] * 1e9:.3f} ns" if edges
+                 else f"the start at {start * 1e9:.3f} ns")
+        raise PostError(f"{path}: edge {len(edges)} of {clock} is missing: 2N + 2 = {needed} rising edges are "
+                        f"needed, and none follows {after} up to the end at {waveforms.times[-1] * 1e9:.3f} ns")
     return median
+
+
+def frames(waveforms, edges, median, vdd):
+    """Edges 0 .. 2N+1 of every cell, by n. Cell n's edge k is c_n's last rising edge before cell n+1's edge k."""
+    cells = waveforms.cells
+    found = {cells: edges[:2 * cells + 2]}
+    for n in range(cells - 1, 0, -1):
+        own, later = rising_edges(waveforms, f"c_{n}", vdd), found[n + 1]
+        frame = []
+        for k, bound in enumerate(later):
+            # A cell delays an edge by much less than a period, so edge k lies after cell n+1's edge k - 1
+            floor = later[k - 1] if k else bound - median
+            index = bisect.bisect_left(own, bound) - 1
+            if index < 0 or own[index] <= floor:
+                since = f"cell {n + 1}'s edge {k - 1}" if k else "one median period earlier"
+                raise PostError(f"{waveforms.path}: edge {k} of c_{n} is missing: no rising edge between "
+                                f"{floor * 1e9:.3f} ns ({since}) and cell {n + 1}'s edge {k} at {bound * 1e9:.3f} ns")
+            frame.append(own[index])
+        found[n] = frame
+    return found
 
 
 # Samples
 
-def sample(waveforms, edges, vdd):
-    """The logic level of every signal but c_N in the middle of each period, by name."""
-    levels = {name: [] for name in waveforms.names[1:]}
-    for period, (first, second) in enumerate(zip(edges, edges[1:]), 1):
-        middle = (first + second) / 2
-        for name in levels:
+def sample(waveforms, frames, vdd):
+    """The logic level of ctrl_out and every q_n in the middle of periods 1 .. 2N+1 of its own clock, by name."""
+    cells = waveforms.cells
+    clocks = {OUTPUT: cells} | {f"q_{n}": n for n in range(1, cells + 1)}
+    levels = {name: [] for name in clocks}
+    for period in range(1, 2 * cells + 2):
+        for name, n in clocks.items():
+            middle = (frames[n][period - 1] + frames[n][period]) / 2
             value = waveforms.at(name, middle)
             if LOW * vdd < value < HIGH * vdd:
                 raise PostError(f"{waveforms.path}: {name} reads {value:.3f} V ({value / vdd * 100:.1f} % of vdd) in "
-                                f"period {period}, at {middle * 1e9:.3f} ns, between {LOW * 100:.0f} % and "
+                                f"period {period} of c_{n}, at {middle * 1e9:.3f} ns, between {LOW * 100:.0f} % and "
                                 f"{HIGH * 100:.0f} % of vdd")
             levels[name].append(int(value >= HIGH * vdd))
     return levels
 
 
 def check_output(path, output, cells):
-    """ctrl_out reads 1 for N periods from the first, then 0 for N."""
+    """ctrl_out reads 1 for N periods from the first, then 0 for N, then 1 again as the counter turns."""
     high = next((index for index, level in enumerate(output) if level != 1), len(output))
     low = next((index for index, level in enumerate(output[high:]) if level != 0), len(output) - high)
     if (high, low) != (cells, cells):
-        ended = " up to the last period" * (high + low == len(output))
+        ended = f" up to period {len(output)}" * (high + low == len(output))
         raise PostError(f"{path}: {OUTPUT} reads 1 for {high} periods from period 1 and then 0 for {low}{ended}, "
                         f"not {cells} and {cells}")
     return high, low
 
 
 def check_shift(path, levels, cells):
-    """Every q_n in period k equals q_n+1 in period k - 1, and q_N equals ctrl_out."""
+    """Every q_n in its period k equals q_n+1 in its period k - 1, and q_N equals ctrl_out."""
     errors = []
-    for period in range(1, len(levels[OUTPUT])):
+    for period in range(2, 2 * cells + 1):
         for n in range(1, cells + 1):
             source = f"q_{n + 1}" if n < cells else OUTPUT
-            now, before = levels[f"q_{n}"][period], levels[source][period - 1]
+            now, before = levels[f"q_{n}"][period - 1], levels[source][period - 2]
             if now != before:
-                errors.append(f"q_{n} reads {now} in period {period + 1}, but {source} read {before} in period "
-                              f"{period}")
+                errors.append(f"q_{n} reads {now} in period {period}, but {source} read {before} in period "
+                              f"{period - 1}")
     if errors:
         raise PostError(f"{path}: shift errors: {len(errors)}, the first: {errors[0]}")
     return len(errors)
 
 
-def figures(path, vdd, start=None):
+def figures(path, vdd, start):
     waveforms = read(path)
-    if start is None:
-        start = waveforms.times[0] + SETTLE
-    edges = rising_edges(waveforms, vdd, start)
+    cells = waveforms.cells
+    edges = rising_edges(waveforms, f"c_{cells}", vdd, start)
     period = check_edges(waveforms, edges, start)
-    levels = sample(waveforms, edges, vdd)
-    high, low = check_output(waveforms.path, levels[OUTPUT], waveforms.cells)
-    errors = check_shift(waveforms.path, levels, waveforms.cells)
-    return {"cells": waveforms.cells, "edges": len(edges), "periods_high": high, "periods_low": low,
-            "shift_errors": errors, "period_ns": period * 1e9, "first_edge_ns": edges[0] * 1e9}
+    cell_edges = frames(waveforms, edges, period, vdd)
+    levels = sample(waveforms, cell_edges, vdd)
+    high, low = check_output(waveforms.path, levels[OUTPUT], cells)
+    errors = check_shift(waveforms.path, levels, cells)
+    skew = max(last - first for first, last in zip(cell_edges[1], cell_edges[cells]))
+    return {"cells": cells, "edges": len(edges), "periods_high": high, "periods_low": low,
+            "shift_errors": errors, "period_ns": period * 1e9, "first_edge_ns": edges[0] * 1e9,
+            "chain_skew_ns": skew * 1e9}
 
 
 # Command
@@ -218,9 +237,28 @@ def figures(path, vdd, start=None):
 def arguments_of(arguments):
     parser = argparse.ArgumentParser(prog="controller_post", description="check the controller's sequence")
     parser.add_argument("waveform", nargs="?", help=f"the run's {WAVEFORM} (default in $SIGNOFF_DIR)")
-    parser.add_argument("--start", type=float, default=None,
-                        help="time in s after which c_N's edges count ($CONTROLLER_START; default 1 ns into the run)")
+    parser.add_argument("--start", help="en's rising time minus one clock period, in s ($CONTROLLER_START)")
     return parser.parse_args(arguments)
+
+
+def start_of(options):
+    """The start in s, or None after a message."""
+    if options.start is not None:
+        given, text = "--start", options.start
+    elif "CONTROLLER_START" in os.environ:
+        given, text = "CONTROLLER_START", os.environ["CONTROLLER_START"]
+    else:
+        print("controller_post: no start: give --start or set CONTROLLER_START to en's rising time minus one clock "
+              "period, in s", file=sys.stderr)
+        return None
+    try:
+        start = float(text)
+    except ValueError:
+        start = math.nan
+    if not math.isfinite(start):
+        print(f"controller_post: {given} {text!r} is not a time in s", file=sys.stderr)
+        return None
+    return start
 
 
 def main(arguments):
@@ -232,15 +270,8 @@ def main(arguments):
     else:
         print("controller_post: give the run's waveform file, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
-    start, text = options.start, os.environ.get("CONTROLLER_START")
-    if start is None and text is not None:
-        try:
-            start = float(text)
-        except ValueError:
-            start = math.nan
-    if start is not None and not math.isfinite(start):
-        given = f"--start {options.start}" if options.start is not None else f"CONTROLLER_START {text!r}"
-        print(f"controller_post: {given} is not a time in s", file=sys.stderr)
+    start = start_of(options)
+    if start is None:
         return 2
 
     # Flush now, so that an error stays the last line that signoff quotes

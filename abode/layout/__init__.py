@@ -2,13 +2,15 @@
 
 from pathlib import Path
 
-from . import dca_cell
+from . import dca, dca_cell
 
 
 def build_cells(data, folder):
-    """Write the GDS of every delay cell variant named in the sizing file."""
+    """Write the GDS of every delay cell variant named in the sizing file, and of the array."""
     # Draw every cell before writing any
     drawings = {name: dca_cell.build(data, name) for name in data["cells"]}
+    if "array" in data:
+        drawings[dca.NAME] = dca.build(data)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []

@@ -128,6 +128,11 @@ def flop_frame(row):
     return row._replace(tracks={ports.get(net, net): y for net, y in row.tracks.items()})
 
 
+def width(sizing):
+    """The footprint's width, the same for every variant."""
+    return snap(place(sizing, 2 * BANK_COLUMNS)[2] + 0.1)
+
+
 def resistor_room(vdd_y, rail):
     """The longest body between the rails, whose head via pads keep Metal1 space to the rails."""
     pad = max(RULE["via"] + 2 * RULE["via_end"], RULE["m1_area"] / 0.21 + 0.01) / 2
@@ -142,8 +147,10 @@ def longest_resistor(sizing, units):
     return resistor_room(row.vdd_y, row.rail) * sizing["resistor"]["segments"]
 
 
-def build(sizing, name, flat=False):
-    """One variant, with the flop placed as a cell of its own, or drawn into the variant's cell where flat."""
+def build(sizing, name, flat=False, layout=None, flop=None):
+    """One variant, with the flop placed as a cell of its own, or drawn into the variant's cell where flat.
+
+    Variants drawn into one layout share one flop: pass what dca_flop.build returned there as flop."""
     sizing = design.variant(sizing, name)
     units = sizing["cells"][name]["units"]
     peak = 2 * BANK_COLUMNS
@@ -157,13 +164,15 @@ def build(sizing, name, flat=False):
     logic_end = place(sizing, peak)[2]
     row = vertical(widths, track_order(columns, PASSIVE_NETS))
     rail, vdd_y, top, tracks = row.rail, row.vdd_y, row.top, row.tracks
-    drawing = Drawing(name)
+    drawing = Drawing(name, layout)
 
     # Flop at the left end, in the cell's coordinates
     if flat:
         flop_ports = dca_flop.draw(drawing, sizing, flop_frame(row))
     else:
-        flop, flop_ports = dca_flop.build(sizing, flop_frame(row), drawing.layout)
+        if flop is None:
+            flop = dca_flop.build(sizing, flop_frame(row), drawing.layout)
+        flop, flop_ports = flop
         drawing.place(flop)
     ends = {FLOP_NETS.get(port, port): span for port, span in flop_ports.items()}
 
@@ -243,6 +252,7 @@ def build(sizing, name, flat=False):
     for net in PORTS:
         x0, y = ends[net][0], tracks[net]
         drawing.label("metal3", net, x0 + 0.1, y, x0, y - 0.1, x0 + 0.2, y + 0.1)
+    drawing.ports = {net: (*ends[net], tracks[net]) for net in PORTS}
 
     # Rails, taps and wells
     drawing.box("metal1", 0, 0, right, rail)

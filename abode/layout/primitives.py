@@ -24,6 +24,8 @@ LAYERS = {
     "metal3.text": (30, 25),
     "via3": (49, 0),
     "metal4": (50, 0),
+    "metal4.pin": (50, 2),
+    "metal4.text": (50, 25),
     "via4": (66, 0),
     "metal5": (67, 0),
     "topvia1": (125, 0),

@@ -1,0 +1,241 @@
+# Array layout
+
+import klayout.db as kdb
+
+from .. import design
+from . import dca_cell, dca_flop
+from .dca_cell import inverter
+from .primitives import (FIRST_COLUMN, PITCH, RULE, Drawing, draw_columns, draw_riser, draw_track, place_groups, snap,
+                         tap_row, track_span, via, via_stack)
+
+NAME = "dca"
+PORTS = ("clk_in", "en", "clk_out", "vdd", "vss")
+LINE = 0.2             # Metal4 and Metal5 wire width
+SHIFT_Y = 3.96         # Metal4 line of each state net, at the height of the cells' d track
+OUTPUT_Y = 2.46        # Metal4 line of the controller's output
+CHAIN_Y = (4.46, 5.46)  # Metal4 lines of the chain nets, even and odd n
+CLEAR_Y = 8.96         # Metal4 line of the clear, over the cells' clr tracks
+CI_REACH = 0.9         # the top's extension of each ci track, to a via clear of the bank's Metal5
+CI_TAP = 0.65          # via on that extension, from the track's end
+RAIL_VIA = 0.4         # vias onto the vss rail, whose Metal1 pads then stay inside the row
+
+
+# Buffers
+
+def buffer_groups(sizing, chains):
+    """Column groups of inverters given as (input, output, fingers, NMOS width, PMOS width)."""
+    return [(wp, wn, inverter(source, sink, fingers)) for source, sink, fingers, wn, wp in chains]
+
+
+def buffer_cell(layout, sizing, row, name, chains, tracks, labels):
+    """A cell of inverters on the delay cells' frame, with its nets on the given Metal3 tracks."""
+    drawing = Drawing(name, layout)
+    columns, widths, end = place_groups(buffer_groups(sizing, chains), FIRST_COLUMN)
+    frame = row._replace(tracks=tracks)
+    risers = draw_columns(drawing, columns, widths, frame, sizing["l"])
+    spans = {}
+    for (x, net), ys in risers.items():
+        draw_riser(drawing, x, ys, tracks[net])
+        spans.setdefault(net, []).append(x)
+    ports = {}
+    for net, xs in spans.items():
+        x0, x1 = track_span(xs)
+        draw_track(drawing, tracks[net], x0, x1)
+        ports[net] = (x0, max(x1, x0 + 0.75), tracks[net])
+    for net in labels:
+        x0, _, y = ports[net]
+        drawing.label("metal3", net, x0 + 0.1, y, x0, y - 0.1, x0 + 0.2, y + 0.1)
+
+    # Rails, taps and well
+    right = snap(end + 0.1)
+    logic_end = end - PITCH + 0.1
+    drawing.box("metal1", 0, 0, right, row.rail)
+    drawing.box("metal1", 0, row.vdd_y - row.rail / 2, right, row.top)
+    tap_row(drawing, "ptap", 0.25, logic_end, row.rail / 2)
+    tap_row(drawing, "ntap", 0.25, logic_end, row.vdd_y)
+    drawing.box("nwell", 0.25 - RULE["nwell_ntap"], row.p_bottom - RULE["nwell_pmos"], logic_end + RULE["nwell_ntap"],
+                row.vdd_y)
+    drawing.label("metal1", "vss", 0.2, row.rail / 2, 0.05, 0.05, 0.35, row.rail - 0.05)
+    drawing.label("metal1", "vdd", 0.2, row.vdd_y, 0.05, row.vdd_y - row.rail / 2 + 0.05, 0.35, row.top - 0.05)
+    drawing.ports = ports
+    drawing.width = right
+    return drawing
+
+
+# Wires of the top cell
+
+def line(top, net, y, x0, x1, label=True):
+    """A Metal4 line of one net, labelled at its left end."""
+    x0, x1 = sorted((x0, x1))
+    top.box("metal4", x0 - 0.4, y - LINE / 2, x1 + 0.4, y + LINE / 2)
+    if label:
+        top.label("metal4", net, x0, y, x0 - 0.1, y - LINE / 2, x0 + 0.1, y + LINE / 2)
+
+
+def tap(top, x, y, to_y=None, over=False):
+    """A Via3 onto a Metal3 track, and a jog to the net's Metal4 line on Metal4, or on Metal5 where over."""
+    via(top, "metal3", "metal4", x, y)
+    if to_y is None or abs(to_y - y) < 1e-6:
+        return
+    if over:
+        via(top, "metal4", "metal5", x, y)
+        via(top, "metal4", "metal5", x, to_y)
+        top.box("metal5", x - LINE / 2, min(y, to_y), x + LINE / 2, max(y, to_y))
+    else:
+        top.box("metal4", x - LINE / 2, min(y, to_y), x + LINE / 2, max(y, to_y))
+
+
+def tie_down(top, x, y, rail_y):
+    """A Metal3 track tied to the vss rail on Metal5, clear of every Metal4 line."""
+    via(top, "metal3", "metal4", x, y)
+    via(top, "metal4", "metal5", x, y)
+    top.box("metal5", x - LINE / 2, rail_y, x + LINE / 2, y)
+    via_stack(top, x, rail_y, "metal1", "metal5")
+
+
+def tie_up(top, x, y, rail_y):
+    """A Metal3 track tied to the vdd rail by a Metal3 stub."""
+    top.box("metal3", x - LINE / 2, y, x + LINE / 2, rail_y)
+    via_stack(top, x, rail_y, "metal1", "metal3")
+
+
+def marker(top, net, x, y):
+    """A label in the top cell on a piece of Metal3 over a subcell's track."""
+    top.box("metal3", x - 0.1, y - LINE / 2, x + 0.1, y + LINE / 2)
+    top.label("metal3", net, x, y, x - 0.1, y - LINE / 2, x + 0.1, y + LINE / 2)
+
+
+# Top cell
+
+def build(sizing, controller=None):
+    """The array: input buffer, a dummy, cells 1 to N, a dummy, the controller and the output buffer in one row."""
+    cells = sizing["array"]["cells"]
+    names = list(sizing["cells"])
+    row_names = [name for _, name in design.array_row(sizing)]
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    peak = max(cell["units"] for cell in sizing["cells"].values())
+    row = dca_cell.frame(sizing, peak)
+    flop = dca_flop.build(sizing, dca_cell.flop_frame(row), layout)
+    variants = {name: dca_cell.build(sizing, name, layout=layout, flop=flop) for name in names}
+    pitch = dca_cell.width(sizing)
+    buffer = sizing["inverter1"]
+    inputs = buffer_cell(layout, sizing, row, "dca_in", [
+        ("clk_in", "clk_in_b", 1, buffer["wn"] / 2, buffer["wp"] / 2),
+        ("clk_in_b", "c_0", 1, buffer["wn"], buffer["wp"]),
+        ("en", "clr", 1, buffer["wn"], buffer["wp"]),
+    ], {"clk_in": 2.96, "clk_in_b": 3.46, "c_0": CHAIN_Y[0], "en": 7.46, "clr": CLEAR_Y}, ("clk_in", "en", "c_0", "clr"))
+    last = CHAIN_Y[cells % 2]
+    outputs = buffer_cell(layout, sizing, row, "dca_out", [
+        ("c_n", "c_out_b", 1, buffer["wn"] / 2, buffer["wp"] / 2),
+        ("c_out_b", "clk_out", 2, buffer["wn"] / 2, buffer["wp"] / 2),
+    ], {"c_n": last, "c_out_b": 5.96 if last != 5.46 else 6.46, "clk_out": 7.46}, ("c_n", "clk_out"))
+    top = Drawing(NAME, layout)
+
+    # Row
+    start = inputs.width
+    slots = row_names
+    top.place(inputs, 0, 0)
+    origins = []
+    for index, name in enumerate(slots):
+        origins.append(snap(start + index * pitch))
+        top.place(variants[name], origins[-1], 0)
+    after = snap(start + len(slots) * pitch)
+    control_ports = {}
+    if controller is not None:
+        top.place(controller, after, 0)
+        control_ports = {net: (after + x0, after + x1, y) for net, (x0, x1, y) in controller.ports.items()}
+        after = snap(after + controller.width)
+    top.place(outputs, after, 0)
+    end = snap(after + outputs.width)
+
+    def port(index, net):
+        x0, x1, y = variants[slots[index]].ports[net]
+        return origins[index] + x0, origins[index] + x1, y
+
+    # Chain nets c_0 .. c_N
+    for n in range(cells + 1):
+        y = CHAIN_Y[n % 2]
+        if n == 0:
+            x0, _, track = inputs.ports["c_0"]
+            source = x0 + 0.4
+            tap(top, source, track, y)
+        else:
+            x0, _, track = port(n, "co")
+            source = x0 + 0.4
+            tap(top, source, track, y)
+        if n < cells:
+            _, x1, track = port(n + 1, "ci")
+            top.box("metal3", x1 - 0.1, track - LINE / 2, x1 + CI_REACH, track + LINE / 2)
+            sink = x1 + CI_TAP
+            tap(top, sink, track, y, over=True)
+        else:
+            x0, _, track = outputs.ports["c_n"]
+            sink = after + x0 + 0.4
+            tap(top, sink, track, y)
+            if "clk" in control_ports:
+                x0, _, track = control_ports["clk"]
+                tap(top, x0 + 0.4, track, y, over=True)
+        line(top, f"c_{n}", y, source, sink)
+
+    # State nets q_1 .. q_N, and the controller's output into cell N
+    x0, _, track = port(1, "q")
+    marker(top, "q_1", x0 + 0.55, track)
+    for n in range(1, cells):
+        d0, d1, d_track = port(n, "d")
+        q0, _, q_track = port(n + 1, "q")
+        target = (d0 + d1) / 2
+        tap(top, target, d_track)
+        tap(top, q0 + 0.55, q_track, SHIFT_Y)
+        line(top, f"q_{n + 1}", SHIFT_Y, target, q0 + 0.55)
+    d0, d1, d_track = port(cells, "d")
+    target = (d0 + d1) / 2
+    tap(top, target, d_track, OUTPUT_Y)
+    if "out" in control_ports:
+        x0, _, track = control_ports["out"]
+        tap(top, x0 + 0.4, track, OUTPUT_Y, over=True)
+        line(top, "ctrl_out", OUTPUT_Y, target, x0 + 0.4)
+        for net, (x0, _, y) in control_ports.items():
+            if net.startswith("count_"):
+                marker(top, net, x0 + 0.1, y)
+
+    # Clear
+    x0, _, track = inputs.ports["clr"]
+    taps = [x0 + 0.4]
+    tap(top, taps[0], track)
+    for index in range(1, cells + 1):
+        x0, _, track = port(index, "clr")
+        taps.append(x0 + 0.5)
+        tap(top, taps[-1], track)
+    if "clr" in control_ports:
+        x0, _, track = control_ports["clr"]
+        taps.append(x0 + 0.4)
+        tap(top, taps[-1], track)
+    line(top, "clr", CLEAR_Y, min(taps), max(taps))
+
+    # Dummies: clock input and shift input to vss, clear to vdd
+    for index in (0, len(slots) - 1):
+        _, x1, track = port(index, "ci")
+        top.box("metal3", x1 - 0.1, track - LINE / 2, x1 + CI_REACH, track + LINE / 2)
+        tie_down(top, x1 + CI_TAP, track, RAIL_VIA)
+        d0, d1, d_track = port(index, "d")
+        tie_down(top, (d0 + d1) / 2, d_track, RAIL_VIA)
+        x0, _, track = port(index, "clr")
+        tie_up(top, x0 + 0.5, track, row.vdd_y)
+
+    # Join the wells across every boundary of the row, which lie closer than the well space
+    well = variants[names[0]].cell.dbbox_per_layer(variants[names[0]].layer("nwell"))
+    for x in [start] + origins[1:] + [after] + ([snap(origins[-1] + pitch)] if controller is not None else []):
+        top.box("nwell", x - 0.3, well.bottom, x + 0.3, well.top)
+
+    # Ports and rails
+    for net, cell_origin, block in (("clk_in", 0, inputs), ("en", 0, inputs), ("clk_out", after, outputs)):
+        x0, _, y = block.ports[net]
+        marker(top, net, cell_origin + x0 + 0.1, y)
+    top.box("metal1", 0, 0, end, row.rail)
+    top.box("metal1", 0, row.vdd_y - row.rail / 2, end, row.top)
+    top.label("metal1", "vss", 0.2, row.rail / 2, 0.05, 0.05, 0.35, row.rail - 0.05)
+    top.label("metal1", "vdd", 0.2, row.vdd_y, 0.05, row.vdd_y - row.rail / 2 + 0.05, 0.35, row.top - 0.05)
+    top.pitch = pitch
+    top.origins = origins
+    return top
