@@ -58,6 +58,8 @@ def schematic(arguments):
     if arguments.netlist:
         for name in data["cells"]:
             print(f"wrote {drawn.netlist(Path(arguments.folder) / f'{name}.sch', Path(arguments.netlist))}")
+        ports = design.controller_ports(design.counter_bits(data))
+        print(f"wrote {drawn.netlist(Path(arguments.folder) / f'{drawn.CONTROLLER}.sch', Path(arguments.netlist), ports)}")
     return 0
 
 

@@ -58,6 +58,21 @@ def switch(data, units):
     return width, fingers
 
 
+def counter_bits(data):
+    """Bits of the controller's counter, which divides the array's clock by twice its cell count."""
+    source = data.get("source", "design/dca.json")
+    cells = data.get("array", {}).get("cells") if isinstance(data.get("array"), dict) else None
+    if not isinstance(cells, int) or isinstance(cells, bool) or cells < 1:
+        raise InputError(source, f"array.cells must be a whole number of cells, not {cells!r}")
+    if cells & (cells - 1):
+        raise InputError(source, f"array.cells is {cells}, but the controller's binary counter needs a power of two")
+    return cells.bit_length()
+
+
+def controller_ports(bits):
+    return ("clk", "clr", "out", *(f"count_{bit}" for bit in range(bits)), "vdd", "vss")
+
+
 def cell(data, name):
     if name not in data["cells"]:
         raise InputError(data.get("source", "design/dca.json"), f"no cell named {name}")

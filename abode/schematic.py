@@ -15,6 +15,7 @@ RCFILE = ROOT / "xschem" / "xschemrc"
 PORTS = ("ci", "co", "d", "q", "clr", "vdd", "vss")
 FLOP = "dca_flop"
 FLOP_PORTS = ("clk", "d", "clr", "q", "vdd", "vss")
+CONTROLLER = "dca_ctrl"
 
 
 def template(name):
@@ -70,13 +71,33 @@ def render_flop(sizing):
     return template("dca_flop.sch.j2").render(context), template("dca_flop.sym.j2").render(context)
 
 
-def write_flop(sizing, folder=Path("xschem")):
+def render_controller(sizing):
+    """The controller's schematic and symbol; a cell count that is no power of two stops here."""
+    bits = design.counter_bits(sizing)
+    context = {"source": source_of(sizing), "l": sizing["l"], "bits": bits, "cells": sizing["array"]["cells"],
+               "counts": [f"count_{bit}" for bit in range(bits)], **sizing["flop"]}
+    return template("dca_ctrl.sch.j2").render(context), template("dca_ctrl.sym.j2").render(context)
+
+
+def write_texts(texts, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    paths = [folder / f"{FLOP}.sch", folder / f"{FLOP}.sym"]
-    for path, text in zip(paths, render_flop(sizing)):
-        path.write_text(text)
+    paths = []
+    for name, text in texts.items():
+        (folder / name).write_text(text)
+        paths.append(folder / name)
     return paths
+
+
+def write_flop(sizing, folder=Path("xschem")):
+    schematic, symbol = render_flop(sizing)
+    return write_texts({f"{FLOP}.sch": schematic, f"{FLOP}.sym": symbol}, folder)
+
+
+def write_controller(sizing, folder=Path("xschem")):
+    """The controller's schematic and symbol, with the flop that it places."""
+    schematic, symbol = render_controller(sizing)
+    return write_flop(sizing, folder) + write_texts({f"{CONTROLLER}.sch": schematic, f"{CONTROLLER}.sym": symbol}, folder)
 
 
 def write_variant(sizing, name, folder):
@@ -93,14 +114,19 @@ def write(sizing, name, folder=Path("xschem")):
 
 
 def write_all(sizing, folder=Path("xschem")):
-    """The flop and every variant of the sizing file."""
-    written = write_flop(sizing, folder)
+    """The flop, every variant of the sizing file and the controller, all rendered before any is written."""
+    flop, flop_symbol = render_flop(sizing)
+    texts = {f"{FLOP}.sch": flop, f"{FLOP}.sym": flop_symbol}
     for name in sizing["cells"]:
-        written += write_variant(sizing, name, folder)
-    return written
+        texts[f"{name}.sch"] = render(sizing, name)
+        texts[f"{name}.sym"] = render_symbol(sizing, name)
+    controller, controller_symbol = render_controller(sizing)
+    texts[f"{CONTROLLER}.sch"] = controller
+    texts[f"{CONTROLLER}.sym"] = controller_symbol
+    return write_texts(texts, folder)
 
 
-def netlist(schematic_path, out_folder):
+def netlist(schematic_path, out_folder, ports=PORTS):
     schematic_path = Path(schematic_path).resolve()
     out_folder = Path(out_folder).resolve()
     name = schematic_path.stem
@@ -148,8 +174,8 @@ def netlist(schematic_path, out_folder):
     header = re.search(rf"^\.subckt {re.escape(name)}\b(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if header is None or not re.search(r"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
         raise InputError(schematic_path, f"xschem wrote no .subckt {name} ... .ends")
-    if tuple(header.group(1).split()) != PORTS:
-        raise InputError(schematic_path, f"the ports are {header.group(1).strip()}, not {' '.join(PORTS)}")
+    if tuple(header.group(1).split()) != tuple(ports):
+        raise InputError(schematic_path, f"the ports are {header.group(1).strip()}, not {' '.join(ports)}")
     flop = re.search(rf"^\.subckt {FLOP}\b(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if flop is not None and tuple(flop.group(1).split()) != FLOP_PORTS:
         raise InputError(schematic_path, f"the flop's ports are {flop.group(1).strip()}, not {' '.join(FLOP_PORTS)}")

@@ -2,13 +2,14 @@
 
 from pathlib import Path
 
-from . import dca_cell
+from . import dca_cell, dca_ctrl
 
 
 def build_cells(data, folder):
-    """Write the GDS of every delay cell variant named in the sizing file."""
+    """Write the GDS of every delay cell variant named in the sizing file, and of the controller."""
     # Draw every cell before writing any
     drawings = {name: dca_cell.build(data, name) for name in data["cells"]}
+    drawings[dca_ctrl.NAME] = dca_ctrl.build(data)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []

@@ -37,7 +37,7 @@ failing item is listed in signoff/pending, which CI prints. No release is cut wh
 | design/cell.json | the chosen cell of the step study, which `abode char` characterises and `abode size dca` starts from |
 | design/dca.json | the sizes of every variant, written by `abode size dca`; the schematic template and the layout generator read only this file |
 | design/char/ | the characterisation data and fits that `abode char` writes, and the extracted steps that `abode char --extracted` and `--variants` write |
-| xschem/ | generated schematics and symbols of the flop and the variants, and the project's xschemrc |
+| xschem/ | generated schematics and symbols of the flop, the variants and the controller, and the project's xschemrc |
 | benches/ | the clear bench, the post scripts of the benches and their shared log reader |
 | signoff/ | dca.toml (the variants, the array and the ring), crossings.toml (the crossing corners of the step study), variants.toml (the onecell bench on every variant), the locked limits and the pending list |
 | tests/ | pytest cases, and faults/ for the planted faults |
@@ -64,7 +64,7 @@ The package's modules follow the command line, and none imports another in a cyc
 
 | command | does |
 |---|---|
-| abode layout dca | writes the GDS of every delay cell variant in design/dca.json to build/gds |
+| abode layout dca | writes the GDS of every delay cell variant in design/dca.json and of the controller to build/gds |
 | abode schematic | renders the xschem schematics and symbols into xschem/ (add `--folder build/xschem --netlist build/netlist` to netlist them, as make does) |
 | abode decks | writes the onecell bench deck of every variant in design/dca.json to build/bench (onecell_u01.sp to onecell_u16.sp), and the peak cell's as onecell.sp |
 | abode signoff dca | runs `signoff run signoff/dca.toml` |
@@ -145,3 +145,27 @@ through `signoff sim`.
 The layout generator takes each variant's unit count and resistor from design/dca.json. Every variant has the
 footprint of the peak cell, and the generator refuses a bank of more than 8 pairs and a resistor longer than the
 cell holds.
+
+## The controller
+
+The controller `dca_ctrl` sits beside the last cell and feeds its `d`. It is a synchronous binary counter of
+k = log2(2N) bits (6 in the 32-cell array), clocked by the last cell's `co`, and its output is the inverse of the
+top bit, so `out` is 1 for N periods and 0 for the next N. A high `clr` clears every flop, so the first N periods
+after the clear give 1. Each bit is a `dca_flop`, the same cell as in the delay cells. Bit 0 toggles through an
+inverter. Every further bit toggles when all lower bits are 1. A NAND and an inverter form the carry into the next
+bit, and the bit's next value is a NOR of that carry and of the NOR of the bit and its incoming carry, which is
+the bit XOR its incoming carry. Every gate uses the flop's device sizes. The counter needs N to be a power of two,
+and `abode schematic` and `abode layout dca` stop with a message on any other cell count and write nothing.
+
+| port | function |
+|---|---|
+| clk | clock, the last cell's `co` |
+| clr | clears every flop while high |
+| out | the last cell's `d`, the inverse of the top count bit |
+| count_0 .. count_k-1 | the flops' q, for the top cell to label the counter's state |
+| vdd, vss | supplies |
+
+The layout uses the delay cell's row (rails, height, tap rows and wells), so that it abuts the cells in one row, and
+places the same `dca_flop` cell once for every bit with its gates to its right. It uses Metal1 to Metal3 only, so
+that the top cell can route over it on Metal4. Every port except the supplies is labelled on its own Metal3 track,
+and `clr` runs at the height of the delay cell's `clr` track.
