@@ -56,8 +56,8 @@ def schematic(arguments):
     for path in drawn.write_all(data, Path(arguments.folder)):
         print(f"wrote {path}")
     if arguments.netlist:
-        for name in drawn.netlisted(data):
-            print(f"wrote {drawn.netlist(Path(arguments.folder) / f'{name}.sch', Path(arguments.netlist))}")
+        for name, ports in drawn.netlisted(data):
+            print(f"wrote {drawn.netlist(Path(arguments.folder) / f'{name}.sch', Path(arguments.netlist), ports)}")
     return 0
 
 

@@ -15,6 +15,7 @@ RCFILE = ROOT / "xschem" / "xschemrc"
 PORTS = ("ci", "co", "d", "q", "clr", "vdd", "vss")
 FLOP = "dca_flop"
 FLOP_PORTS = ("clk", "d", "clr", "q", "vdd", "vss")
+CONTROLLER = "dca_ctrl"
 ARRAY = "dca"
 ARRAY_PORTS = ("clk_in", "en", "clk_out", "vdd", "vss")
 
@@ -72,6 +73,14 @@ def render_flop(sizing):
     return template("dca_flop.sch.j2").render(context), template("dca_flop.sym.j2").render(context)
 
 
+def render_controller(sizing):
+    """The controller's schematic and symbol; a cell count that is no power of two stops here."""
+    bits = design.counter_bits(sizing)
+    context = {"source": source_of(sizing), "l": sizing["l"], "bits": bits, "cells": sizing["array"]["cells"],
+               "counts": [f"count_{bit}" for bit in range(bits)], **sizing["flop"]}
+    return template("dca_ctrl.sch.j2").render(context), template("dca_ctrl.sym.j2").render(context)
+
+
 def render_array(sizing):
     """The top cell: the buffers, the clear inverter and the row of cells."""
     cells = sizing["array"]["cells"]
@@ -92,6 +101,7 @@ def render_array(sizing):
     context = {
         "source": source_of(sizing),
         "cells": cells,
+        "counts": [f"count_{bit}" for bit in range(design.counter_bits(sizing))],
         "l": sizing["l"],
         "slots": slots,
         "input_first": inverter(inverter1["wn"] / 2, inverter1["wp"] / 2),
@@ -103,19 +113,25 @@ def render_array(sizing):
     return template("dca.sch.j2").render(context)
 
 
-def write_array(sizing, folder):
-    path = Path(folder) / f"{ARRAY}.sch"
-    path.write_text(render_array(sizing))
-    return [path]
+def write_texts(texts, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, text in texts.items():
+        (folder / name).write_text(text)
+        paths.append(folder / name)
+    return paths
 
 
 def write_flop(sizing, folder=Path("xschem")):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = [folder / f"{FLOP}.sch", folder / f"{FLOP}.sym"]
-    for path, text in zip(paths, render_flop(sizing)):
-        path.write_text(text)
-    return paths
+    schematic, symbol = render_flop(sizing)
+    return write_texts({f"{FLOP}.sch": schematic, f"{FLOP}.sym": symbol}, folder)
+
+
+def write_controller(sizing, folder=Path("xschem")):
+    """The controller's schematic and symbol, with the flop that it places."""
+    schematic, symbol = render_controller(sizing)
+    return write_flop(sizing, folder) + write_texts({f"{CONTROLLER}.sch": schematic, f"{CONTROLLER}.sym": symbol}, folder)
 
 
 def write_variant(sizing, name, folder):
@@ -132,21 +148,26 @@ def write(sizing, name, folder=Path("xschem")):
 
 
 def write_all(sizing, folder=Path("xschem")):
-    """The flop and every variant of the sizing file."""
-    written = write_flop(sizing, folder)
+    """The flop, every variant of the sizing file, the controller and the array, all rendered before any is written."""
+    flop, flop_symbol = render_flop(sizing)
+    texts = {f"{FLOP}.sch": flop, f"{FLOP}.sym": flop_symbol}
     for name in sizing["cells"]:
-        written += write_variant(sizing, name, folder)
-    if "array" in sizing:
-        written += write_array(sizing, folder)
-    return written
+        texts[f"{name}.sch"] = render(sizing, name)
+        texts[f"{name}.sym"] = render_symbol(sizing, name)
+    controller, controller_symbol = render_controller(sizing)
+    texts[f"{CONTROLLER}.sch"] = controller
+    texts[f"{CONTROLLER}.sym"] = controller_symbol
+    texts[f"{ARRAY}.sch"] = render_array(sizing)
+    return write_texts(texts, folder)
 
 
 def netlisted(sizing):
-    """The cells whose netlists signoff compares: every variant and the array."""
-    return list(sizing["cells"]) + ([ARRAY] if "array" in sizing else [])
+    """The cells whose netlists signoff compares, with their ports: every variant, the controller and the array."""
+    cells = [(name, PORTS) for name in sizing["cells"]]
+    return cells + [(CONTROLLER, design.controller_ports(design.counter_bits(sizing))), (ARRAY, ARRAY_PORTS)]
 
 
-def netlist(schematic_path, out_folder):
+def netlist(schematic_path, out_folder, ports=PORTS):
     schematic_path = Path(schematic_path).resolve()
     out_folder = Path(out_folder).resolve()
     name = schematic_path.stem
@@ -194,8 +215,7 @@ def netlist(schematic_path, out_folder):
     header = re.search(rf"^\.subckt {re.escape(name)}\b(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if header is None or not re.search(r"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
         raise InputError(schematic_path, f"xschem wrote no .subckt {name} ... .ends")
-    ports = ARRAY_PORTS if name == ARRAY else PORTS
-    if tuple(header.group(1).split()) != ports:
+    if tuple(header.group(1).split()) != tuple(ports):
         raise InputError(schematic_path, f"the ports are {header.group(1).strip()}, not {' '.join(ports)}")
     flop = re.search(rf"^\.subckt {FLOP}\b(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if flop is not None and tuple(flop.group(1).split()) != FLOP_PORTS:

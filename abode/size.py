@@ -327,8 +327,8 @@ def write_outputs(body, note, out, folder, netlists):
         written = schematic.write_all(loaded, views)
         netlisted = []
         if netlists is not None:
-            for name in loaded["cells"]:
-                netlisted.append(schematic.netlist(views / f"{name}.sch", scratch / "netlist"))
+            for name, ports in schematic.netlisted(loaded):
+                netlisted.append(schematic.netlist(views / f"{name}.sch", scratch / "netlist", ports))
 
         # Nothing failed, so move every file in place
         placed = []

@@ -224,8 +224,10 @@ def test_committed_files_are_current():
     flop, symbol = schematic.render_flop(data)
     assert (ROOT / "xschem" / "dca_flop.sch").read_text() == flop
     assert (ROOT / "xschem" / "dca_flop.sym").read_text() == symbol
+    print("comparing xschem/dca.sch")
+    assert (ROOT / "xschem" / "dca.sch").read_text() == schematic.render_array(data)
     committed = {path.stem for path in (ROOT / "xschem").glob("*.sch")}
-    assert committed == set(data["cells"]) | {"dca_flop"}
+    assert committed == set(data["cells"]) | {"dca_flop", "dca_ctrl", "dca"}
 
 
 @pytest.mark.parametrize("units", [0, 17, 2.5])

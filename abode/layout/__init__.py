@@ -2,15 +2,15 @@
 
 from pathlib import Path
 
-from . import dca, dca_cell
+from . import dca, dca_cell, dca_ctrl
 
 
 def build_cells(data, folder):
-    """Write the GDS of every delay cell variant named in the sizing file, and of the array."""
+    """Write the GDS of every delay cell variant named in the sizing file, of the controller and of the array."""
     # Draw every cell before writing any
     drawings = {name: dca_cell.build(data, name) for name in data["cells"]}
-    if "array" in data:
-        drawings[dca.NAME] = dca.build(data)
+    drawings[dca_ctrl.NAME] = dca_ctrl.build(data)
+    drawings[dca.NAME] = dca.build(data)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []

@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from .. import design
-from . import dca_cell, dca_flop
+from . import dca_cell, dca_ctrl, dca_flop
 from .dca_cell import inverter
 from .primitives import (FIRST_COLUMN, PITCH, RULE, Drawing, draw_columns, draw_riser, draw_track, place_groups, snap,
                          tap_row, track_span, via, via_stack)
@@ -107,7 +107,7 @@ def marker(top, net, x, y):
 
 # Top cell
 
-def build(sizing, controller=None):
+def build(sizing):
     """The array: input buffer, a dummy, cells 1 to N, a dummy, the controller and the output buffer in one row."""
     cells = sizing["array"]["cells"]
     names = list(sizing["cells"])
@@ -118,6 +118,7 @@ def build(sizing, controller=None):
     row = dca_cell.frame(sizing, peak)
     flop = dca_flop.build(sizing, dca_cell.flop_frame(row), layout)
     variants = {name: dca_cell.build(sizing, name, layout=layout, flop=flop) for name in names}
+    controller = dca_ctrl.build(sizing, layout, flop)
     pitch = dca_cell.width(sizing)
     buffer = sizing["inverter1"]
     inputs = buffer_cell(layout, sizing, row, "dca_in", [
@@ -141,11 +142,9 @@ def build(sizing, controller=None):
         origins.append(snap(start + index * pitch))
         top.place(variants[name], origins[-1], 0)
     after = snap(start + len(slots) * pitch)
-    control_ports = {}
-    if controller is not None:
-        top.place(controller, after, 0)
-        control_ports = {net: (after + x0, after + x1, y) for net, (x0, x1, y) in controller.ports.items()}
-        after = snap(after + controller.width)
+    top.place(controller, after, 0)
+    control_ports = {net: (after + x0, after + x1, y) for net, (x0, x1, y) in controller.ports.items()}
+    after = snap(after + controller.width)
     top.place(outputs, after, 0)
     end = snap(after + outputs.width)
 
@@ -173,9 +172,8 @@ def build(sizing, controller=None):
             x0, _, track = outputs.ports["c_n"]
             sink = after + x0 + 0.4
             tap(top, sink, track, y)
-            if "clk" in control_ports:
-                x0, _, track = control_ports["clk"]
-                tap(top, x0 + 0.4, track, y, over=True)
+            x0, _, track = control_ports["clk"]
+            tap(top, x0 + 0.4, track, y, over=True)
         line(top, f"c_{n}", y, source, sink)
 
     # State nets q_1 .. q_N, and the controller's output into cell N
@@ -191,13 +189,12 @@ def build(sizing, controller=None):
     d0, d1, d_track = port(cells, "d")
     target = (d0 + d1) / 2
     tap(top, target, d_track, OUTPUT_Y)
-    if "out" in control_ports:
-        x0, _, track = control_ports["out"]
-        tap(top, x0 + 0.4, track, OUTPUT_Y, over=True)
-        line(top, "ctrl_out", OUTPUT_Y, target, x0 + 0.4)
-        for net, (x0, _, y) in control_ports.items():
-            if net.startswith("count_"):
-                marker(top, net, x0 + 0.1, y)
+    x0, _, track = control_ports["out"]
+    tap(top, x0 + 0.4, track, OUTPUT_Y, over=True)
+    line(top, "ctrl_out", OUTPUT_Y, target, x0 + 0.4)
+    for net, (x0, _, y) in control_ports.items():
+        if net.startswith("count_"):
+            marker(top, net, x0 + 0.1, y)
 
     # Clear
     x0, _, track = inputs.ports["clr"]
@@ -207,10 +204,9 @@ def build(sizing, controller=None):
         x0, _, track = port(index, "clr")
         taps.append(x0 + 0.5)
         tap(top, taps[-1], track)
-    if "clr" in control_ports:
-        x0, _, track = control_ports["clr"]
-        taps.append(x0 + 0.4)
-        tap(top, taps[-1], track)
+    x0, _, track = control_ports["clr"]
+    taps.append(x0 + 0.4)
+    tap(top, taps[-1], track)
     line(top, "clr", CLEAR_Y, min(taps), max(taps))
 
     # Dummies: clock input and shift input to vss, clear to vdd
@@ -225,7 +221,7 @@ def build(sizing, controller=None):
 
     # Join the wells across every boundary of the row, which lie closer than the well space
     well = variants[names[0]].cell.dbbox_per_layer(variants[names[0]].layer("nwell"))
-    for x in [start] + origins[1:] + [after] + ([snap(origins[-1] + pitch)] if controller is not None else []):
+    for x in [start] + origins[1:] + [snap(origins[-1] + pitch), after]:
         top.box("nwell", x - 0.3, well.bottom, x + 0.3, well.top)
 
     # Ports and rails
@@ -238,4 +234,5 @@ def build(sizing, controller=None):
     top.label("metal1", "vdd", 0.2, row.vdd_y, 0.05, row.vdd_y - row.rail / 2 + 0.05, 0.35, row.top - 0.05)
     top.pitch = pitch
     top.origins = origins
+    top.variant_ports = lambda index: {net: port(index, net) for net in dca_cell.PORTS}
     return top

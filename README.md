@@ -37,8 +37,8 @@ failing item is listed in signoff/pending, which CI prints. No release is cut wh
 | design/cell.json | the chosen cell of the step study, which `abode char` characterises and `abode size dca` starts from |
 | design/dca.json | the sizes of every variant, written by `abode size dca`; the schematic template and the layout generator read only this file |
 | design/char/ | the characterisation data and fits that `abode char` writes, and the extracted steps that `abode char --extracted` and `--variants` write |
-| xschem/ | generated schematics and symbols of the flop and the variants, and the project's xschemrc |
-| benches/ | the clear bench, the post scripts of the benches and their shared log reader |
+| xschem/ | generated schematics and symbols of the flop, the variants, the controller and the array, and the project's xschemrc |
+| benches/ | the clear and controller benches, the post scripts of the benches and their shared log reader |
 | signoff/ | dca.toml (the variants, the array and the ring), crossings.toml (the crossing corners of the step study), variants.toml (the onecell bench on every variant), the locked limits and the pending list |
 | tests/ | pytest cases, and faults/ for the planted faults |
 | doc/ | the design review table, the step study and the sizing of the variants |
@@ -59,13 +59,13 @@ The package's modules follow the command line, and none imports another in a cyc
 | schematic.py | xschem symbols, schematics and netlists |
 | profile.py | `abode profile` |
 | dummies.py | `abode dummies`, the check of the dummy cells in the array's GDS |
-| layout/ | primitives.py and one generator for each cell |
+| layout/ | primitives.py and one generator for each cell: dca_flop.py, dca_cell.py, dca_ctrl.py and dca.py for the array |
 
 ## Commands
 
 | command | does |
 |---|---|
-| abode layout dca | writes the GDS of every delay cell variant in design/dca.json to build/gds |
+| abode layout dca | writes the GDS of every delay cell variant in design/dca.json, of the controller and of the array `dca` to build/gds |
 | abode schematic | renders the xschem schematics and symbols into xschem/ (add `--folder build/xschem --netlist build/netlist` to netlist them, as make does) |
 | abode decks | writes the onecell bench deck of every variant in design/dca.json to build/bench (onecell_u01.sp to onecell_u16.sp), and the peak cell's as onecell.sp |
 | abode signoff dca | runs `signoff run signoff/dca.toml` |
@@ -77,6 +77,8 @@ The package's modules follow the command line, and none imports another in a cyc
 | abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past the profile limit that `abode size dca` keeps ("Sizing the variants"); `--plot FILE` draws it |
 | make onecell | runs the onecell bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
 | make clear | runs the clear bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
+| make dummies | builds the GDS and runs `abode dummies` on the array |
+| make controller | runs the controller bench on the extracted array at tt and ss (outside CI, about an hour a corner) |
 | make crossings | runs the onecell bench on the extracted peak cell at slow-cold, fast-hot and the two passive crossings (outside CI) |
 | make variants | runs the onecell bench on every extracted variant at tt, ss and ff, between neighbours of its own kind, and `abode profile` on the runs |
 | make variants_cold | the same at slow-cold (outside CI) |
@@ -141,6 +143,52 @@ and in the deck. These settings were chosen before the variants were sized, on o
 at tt, ss, ff and slow-cold. They gave the steps of the earlier 5 ps runs without KLU within 0.1 ps, and the
 tt run took 14 s against 92 s.
 
+`signoff run` simulates only benches that a specification row names, so `make test` runs these benches
+through `signoff sim`.
+
+The layout generator takes each variant's unit count and resistor from design/dca.json. Every variant has the
+footprint of the peak cell, and the generator refuses a bank of more than 8 pairs and a resistor longer than the
+cell holds.
+
+## The array
+
+The top cell `dca` places one row, from left to right: the input cell `dca_in`, a dummy, cells 1 to N, a second
+dummy, the controller `dca_ctrl` and the output cell `dca_out`. Cell n uses variant min(n, N + 1 - n), and both
+dummies use `dca_cell_u01`, the variant of the end cells. Every delay cell has the same footprint and the cells
+abut at a pitch of 33.83 um, so every cell sees the same neighbours. The row is 1306.04 x 13.85 um, 18,089 um2
+in `signoff run`, against the 20,000 um2 of the area row.
+
+| port | function |
+|---|---|
+| clk_in | fixed-period clock |
+| en | spreading is enabled while high, and low clears every flop of the array and the controller |
+| clk_out | spread clock, buffered for a 20 fF load |
+| vdd, vss | supplies, on the Metal1 rails of the row |
+
+`dca_in` buffers clk_in into c_0 with two inverters (0.5/1 um, then 1/2 um) and inverts en into clr (1/2 um).
+`dca_out` buffers c_N into clk_out with an inverter of 0.5/1 um and one of 1/2 um in two fingers. Both are drawn on
+the delay cell's row, as the controller is.
+
+The cells connect on Metal4 lines over the row, each net on its own line, so that the cells themselves stay as
+they were signed off:
+
+| nets | Metal4 line (um above the vss rail) | taps |
+|---|---|---|
+| q_2 .. q_N, from cell n + 1's q to cell n's d | 3.96, the height of the cells' d track | Via3 on the d track, a Metal4 jog down to the q track |
+| c_0 .. c_N, even n | 4.46 | a Metal4 jog from the co track, and a Metal5 jog to the ci track |
+| c_1 .. c_N-1, odd n | 5.46 | as above |
+| clr | 8.96, the height of the cells' clr track | Via3 on every cell's clr track and the controller's |
+| ctrl_out, into cell N's d | 2.46 | a Metal4 jog from the d track, a Metal5 jog from the controller's out |
+
+The top cell extends each ci track by 0.9 um to the right, so that its Via4 keeps the Metal5 space to the bank.
+Every chain net c_0 .. c_N and state net q_2 .. q_N is labelled on its Metal4 line in the top cell, and q_1,
+ctrl_out, the counter's bits count_0 .. count_5 and the ports are labelled on Metal3 in the top cell, because
+benches and faults reach only the nets that the top cell labels. The top cell also joins the NWell of every pair
+of neighbours, which would otherwise lie 0.19 um apart, inside the NWell space.
+
+Each dummy has its ci and d tied to the vss rail through a Metal5 drop, and its clr tied to the vdd rail through a
+Metal3 stub, so its flop is held clear. Its co and q are left open.
+
 `abode dummies` reads the delay-cell instances (dca_cell_u01 to dca_cell_u16) that the top cell `dca` places
 directly. They must lie in one row at one pitch, exactly on the 5 nm grid, and there must be at least three.
 The first and the last must be dummies, which means that their `ci` label on Metal3 reaches a `vss` label of the
@@ -148,20 +196,29 @@ top cell's own Metal1 through Metal1 to TopMetal1 and their vias, and no other c
 dummies must have the bounding box size of the inner cells. The command prints every cell it found and each
 problem with the GDS named. It does not check that a dummy's flop is held clear.
 
-The controller's post script (benches/controller_post.py) reads the run's waveforms from controller.txt in
-$SIGNOFF_DIR. The deck writes them with `set wr_vecnames` and `wrdata controller.txt v(c_n) v(ctrl_out)
-v(q_1) ... v(q_N)`, so the file starts with the header of vector names, and N is taken from the number of
-columns. The script needs SIGNOFF_VDD. It finds the rising edges of c_N through vdd/2 after the time that
-`--start` or CONTROLLER_START gives in seconds (1 ns into the run by default) and samples every other signal in
-the middle of each period. A sample between 20 % and 80 % of vdd, fewer than 2N + 1 edges, a period outside
-0.5 to 1.5 times the median period, a ctrl_out that is not 1 for exactly N periods and then 0 for exactly N,
-or a q_n that does not repeat q_n+1 (q_N repeating ctrl_out) of the period before voids the run. Note that
-q_n is read in the middle of c_N's period, so a run in which a state net changes more than half a period
-before c_N rises is voided although the array works.
+The q16_wire_cut fault leaves out the Via3 that joins q_17 to cell 16's d track, so that d floats, and LVS of
+`dca` must fail.
 
-`signoff run` simulates only benches that a specification row names, so `make test` runs these benches
-through `signoff sim`.
+## The controller
 
-The layout generator takes each variant's unit count and resistor from design/dca.json. Every variant has the
-footprint of the peak cell, and the generator refuses a bank of more than 8 pairs and a resistor longer than the
-cell holds.
+The controller `dca_ctrl` sits beside the last cell and feeds its `d`. It is a synchronous binary counter of
+k = log2(2N) bits (6 in the 32-cell array), clocked by the last cell's `co`, and its output is the inverse of the
+top bit, so `out` is 1 for N periods and 0 for the next N. A high `clr` clears every flop, so the first N periods
+after the clear give 1. Each bit is a `dca_flop`, the same cell as in the delay cells. Bit 0 toggles through an
+inverter. Every further bit toggles when all lower bits are 1. A NAND and an inverter form the carry into the next
+bit, and the bit's next value is a NOR of that carry and of the NOR of the bit and its incoming carry, which is
+the bit XOR its incoming carry. Every gate uses the flop's device sizes. The counter needs N to be a power of two,
+and `abode schematic` and `abode layout dca` stop with a message on any other cell count and write nothing.
+
+| port | function |
+|---|---|
+| clk | clock, the last cell's `co` |
+| clr | clears every flop while high |
+| out | the last cell's `d`, the inverse of the top count bit |
+| count_0 .. count_k-1 | the flops' q, for the top cell to label the counter's state |
+| vdd, vss | supplies |
+
+The layout uses the delay cell's row (rails, height, tap rows and wells), so that it abuts the cells in one row, and
+places the same `dca_flop` cell once for every bit with its gates to its right. It uses Metal1 to Metal3 only, so
+that the top cell can route over it on Metal4. Every port except the supplies is labelled on its own Metal3 track,
+and `clr` runs at the height of the delay cell's `clr` track.
