@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from abode import cli, dummies
-from abode.layout.primitives import LAYERS, Drawing
+from abode.layout.primitives import Drawing
 
 ROOT = Path(__file__).resolve().parent.parent
 WIDTH, HEIGHT = 33.83, 13.85
