@@ -22,7 +22,7 @@ RAIL_VIA = 0.4         # vias onto the vss rail, whose Metal1 pads then stay ins
 
 # Buffers
 
-def buffer_groups(sizing, chains):
+def buffer_groups(chains):
     """Column groups of inverters given as (input, output, fingers, NMOS width, PMOS width)."""
     return [(wp, wn, inverter(source, sink, fingers)) for source, sink, fingers, wn, wp in chains]
 
@@ -30,7 +30,7 @@ def buffer_groups(sizing, chains):
 def buffer_cell(layout, sizing, row, name, chains, tracks, labels):
     """A cell of inverters on the delay cells' frame, with its nets on the given Metal3 tracks."""
     drawing = Drawing(name, layout)
-    columns, widths, end = place_groups(buffer_groups(sizing, chains), FIRST_COLUMN)
+    columns, widths, end = place_groups(buffer_groups(chains), FIRST_COLUMN)
     frame = row._replace(tracks=tracks)
     risers = draw_columns(drawing, columns, widths, frame, sizing["l"])
     spans = {}
@@ -111,7 +111,7 @@ def build(sizing):
     """The array: input buffer, a dummy, cells 1 to N, a dummy, the controller and the output buffer in one row."""
     cells = sizing["array"]["cells"]
     names = list(sizing["cells"])
-    row_names = [name for _, name in design.array_row(sizing)]
+    slots = [name for _, name in design.array_row(sizing)]
     layout = kdb.Layout()
     layout.dbu = 0.001
     peak = max(cell["units"] for cell in sizing["cells"].values())
@@ -135,7 +135,6 @@ def build(sizing):
 
     # Row
     start = inputs.width
-    slots = row_names
     top.place(inputs, 0, 0)
     origins = []
     for index, name in enumerate(slots):
