@@ -179,7 +179,7 @@ Findings S1 to S8
      - The 32-cell chain takes 13.7 to 22.6 ns, so a modulation bench with en low for two periods sees no settled output edge, and a 5-period cells bench ends too early at ss.
      - high
      - Benches are sized by output edges and find the first modulated edge from the data.
-     - With the chosen cell's base delay at tt and slow-cold ("Step study, The chosen cell"), 32 cells take about 18.0 and 25.7 ns. The cells and modulation benches: not built yet.
+     - With the chosen cell's base delay at tt and slow-cold ("Step study, The chosen cell"), 32 cells take about 18.0 and 25.7 ns. The controller bench holds en low for almost five periods and checks every cell in its own clock's frame (README, "The array"). The cells and modulation benches: not built yet.
    * - S6
      - The degenerated stage's falling delay is 39.4 ps longer than its rising delay at tt, which gives 62.6 % output duty over 32 cells.
      - medium
@@ -247,7 +247,7 @@ One reviewer who had no part in the change read the specification and the plan, 
      - The CI estimate already holds the shortest bench lengths, so those levers are spent. Three faulted copies and six cells runs take 20 to 25 CPU minutes, not 15, which brings the total to about 165. On 8 cores the floor is the build, the extraction of dca and one single-thread modulation run of about 20 minutes, so CI takes about 24 to 27 minutes against the target on 8 cores of row R7.
      - high
      - The CI time table is rebuilt from the timed run of the array. The remaining levers are the netlist's size, a cells bench whose length follows the corner, and, for the longest run, fill and drain modulation runs that start from labelled states and join. No row, corner or sample is dropped.
-     - The timed extracted run of the array, and the CI time table in the README that it rebuilds: not built yet.
+     - The controller bench on the extracted array at tt and ss (``make controller``) and the CI time table in the README. The table gives the rate of a 150 ns trial and shows that the benches still to come do not fit CI's 120 CPU minutes. The levers are not tried yet.
    * - T4
      - The package's corner table lacked sf and fs, which ``abode char --corners tt,ss,ff,sf,fs`` names, so the command as written would stop. The passive crossings cannot be reached with ``signoff sim --at``, and as corners of signoff/dca.toml they would add four modulation runs (about 80 CPU minutes) to CI.
      - medium

@@ -222,3 +222,21 @@ The layout uses the delay cell's row (rails, height, tap rows and wells), so tha
 places the same `dca_flop` cell once for every bit with its gates to its right. It uses Metal1 to Metal3 only, so
 that the top cell can route over it on Metal4. Every port except the supplies is labelled on its own Metal3 track,
 and `clr` runs at the height of the delay cell's `clr` track.
+
+## CI time
+
+`.ci/run` on a clean clone of the commit that set abstol=1e-10, with an empty HOME and `CI=true`, pinned to two
+cores, took 7 min 18 s of wall time and 12.5 CPU minutes.
+
+| step | time |
+|---|---|
+| pytest, 414 cases | 62 s |
+| drc, lvs and rc extraction of the 16 variants, the controller and the array | 21, 18 and 28 s |
+| faults: cmim_spacing, landed_clear and q16_wire_cut | 77 s |
+
+The controller bench is not run in CI. A 150 ns trial of the extracted array at tt took 673 s of analysis time on
+one ngspice thread (4.5 s for each ns) and 922 MB, so one run of the bench's 730 ns takes close to an hour a
+corner. The trial ran on the extracted netlist that `make controller` wrote at commit d0279f1, with abstol=1e-10.
+At this rate a cells run of about 60 ns takes about 4.5 CPU minutes and a modulation run of about 730 ns about 55,
+so the 33 cells runs and 3 modulation runs that the specification asks of CI take about 310 CPU minutes, against
+the 120 that CI has. The levers of "abode-spread architecture, CI time" are still to be tried.
