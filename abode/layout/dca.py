@@ -5,8 +5,8 @@ import klayout.db as kdb
 from .. import design
 from . import dca_cell, dca_ctrl, dca_flop
 from .dca_cell import inverter
-from .primitives import (FIRST_COLUMN, PITCH, RULE, Drawing, draw_columns, draw_riser, draw_track, place_groups, snap,
-                         tap_row, track_span, via, via_stack)
+from .primitives import (FIRST_COLUMN, PITCH, Drawing, draw_columns, draw_riser, draw_track, place_groups, row_supplies,
+                         snap, track_span, via, via_stack)
 
 NAME = "dca"
 PORTS = ("clk_in", "en", "clk_out", "vdd", "vss")
@@ -49,14 +49,7 @@ def buffer_cell(layout, sizing, row, name, chains, tracks, labels):
     # Rails, taps and well
     right = snap(end + 0.1)
     logic_end = end - PITCH + 0.1
-    drawing.box("metal1", 0, 0, right, row.rail)
-    drawing.box("metal1", 0, row.vdd_y - row.rail / 2, right, row.top)
-    tap_row(drawing, "ptap", 0.25, logic_end, row.rail / 2)
-    tap_row(drawing, "ntap", 0.25, logic_end, row.vdd_y)
-    drawing.box("nwell", 0.25 - RULE["nwell_ntap"], row.p_bottom - RULE["nwell_pmos"], logic_end + RULE["nwell_ntap"],
-                row.vdd_y)
-    drawing.label("metal1", "vss", 0.2, row.rail / 2, 0.05, 0.05, 0.35, row.rail - 0.05)
-    drawing.label("metal1", "vdd", 0.2, row.vdd_y, 0.05, row.vdd_y - row.rail / 2 + 0.05, 0.35, row.top - 0.05)
+    row_supplies(drawing, row, right, ((0.25, logic_end),))
     drawing.ports = ports
     drawing.width = right
     return drawing

@@ -5,7 +5,7 @@ from graphlib import CycleError, TopologicalSorter
 from .. import design
 from . import dca_flop
 from .primitives import (FIRST_COLUMN, PITCH, RULE, Drawing, Frame, diffusion, draw_columns, draw_riser, draw_track, gate, is_terminal,
-                         pair_bank, pair_bank_height, pair_bank_width, place_groups, rppd, snap, tap_row, track_span, via, via_stack)
+                         pair_bank, pair_bank_height, pair_bank_width, place_groups, row_supplies, rppd, snap, track_span, via, via_stack)
 
 TRACK = 0.50           # Metal3 track pitch, leaves Metal2 space between risers that meet
 RESISTOR_PITCH = 1.40  # between the vertical resistors
@@ -255,12 +255,5 @@ def build(sizing, name, flat=False, layout=None, flop=None):
     drawing.ports = {net: (*ends[net], tracks[net]) for net in PORTS}
 
     # Rails, taps and wells
-    drawing.box("metal1", 0, 0, right, rail)
-    drawing.box("metal1", 0, vdd_y - rail / 2, right, top)
-    for x0, x1 in ((0.25, gap[0] - 0.1), (gap[1] + 0.1, logic_end - PITCH + 0.1)):
-        tap_row(drawing, "ptap", x0, x1, rail / 2)
-        tap_row(drawing, "ntap", x0, x1, vdd_y)
-        drawing.box("nwell", x0 - RULE["nwell_ntap"], row.p_bottom - RULE["nwell_pmos"], x1 + RULE["nwell_ntap"], vdd_y)
-    drawing.label("metal1", "vss", 0.2, rail / 2, 0.05, 0.05, 0.35, rail - 0.05)
-    drawing.label("metal1", "vdd", 0.2, vdd_y, 0.05, vdd_y - rail / 2 + 0.05, 0.35, top - 0.05)
+    row_supplies(drawing, row, right, ((0.25, gap[0] - 0.1), (gap[1] + 0.1, logic_end - PITCH + 0.1)))
     return drawing

@@ -2,8 +2,8 @@
 
 from .. import design
 from . import dca_cell, dca_flop
-from .primitives import (FIRST_COLUMN, PITCH, REACH, RULE, Drawing, diffusion, draw_columns, draw_riser, draw_track, gate, is_terminal,
-                         place_groups, snap, tap_row, track_span, via)
+from .primitives import (FIRST_COLUMN, PITCH, REACH, Drawing, diffusion, draw_columns, draw_riser, draw_track, gate, is_terminal,
+                         place_groups, row_supplies, snap, track_span, via)
 
 NAME = "dca_ctrl"
 
@@ -92,7 +92,6 @@ def build(sizing, layout=None, flop=None):
     free = free_tracks(row, sizing)
     if len(free) < 4:
         raise ValueError(f"the row leaves {len(free)} tracks free over the flop, and the controller needs 4")
-    rail, vdd_y, top = row.rail, row.vdd_y, row.top
     y_q = flop_row.tracks["q"]
     flops, columns, end = place(sizing, bits)
     drawing = Drawing(NAME, layout)
@@ -153,12 +152,5 @@ def build(sizing, layout=None, flop=None):
     # Rails, taps and wells as in the delay cell
     right = snap(end + 0.1)
     drawing.width = right
-    drawing.box("metal1", 0, 0, right, rail)
-    drawing.box("metal1", 0, vdd_y - rail / 2, right, top)
-    x0, x1 = 0.25, end - PITCH + 0.1
-    tap_row(drawing, "ptap", x0, x1, rail / 2)
-    tap_row(drawing, "ntap", x0, x1, vdd_y)
-    drawing.box("nwell", x0 - RULE["nwell_ntap"], row.p_bottom - RULE["nwell_pmos"], x1 + RULE["nwell_ntap"], vdd_y)
-    drawing.label("metal1", "vss", 0.2, rail / 2, 0.05, 0.05, 0.35, rail - 0.05)
-    drawing.label("metal1", "vdd", 0.2, vdd_y, 0.05, vdd_y - rail / 2 + 0.05, 0.35, top - 0.05)
+    row_supplies(drawing, row, right, ((0.25, end - PITCH + 0.1),))
     return drawing

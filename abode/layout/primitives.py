@@ -509,3 +509,16 @@ def pair_bank(drawing, x0, middle, units, width, height, columns, b_track):
         raise ValueError("the switched plate's track lies outside the bank")
     drawing.box("topmetal1", bar_x0, span[0], bar_x1, span[1])
     return landing_x, (bar_x0 + bar_x1) / 2
+
+
+def row_supplies(drawing, row, right, spans):
+    """The rails of a cell on a row, with its tap rows and NWell over each span of devices, and their labels."""
+    drawing.box("metal1", 0, 0, right, row.rail)
+    drawing.box("metal1", 0, row.vdd_y - row.rail / 2, right, row.top)
+    for x0, x1 in spans:
+        tap_row(drawing, "ptap", x0, x1, row.rail / 2)
+        tap_row(drawing, "ntap", x0, x1, row.vdd_y)
+        drawing.box("nwell", x0 - RULE["nwell_ntap"], row.p_bottom - RULE["nwell_pmos"], x1 + RULE["nwell_ntap"],
+                    row.vdd_y)
+    drawing.label("metal1", "vss", 0.2, row.rail / 2, 0.05, 0.05, 0.35, row.rail - 0.05)
+    drawing.label("metal1", "vdd", 0.2, row.vdd_y, 0.05, row.vdd_y - row.rail / 2 + 0.05, 0.35, row.top - 0.05)
