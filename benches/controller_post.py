@@ -19,6 +19,7 @@ OUTPUT = "ctrl_out"
 INSTANCE = "xdut"
 LOW, HIGH = 0.2, 0.8
 LEAST_ROWS = 2
+SAMPLE = 0.75
 # A period this far from the median one means a missing or an extra edge of c_N
 LONG, SHORT = 1.5, 0.5
 
@@ -181,7 +182,8 @@ def sample(waveforms, frames, vdd):
     levels = {name: [] for name in clocks}
     for period in range(1, 2 * cells + 2):
         for name, n in clocks.items():
-            middle = (frames[n][period - 1] + frames[n][period]) / 2
+            # Sample three quarters into the period, clear of the falling clock edge, where a flop's q dips
+            middle = frames[n][period - 1] + SAMPLE * (frames[n][period] - frames[n][period - 1])
             value = waveforms.at(name, middle)
             if LOW * vdd < value < HIGH * vdd:
                 raise PostError(f"{waveforms.path}: {name} reads {value:.3f} V ({value / vdd * 100:.1f} % of vdd) in "
