@@ -73,10 +73,15 @@ def run(tool, figures, arguments):
     else:
         print(f"{tool}: give the run's log, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
+    return report(tool, path, lambda: figures(path))
+
+
+def report(tool, path, compute):
+    """Print the figures that compute returns for the file at path, or its error, and return the exit code."""
     # Flush now, so that an error stays the last line that signoff quotes
     print(f"reading {path}", flush=True)
     try:
-        values = figures(path)
+        values = compute()
     except PostError as error:
         print(f"{tool}: {error}", file=sys.stderr)
         return 1

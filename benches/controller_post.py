@@ -9,6 +9,7 @@ import statistics
 import sys
 from pathlib import Path
 
+import benchlog
 from benchlog import PostError
 
 # wrdata with wr_singlescale and wr_vecnames: a header "time v(ctrl_out) v(c_1) .. v(c_N) v(q_1) .. v(q_N)",
@@ -276,16 +277,7 @@ def main(arguments):
     if start is None:
         return 2
 
-    # Flush now, so that an error stays the last line that signoff quotes
-    print(f"reading {path}", flush=True)
-    try:
-        values = figures(path, supply(path), start)
-    except PostError as error:
-        print(f"controller_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return benchlog.report("controller_post", path, lambda: figures(path, supply(path), start))
 
 
 if __name__ == "__main__":
