@@ -1,15 +1,14 @@
 # Sizing and characterisation files
 
 import copy
-import json
 import math
-import os
 from pathlib import Path
 
 from . import kit
 from .errors import InputError, line_of, read_json
+from .files import ROOT, Outputs
 
-DESIGN = Path(__file__).resolve().parent.parent / "design"
+DESIGN = ROOT / "design"
 DEFAULT = DESIGN / "dca.json"
 CHAR = DESIGN / "char"
 CELL = DESIGN / "cell.json"
@@ -105,12 +104,10 @@ def variant(data, name):
 
 def write_json(path, note, body):
     """Write a generated file whole, so an interrupted write leaves the old one."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(path.suffix + ".partial")
-    partial.write_text(json.dumps({"note": note, **body}, indent=1) + "\n")
-    os.replace(partial, path)
-    return path
+    with Outputs() as outputs:
+        outputs.json(path, note, body)
+        placed, _ = outputs.place()
+    return placed[0]
 
 
 CHARACTERISED = {
