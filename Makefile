@@ -1,7 +1,7 @@
 # abode-spread build
 
 PYTHON ?= python3
-ABODE = $(PYTHON) -m abode.cli
+ABODE = $(PYTHON) -m abode
 CONFIGS = signoff/dca.toml
 
 VARIANTS = $(shell seq -f 'u%02g' 1 16)

@@ -1,13 +1,15 @@
 # abode command line
 
 import argparse
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from . import char, design, dummies, kit, profile, size
+from . import __version__, char, design, dummies, files, kit, profile, size
 from . import schematic as drawn
 from .errors import InputError
+from .files import ProjectPath
 from .layout import build_cells
 from .spice import RunFailed, bench_decks
 
@@ -38,9 +40,6 @@ def solve(arguments):
 
 
 def layout(arguments):
-    if arguments.design != "dca":
-        print("abode: the ring layout generator is not written yet", file=sys.stderr)
-        return 3
     data = design.load(arguments.sizing)
     try:
         paths = build_cells(data, arguments.out)
@@ -72,10 +71,12 @@ def decks(arguments):
 
 
 def signoff(arguments):
-    config = Path("signoff") / f"{arguments.design}.toml"
+    config = files.project(f"signoff/{arguments.design}.toml")
     if not config.is_file():
-        raise InputError(config, "no sign-off configuration for this design")
-    return subprocess.call(["signoff", "run", str(config)])
+        raise InputError(files.shown(config), "no sign-off configuration for this design")
+    if shutil.which("signoff") is None:
+        raise InputError("signoff", "the sign-off command is not on the PATH")
+    return subprocess.call(["signoff", "run", files.shown(config)], cwd=files.ROOT)
 
 
 def unbuilt(arguments):
@@ -83,59 +84,88 @@ def unbuilt(arguments):
     return 3
 
 
+class Formatter(argparse.ArgumentDefaultsHelpFormatter):
+    """Help that shows every option's default, where it has one."""
+
+    def _get_help_string(self, action):
+        if action.default is None or action.default is argparse.SUPPRESS or isinstance(action.default, bool):
+            return action.help
+        return super()._get_help_string(action)
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="abode", description="Delay-cell array tools for IHP SG13G2")
-    top.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
-    commands = top.add_subparsers(dest="command", required=True)
+    # --kit goes before or after the subcommand
+    kit_option = argparse.ArgumentParser(add_help=False)
+    kit_option.add_argument("--kit", default=argparse.SUPPRESS,
+                            help=f"process kit, only {', '.join(kit.KITS)} (default: {kit.KITS[0]})")
 
-    command = commands.add_parser("char", help="characterise the delay cell's parts and fit delay models")
-    char.arguments_of(command)
-    command.set_defaults(run=characterise)
+    top = argparse.ArgumentParser(prog="abode", parents=[kit_option], formatter_class=Formatter,
+                                  description="Delay-cell array tools for IHP SG13G2. Default paths are taken from "
+                                              "the project's root, wherever the command is started.")
+    top.add_argument("--version", action="version", version=f"abode {__version__}")
+    commands = top.add_subparsers(dest="command", required=True, metavar="command")
 
-    command = commands.add_parser("size", help="solve every variant's units, switch and resistor for the profile")
-    size.arguments_of(command)
-    command.set_defaults(run=solve)
+    def command(name, help, run):
+        sub = commands.add_parser(name, help=help, description=help[0].upper() + help[1:] + ".",
+                                  parents=[kit_option], formatter_class=Formatter)
+        sub.set_defaults(run=run, parser=sub)
+        return sub
 
-    command = commands.add_parser("profile", help="the measured profile of the variants' onecell runs")
-    profile.arguments_of(command)
-    command.set_defaults(run=profile.main)
+    sub = command("char", "characterise the delay cell's parts and fit delay models", characterise)
+    char.arguments_of(sub)
 
-    command = commands.add_parser("layout", help="build the GDS of every cell")
-    command.add_argument("design", choices=["dca", "ring"])
-    command.add_argument("--sizing", default=str(design.DEFAULT))
-    command.add_argument("--out", default="build/gds")
-    command.set_defaults(run=layout)
+    sub = command("size", "solve every variant's units, switch and resistor for the profile", solve)
+    size.arguments_of(sub)
 
-    command = commands.add_parser("dummies", help="check the dummy cells at both ends of the array's built GDS")
-    dummies.arguments_of(command)
-    command.set_defaults(run=dummies.main)
+    sub = command("profile", "the measured profile of the variants' onecell runs", profile.main)
+    profile.arguments_of(sub)
 
-    command = commands.add_parser("schematic", help="render the xschem schematics and netlist them")
-    command.add_argument("--sizing", default=str(design.DEFAULT))
-    command.add_argument("--folder", default="xschem")
-    command.add_argument("--netlist", help="folder for the SPICE netlists")
-    command.set_defaults(run=schematic)
+    sub = command("layout", "build the GDS of every cell of the design", layout)
+    sub.add_argument("design", choices=["dca"], help="the design to draw")
+    sub.add_argument("--sizing", default=ProjectPath("design/dca.json"), help="the sizing file")
+    sub.add_argument("--out", default=ProjectPath("build/gds"), help="folder of the GDS files")
 
-    command = commands.add_parser("decks", help="write the onecell bench deck of every variant")
-    command.add_argument("--sizing", default=str(design.DEFAULT))
-    command.add_argument("--out", default="build/bench")
-    command.set_defaults(run=decks)
+    sub = command("dummies", "check the dummy cells at both ends of the array's built GDS", dummies.main)
+    dummies.arguments_of(sub)
 
-    command = commands.add_parser("signoff", help="run signoff on the array, its cells and the ring")
-    command.add_argument("design", choices=["dca"])
-    command.set_defaults(run=signoff)
+    sub = command("schematic", "render the xschem schematics and symbols, and netlist them", schematic)
+    sub.add_argument("--sizing", default=ProjectPath("design/dca.json"), help="the sizing file")
+    sub.add_argument("--folder", default=ProjectPath("xschem"), help="folder of the schematics and symbols")
+    sub.add_argument("--netlist", help="folder of the SPICE netlists, written only when given")
+
+    sub = command("decks", "write the onecell bench deck of every variant", decks)
+    sub.add_argument("--sizing", default=ProjectPath("design/dca.json"), help="the sizing file")
+    sub.add_argument("--out", default=ProjectPath("build/bench"), help="folder of the decks")
+
+    sub = command("signoff", "run signoff on the design's configuration", signoff)
+    sub.add_argument("design", choices=["dca"], help="the design, whose configuration is signoff/DESIGN.toml")
 
     for name in UNBUILT:
-        command = commands.add_parser(name, help="not written yet")
-        command.add_argument("rest", nargs=argparse.REMAINDER)
-        command.set_defaults(run=unbuilt)
+        sub = command(name, "not written yet", unbuilt)
+        sub.add_argument("rest", nargs=argparse.REMAINDER, help="not read")
     return top
 
 
+def located(arguments):
+    """Default paths from the project's root, and a given path as given."""
+    for name, value in vars(arguments).items():
+        if isinstance(value, ProjectPath):
+            setattr(arguments, name, str(files.project(value)))
+    return arguments
+
+
 def main(argv=None):
-    arguments = parser().parse_args(argv)
+    top = parser()
+    arguments, unknown = top.parse_known_args(argv)
+    if unknown:
+        arguments.parser.error(f"unrecognized arguments: {' '.join(unknown)}")
+    arguments = located(arguments)
     try:
-        kit.check(arguments.kit)
+        kit.check(getattr(arguments, "kit", kit.KITS[0]))
+        checkout = files.checkout_of(Path.cwd())
+        if checkout is not None and checkout != files.ROOT:
+            raise InputError(files.ROOT, f"this abode belongs to that checkout, not to {checkout} where you are; run "
+                                         f"'python3 -m pip install -e .' in {checkout}, or 'python3 -m abode' there")
         return arguments.run(arguments)
     except InputError as error:
         print(f"abode: {error}", file=sys.stderr)

@@ -11,6 +11,10 @@ from .errors import InputError
 ROOT = Path(__file__).resolve().parent.parent
 
 
+class ProjectPath(str):
+    """A default path of the command line, which is taken from the project's root."""
+
+
 def project(path):
     """A default path of the project, taken from its root wherever the command is started."""
     return ROOT / path

@@ -1,5 +1,6 @@
 # Command line
 
+import argparse
 import json
 import subprocess
 import sys
@@ -7,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+import abode
 from abode import cli
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -97,6 +99,85 @@ def test_missing_sizing_file(tmp_path, capsys):
     assert f"{sizing}: cannot read" in capsys.readouterr().err
 
 
-def test_ring_layout_is_not_written_yet(capsys):
-    assert cli.main(["layout", "ring"]) == 3
-    assert "not written yet" in capsys.readouterr().err
+def test_ring_layout_is_not_offered(capsys):
+    print("abode layout ring")
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["layout", "ring"])
+    error = capsys.readouterr().err
+    print(error.strip().splitlines()[-1])
+    assert stop.value.code == 2
+    assert error.startswith("usage: abode layout") and "invalid choice: 'ring'" in error
+
+
+def test_kit_after_the_subcommand(capsys):
+    print("abode layout dca --kit nokit, and abode decks --kit ihp-sg13g2 --help")
+    assert cli.main(["layout", "dca", "--kit", "nokit"]) == 2
+    assert "--kit: unknown kit 'nokit'" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["decks", "--kit", "ihp-sg13g2", "--help"])
+    assert stop.value.code == 0 and "--kit KIT" in capsys.readouterr().out
+
+
+def test_version(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["--version"])
+    output = capsys.readouterr().out.strip()
+    print(output)
+    assert stop.value.code == 0 and output == f"abode {abode.__version__}"
+
+
+def test_an_unknown_option_prints_the_subcommand_usage(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["size", "dca", "--cell-count", "32"])
+    error = capsys.readouterr().err
+    print(error.strip().splitlines()[-1])
+    assert stop.value.code == 2
+    assert error.startswith("usage: abode size") and "unrecognized arguments: --cell-count 32" in error
+
+
+def test_every_option_has_a_help_line_with_its_default():
+    top = cli.parser()
+    for name, sub in top._subparsers._group_actions[0].choices.items():
+        for action in sub._actions:
+            if action.dest in ("help", "rest"):
+                continue
+            print(name, action.dest, action.help)
+            assert action.help, f"abode {name} {action.dest} has no help line"
+            if action.option_strings and action.default not in (None, False, argparse.SUPPRESS):
+                assert "(default: " in sub.formatter_class("abode")._get_help_string(action)
+
+
+def test_default_paths_are_the_projects_wherever_it_starts(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    arguments = cli.located(cli.parser().parse_args(["layout", "dca"]))
+    assert arguments.out == str(ROOT / "build" / "gds") and arguments.sizing == str(ROOT / "design" / "dca.json")
+    arguments = cli.located(cli.parser().parse_args(["layout", "dca", "--out", "here"]))
+    assert arguments.out == "here"
+
+
+def test_signoff_runs_in_the_projects_root(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cli.shutil, "which", lambda name: f"/usr/bin/{name}")
+    monkeypatch.setattr(cli.subprocess, "call", lambda command, cwd=None: calls.append((command, cwd)) or 0)
+    assert cli.main(["signoff", "dca"]) == 0
+    print(calls)
+    assert calls == [(["signoff", "run", "signoff/dca.toml"], ROOT)]
+
+
+def test_another_checkout_is_refused(tmp_path, monkeypatch, capsys):
+    (tmp_path / "abode").mkdir()
+    (tmp_path / "abode" / "cli.py").write_text("")
+    (tmp_path / "pyproject.toml").write_text('[project]\nname = "abode"\n')
+    (tmp_path / "design").mkdir()
+    monkeypatch.chdir(tmp_path / "design")
+    assert cli.main(["decks", "--out", str(tmp_path / "bench")]) == 2
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert f"not to {tmp_path} where you are" in error and "pip install -e ." in error
+    assert not (tmp_path / "bench").exists()
+
+
+def test_the_package_runs_as_a_module():
+    done = subprocess.run([sys.executable, "-m", "abode", "--version"], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0 and done.stdout.strip() == f"abode {abode.__version__}"

@@ -1,0 +1,7 @@
+# abode as a module
+
+import sys
+
+from .cli import main
+
+sys.exit(main())
