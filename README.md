@@ -1,97 +1,20 @@
 # abode-spread
 
 abode-spread designs, lays out and signs off the delay-cell array (DCA) of a spread-spectrum clock
-generator, and the ring oscillator that clocks it, on IHP SG13G2 at 1.2 V. The Python package `abode`
-characterises, sizes, draws and measures the cells. The design is described in "abode-spread
-architecture", and "Design review" lists the findings of its reviews with the test or run that covers each.
+generator, and the ring oscillator that clocks it, on IHP SG13G2 at 1.2 V. You give the array a
+fixed-period clock and it returns the same clock with every edge moved by a triangle-shaped edge jitter.
+The Python package `abode` characterises, sizes, draws and measures the cells.
 
-## Set-up
+The plan of the design is "abode-spread architecture", and the reference paper is "Spread Spectrum Clock
+Generator With Delay Cell Array to Reduce Electromagnetic Interference". Both are kept in the project's
+shared folder beside this repository, with the design review of the plan, and are not part of the
+repository. "Design review" (under doc/) lists the findings of the reviews with the test or run that covers
+each, "Step study" gives the choice of the delay cell, and "Sizing the variants" gives the sizing of the 16
+variants.
 
-On a fresh machine with the tools below, two commands build and check everything:
+## The design
 
-    make          # builds every netlist and GDS from source and runs abode signoff dca
-    make test     # builds, runs pytest, the onecell, clear and variant benches and signoff run, prints signoff/pending
-
-`.ci/run` installs the Python packages and calls `make test`.
-
-## Tools the project needs
-
-| tool | used for |
-|---|---|
-| signoff | the project's sign-off: DRC, LVS and RC extraction of every cell, the benches on the extracted netlists, the planted faults |
-| ngspice 45 | simulation, with the kit's `.spiceinit` beside each deck and `PDK=ihp-sg13g2` |
-| xschem | netlists the generated schematics in batch |
-| KLayout (Python module `klayout`) | the layout generators |
-| IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
-| Python 3.10 or newer | numpy, scipy, sympy, jinja2, matplotlib, klayout, pytest |
-
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
-failing item is listed in signoff/pending, which CI prints. No release is cut while that list holds a row.
-
-## Layout of the repository
-
-| path | contents |
-|---|---|
-| abode/ | the package, one module for each step (table below) |
-| abode/templates/ | jinja2 templates of the characterisation decks, the onecell bench deck, and the xschem schematics and symbols |
-| design/cell.json | the chosen cell of the step study, which `abode char` characterises and `abode size dca` starts from |
-| design/dca.json | the sizes of every variant, written by `abode size dca`; the schematic template and the layout generator read only this file |
-| design/char/ | the characterisation data and fits that `abode char` writes, and the extracted steps that `abode char --extracted` and `--variants` write |
-| xschem/ | generated schematics and symbols of the flop, the variants, the controller and the array, and the project's xschemrc |
-| benches/ | the clear and controller benches, the post scripts of the benches and their shared log reader |
-| signoff/ | dca.toml (the variants, the array and the ring), crossings.toml (the crossing corners of the step study), variants.toml (the onecell bench on every variant), the locked limits and the pending list |
-| tests/ | pytest cases, and faults/ for the planted faults |
-| doc/ | the design review table, the step study and the sizing of the variants |
-
-The package's modules follow the command line, and none imports another in a cycle.
-
-| module | contents |
-|---|---|
-| cli.py | the command line |
-| corners.py | the corner table, with signoff's names (tt, ss, ff, sf, fs, slow_cold, fast_hot, ss_bcs, ff_wcs) |
-| spice.py | deck rendering from the templates, the ngspice runner (one thread a run, one folder a worker) and its progress line |
-| runs.py | the one reader of signoff run folders and bench logs, and the profile error |
-| model.py | the fitted stage model (variables, nominal point, prediction) and the judge of the nominal stage |
-| char.py | the sweeps and fits of `abode char`, and their plots |
-| mismatch.py | the Monte Carlo and the Pelgrom fit |
-| size.py | the solver of `abode size` |
-| design.py | reading and checking the sizing and characterisation files under design/ |
-| schematic.py | xschem symbols, schematics and netlists |
-| profile.py | `abode profile` |
-| dummies.py | `abode dummies`, the check of the dummy cells in the array's GDS |
-| layout/ | primitives.py and one generator for each cell: dca_flop.py, dca_cell.py, dca_ctrl.py and dca.py for the array |
-
-## Commands
-
-| command | does |
-|---|---|
-| abode layout dca | writes the GDS of every delay cell variant in design/dca.json, of the controller and of the array `dca` to build/gds |
-| abode schematic | renders the xschem schematics and symbols into xschem/ (add `--folder build/xschem --netlist build/netlist` to netlist them, as make does) |
-| abode decks | writes the onecell bench deck of every variant in design/dca.json to build/bench (onecell_u01.sp to onecell_u16.sp), and the peak cell's as onecell.sp |
-| abode signoff dca | runs `signoff run signoff/dca.toml` |
-| abode dummies [GDS] | checks the dummy cells of the array's top cell `dca` in build/gds/dca.gds or the GDS you name, and exits with 1 when a check fails and 2 when the GDS is missing or cannot be read |
-| abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage of design/cell.json between real neighbours, fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit |
-| abode char --extracted build/sim/onecell | reads the extracted peak cell's steps at tt, ss, ff and slow_cold from onecell runs into design/char/extracted.json |
-| abode char --variants build/sim/variants build/sim/variants_cold | reads every extracted variant's steps into design/char/variants.json |
-| abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle | solves every variant's units, switch and resistor for the triangle, prints the predicted error of each at every corner, and writes design/dca.json, the schematics and symbols in xschem/ and the netlists in build/netlist ("Sizing the variants"); `--variants design/char/variants.json` corrects the model by the extracted variants |
-| abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past the profile limit that `abode size dca` keeps ("Sizing the variants"); `--plot FILE` draws it |
-| make onecell | runs the onecell bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
-| make clear | runs the clear bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
-| make dummies | builds the GDS and runs `abode dummies` on the array |
-| make controller | runs the controller bench on the extracted array at tt and ss (outside CI, about an hour a corner) |
-| make crossings | runs the onecell bench on the extracted peak cell at slow-cold, fast-hot and the two passive crossings (outside CI) |
-| make variants | runs the onecell bench on every extracted variant at tt, ss and ff, between neighbours of its own kind, and `abode profile` on the runs |
-| make variants_cold | the same at slow-cold (outside CI) |
-| make sizing | runs `abode size dca` with the committed corrections, as design/dca.json names it |
-| make char | the full characterisation with the Monte Carlo, run outside CI ("Step study, Characterisation" gives the time of its recorded run) |
-
-`abode size ring`, `abode bench`, `abode spectrum` and `abode views` are not written yet. They exit with a message
-that says so.
-
-Every command takes `--kit`, which accepts only `ihp-sg13g2`. A missing or garbled input stops a command
-with a message that names the file and line.
-
-## The delay cell
+### The delay cell
 
 The array uses 16 variants of one delay cell, `dca_cell_u01` to `dca_cell_u16`, where variant n adds n/16 of
 the peak step ("Sizing the variants"). `dca_cell_u16` is the peak cell, chosen by the step study ("Step study").
@@ -150,7 +73,7 @@ The layout generator takes each variant's unit count and resistor from design/dc
 footprint of the peak cell, and the generator refuses a bank of more than 8 pairs and a resistor longer than the
 cell holds.
 
-## The array
+### The array
 
 The top cell `dca` places one row, from left to right: the input cell `dca_in`, a dummy, cells 1 to N, a second
 dummy, the controller `dca_ctrl` and the output cell `dca_out`. Cell n uses variant min(n, N + 1 - n), and both
@@ -199,7 +122,7 @@ problem with the GDS named. It does not check that a dummy's flop is held clear.
 The q16_wire_cut fault leaves out the Via3 that joins q_17 to cell 16's d track, so that d floats, and LVS of
 `dca` must fail.
 
-## The controller
+### The controller
 
 The controller `dca_ctrl` sits beside the last cell and feeds its `d`. It is a synchronous binary counter of
 k = log2(2N) bits (6 in the 32-cell array), clocked by the last cell's `co`, and its output is the inverse of the
@@ -222,6 +145,107 @@ The layout uses the delay cell's row (rails, height, tap rows and wells), so tha
 places the same `dca_flop` cell once for every bit with its gates to its right. It uses Metal1 to Metal3 only, so
 that the top cell can route over it on Metal4. Every port except the supplies is labelled on its own Metal3 track,
 and `clr` runs at the height of the delay cell's `clr` track.
+
+## Set-up
+
+You need the tools below on your PATH and the kit under `$PDK_ROOT/ihp-sg13g2`. Get the `abode` command of
+this checkout with an editable install, from the checkout's root:
+
+    python3 -m pip install -e .
+
+`python3 -m abode` runs the same command without an install, when you start it in the checkout's root, and
+the Makefile calls it that way, so `make` and `make test` work on a fresh clone. If the `abode` on your PATH
+belongs to another checkout, it refuses to run inside this one and tells you to install this one.
+
+Every command takes its default paths from the checkout's root, wherever you start it, and a path that you
+give on the command line as you give it. Two commands build and check everything:
+
+    make          # builds every netlist and GDS from source and runs abode signoff dca
+    make test     # builds, runs pytest, the onecell, clear and variant benches and signoff run, prints signoff/pending
+
+`.ci/run` installs the Debian and Python packages, and calls `make test`.
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS and RC extraction of every cell, the benches on the extracted netlists, the planted faults |
+| ngspice 45 | simulation, with the kit's `.spiceinit` beside each deck and `PDK=ihp-sg13g2` |
+| xschem | netlists the generated schematics in batch |
+| KLayout (Python module `klayout`) | the layout generators, and the kit's DRC deck that signoff runs |
+| Magic | RC extraction in signoff |
+| Netgen | LVS in signoff |
+| patch | applies the planted faults in tests/faults to a copy |
+| make, sed | the Makefile |
+| IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
+| Python 3.10 or newer | numpy, scipy, sympy, jinja2, matplotlib, klayout, pytest |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
+failing item is listed in signoff/pending, which CI prints. No release is cut while that list holds a row.
+
+## Commands
+
+Every command takes `--kit`, before or after the subcommand, which accepts only `ihp-sg13g2`, and `--help`
+shows each option with its default. A missing or garbled input stops a command with a message that names the
+file and line, and an output that cannot be written stops it with a message that names the path. Either way the
+command exits with 2 and puts nothing in place, because it renders every output into a scratch folder first.
+
+| command | does |
+|---|---|
+| abode layout dca | writes the GDS of every delay cell variant in design/dca.json, of the controller and of the array `dca` to build/gds |
+| abode schematic | renders the xschem schematics and symbols into xschem/ (add `--folder build/xschem --netlist build/netlist` to netlist them, as make does) |
+| abode decks | writes the onecell bench deck of every variant in design/dca.json to build/bench (onecell_u01.sp to onecell_u16.sp), and the peak cell's as onecell.sp |
+| abode signoff dca | runs `signoff run signoff/dca.toml` |
+| abode dummies [GDS] | checks the dummy cells of the array's top cell `dca` in build/gds/dca.gds or the GDS you name, and exits with 1 when a check fails and 2 when the GDS is missing or cannot be read |
+| abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage of design/cell.json between real neighbours, fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit |
+| abode char --extracted build/sim/onecell | reads the extracted peak cell's steps at tt, ss, ff and slow_cold from onecell runs into design/char/extracted.json |
+| abode char --variants build/sim/variants build/sim/variants_cold | reads every extracted variant's steps into design/char/variants.json |
+| abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle | solves every variant's units, switch and resistor for the triangle, prints the predicted error of each at every corner, and writes design/dca.json, the schematics and symbols in xschem/ and the netlists in build/netlist ("Sizing the variants"); `--variants design/char/variants.json` corrects the model by the extracted variants |
+| abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past the profile limit that `abode size dca` keeps ("Sizing the variants"); `--plot FILE` draws it |
+| make onecell | runs the onecell bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
+| make clear | runs the clear bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
+| make dummies | builds the GDS and runs `abode dummies` on the array |
+| make controller | runs the controller bench on the extracted array at tt and ss (outside CI, about an hour a corner) |
+| make crossings | runs the onecell bench on the extracted peak cell at slow-cold, fast-hot and the two passive crossings (outside CI) |
+| make variants | runs the onecell bench on every extracted variant at tt, ss and ff, between neighbours of its own kind, and `abode profile` on the runs |
+| make variants_cold | the same at slow-cold (outside CI) |
+| make sizing | runs `abode size dca` with the committed corrections, as design/dca.json names it |
+| make char | the full characterisation with the Monte Carlo, run outside CI ("Step study, Characterisation" gives the time of its recorded run) |
+
+`abode size ring`, `abode bench`, `abode spectrum` and `abode views` are not written yet. They exit with a message
+that says so.
+
+
+## The repository
+
+| path | contents |
+|---|---|
+| abode/ | the package, one module for each step (table below) |
+| abode/templates/ | jinja2 templates of the characterisation decks, the onecell bench deck, and the xschem schematics and symbols |
+| design/cell.json | the chosen cell of the step study, which `abode char` characterises and `abode size dca` starts from |
+| design/dca.json | the sizes of every variant, written by `abode size dca`; the schematic template and the layout generator read only this file |
+| design/char/ | the characterisation data and fits that `abode char` writes, and the extracted steps that `abode char --extracted` and `--variants` write |
+| xschem/ | generated schematics and symbols of the flop, the variants, the controller and the array, and the project's xschemrc |
+| benches/ | the clear and controller benches, the post scripts of the benches and their shared log reader |
+| signoff/ | dca.toml (the variants, the array and the ring), crossings.toml (the crossing corners of the step study), variants.toml (the onecell bench on every variant), the locked limits and the pending list |
+| tests/ | pytest cases, and faults/ for the planted faults |
+| doc/ | the design review table, the step study and the sizing of the variants |
+
+The package's modules follow the command line, and none imports another in a cycle.
+
+| module | contents |
+|---|---|
+| cli.py | the command line |
+| corners.py | the corner table, with signoff's names (tt, ss, ff, sf, fs, slow_cold, fast_hot, ss_bcs, ff_wcs) |
+| spice.py | deck rendering from the templates, the ngspice runner (one thread a run, one folder a worker) and its progress line |
+| runs.py | the one reader of signoff run folders and bench logs, and the profile error |
+| model.py | the fitted stage model (variables, nominal point, prediction) and the judge of the nominal stage |
+| char.py | the sweeps and fits of `abode char`, and their plots |
+| mismatch.py | the Monte Carlo and the Pelgrom fit |
+| size.py | the solver of `abode size` |
+| design.py | reading and checking the sizing and characterisation files under design/ |
+| schematic.py | xschem symbols, schematics and netlists |
+| profile.py | `abode profile` |
+| dummies.py | `abode dummies`, the check of the dummy cells in the array's GDS |
+| layout/ | primitives.py and one generator for each cell: dca_flop.py, dca_cell.py, dca_ctrl.py and dca.py for the array |
 
 ## CI time
 
