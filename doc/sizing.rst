@@ -1,25 +1,42 @@
 Sizing the variants
 ===================
 
-The array of 32 cells needs 16 cell variants, ``dca_cell_u01`` to ``dca_cell_u16``, because cells n and 33 - n carry the same step. Variant n must add n/16 of the peak step, so that the steps follow the triangle of "abode-spread architecture, The array". Every variant is the chosen cell of the step study ("Step study") with its own unit count, switch and series resistor. All of them share one footprint of 468.55 um2, so the array has a uniform pitch, and all of them are clean in DRC, LVS and RC extraction.
+The array of 32 cells needs 16 cell variants, ``dca_cell_u01`` to ``dca_cell_u16``, because cells n and 33 - n carry the same step. Variant n must add n/16 of the peak step, so that the steps follow the triangle of "abode-spread architecture, The array". Every variant is the chosen cell of "Step study, The chosen cell" with its own unit count, switch and series resistor. All of them share one footprint of 468.55 um2, so the array has a uniform pitch, and all of them are clean in DRC, LVS and RC extraction.
 
 You size them with one command, which ``make sizing`` runs::
 
     abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle --variants design/char/variants.json
 
-It writes design/dca.json, the xschem symbols and schematics of the flop and of every variant into xschem/, and their netlists into build/netlist. The schematic template and the layout generator read only design/dca.json. The command prints the predicted error of every variant at every corner, and refuses to write anything when one of them is past 0.08 or when the mismatch model asks for larger devices than the stage model was fitted on.
+It writes design/dca.json, the xschem symbols and schematics of the flop and of every variant into xschem/, and their netlists into build/netlist. The schematic template and the layout generator read only design/dca.json. The command prints the predicted error of every variant at every corner. It refuses to write anything when one of them is past 0.08, or when the mismatch model asks for larger devices than the stage model was fitted on.
 
 How the solver works
 --------------------
 
-The solver starts from the fitted stage model of ``abode char`` (design/char/stage.json). It is a fit of the step of the schematic stage between real neighbours against the unit count, the series resistor, the switch and the source resistors, at each corner.
+The solver starts from the fitted stage model of ``abode char`` (design/char/stage.json). The model is a fit of the step of the schematic stage between real neighbours against the unit count, the series resistor, the switch and the source resistors, at each corner.
 
-1. The model is scaled at each corner and edge to the extracted peak cell, whose steps ``abode char --extracted`` reads from the onecell runs into design/char/extracted.json. Those runs were made with ``signoff sim signoff/crossings.toml onecell --corner tt,ss,ff,slow_cold --out build/sim/onecell`` on a copy of commit d011c86, the chosen cell of the step study, with the KLU and 20 ps settings of commit a78c87a. They read 92.94 / 96.36, 120.08 / 124.31, 73.38 / 75.78 and 133.51 / 136.66 ps at tt, ss, ff and slow-cold, and the stage model reads 3 to 7 % higher. The stage is a schematic with lumped loads in place of the neighbours' flops, and has no wiring.
+1. The model is scaled at each corner and edge to the extracted peak cell, whose steps ``abode char --extracted`` reads from the onecell runs into design/char/extracted.json. Those steps are given in the table below, and the stage model reads 3 to 7 % higher. The stage is a schematic with lumped loads in place of the neighbours' flops, and has no wiring.
 2. The peak variant keeps the 8 units of the chosen cell, and its resistor is set so that the log-midpoint of the slowest slow-cold step and the fastest ff step is δ·T0 = 100 ps.
 3. Every other variant gets the unit count and resistor whose worst normalised error over tt, ss, ff and slow-cold, both edges, is least. Predicted errors within 0.002 of each other count as equal, and then the resistor nearest the peak's wins.
 4. With ``--variants``, the model is also corrected by the measured steps of the extracted variants (design/char/variants.json, written by ``abode char --variants``). The correction is the ratio of measured to predicted step for each unit count, corner and edge, linear in the resistor between the measured lengths. A variant that was measured keeps its unit count, and only its resistor is trimmed.
 
-The switch is 0.25 um for each unit, as the step study chose, but never narrower than 0.3 um, the narrowest diffusion that holds a contact. One unit therefore has a 0.3 um switch. The resistor is at most 33.435 um, the longest that the three segments hold between the rails while the via pads on their heads keep the Metal1 space to the rails.
+The onecell runs of the peak cell were made with ``signoff sim signoff/crossings.toml onecell --corner tt,ss,ff,slow_cold --out build/sim/onecell`` on a copy of commit d011c86, the chosen cell of the step study, with the KLU and 20 ps settings of commit a78c87a.
+
+.. list-table:: Extracted steps of the peak cell (design/char/extracted.json)
+   :header-rows: 1
+   :widths: 14 20
+
+   * - Corner
+     - Rising / falling step (ps)
+   * - tt
+     - 92.94 / 96.36
+   * - ss
+     - 120.08 / 124.31
+   * - ff
+     - 73.38 / 75.78
+   * - slow-cold
+     - 133.51 / 136.66
+
+The switch is 0.25 um for each unit, as the step study chose, but never narrower than 0.3 um, the narrowest diffusion that holds a contact. One unit therefore has a 0.3 um switch. The resistor is at most 33.435 um. That is the longest that the three segments hold between the rails while the via pads on their heads keep the Metal1 space to the rails.
 
 Odd levels need half a unit, and the solver trims the resistor instead. Variant u07, for example, holds one unit fewer than u08 and makes up its level with the longest resistor that the cell holds.
 
@@ -152,9 +169,11 @@ The predicted error of u07 at slow-cold is the largest, because its resistor sit
 Measured profile
 ----------------
 
-The onecell bench runs every extracted variant between a driving and a loading cell of its own kind, with ``make variants`` at tt, ss and ff and ``make variants_cold`` at slow-cold. ``abode profile`` then prints dD_n / peak against n/16 and the worst error of each corner. ``make variants`` is part of ``make test``, and fails when a corner is past the limit that the solver keeps. This is an estimate before the array exists, because a cell of the array has neighbours of other variants. The profile rows of the specification come with the cells bench of the array.
+You measure the profile with ``make variants`` at tt, ss and ff and ``make variants_cold`` at slow-cold. Both run the onecell bench on every extracted variant, between a driving and a loading cell of its own kind, and ``abode profile`` then prints dD_n / peak against n/16 and the worst error of each corner. ``make variants`` is part of ``make test``, and fails when a corner is past the limit that the solver keeps.
 
-The figures below come from ``make variants``, ``make variants_cold`` and ``make onecell`` on a clean clone of commit a78c87a, and the plot from ``abode profile build/sim/variants build/sim/variants_cold --corners tt,ss,ff,slow_cold --plot doc/sizing_profile.png`` on the same runs in the working tree.
+This profile is an estimate, because a cell of the array has neighbours of other variants. The profile rows of the specification come with the cells bench of the array.
+
+The figures below come from ``make variants``, ``make variants_cold`` and ``make onecell`` on a clean clone of commit a78c87a. The plot comes from ``abode profile build/sim/variants build/sim/variants_cold --corners tt,ss,ff,slow_cold --plot doc/sizing_profile.png`` on the same runs in the working tree.
 
 .. list-table:: Measured dD_n / peak, rising / falling (extracted, onecell bench)
    :header-rows: 1
@@ -278,9 +297,33 @@ The figures below come from ``make variants``, ``make variants_cold`` and ``make
 .. image:: sizing_profile.png
    :alt: dD_n / peak against the ideal triangle, and e_n, at tt, ss, ff and slow-cold, both edges
 
-The peak variant's centring, the log-midpoint of its falling step at slow-cold and its rising step at ff, is 100.0 ps, and every step of the peak row lies inside the window of 70 to 140 ps less 2 %. Its slow-cold/ff ratio is 1.817 rising and 1.805 falling.
+The centring of the peak variant, the log-midpoint of its falling step at slow-cold and its rising step at ff, is 100.0 ps. Every step of the peak row lies inside the least and greatest step of "Step study, The chosen cell". The slow-cold/ff ratio of the peak variant is 1.817 rising and 1.805 falling.
 
 At tt the 16 variants draw 9.57 uA (u01) to 10.82 uA (u16) from their own supply, the mean of a period with Q = 0 and one with Q = 1. Two cells of each variant therefore draw 332 uA, before the buffers and the controller. Their skew (falling minus rising delay with Q = 0) lies between -6.7 ps (u01) and +0.2 ps.
+
+Checks of the model
+-------------------
+
+A pytest case (tests/test_size.py) runs the schematic stage of u05 with its units and resistor from the table of the variants, a point that the fit did not hold, in ngspice at tt and sf, and compares the solver's model with it. At tt the model gives 31.35 / 32.03 ps and ngspice 31.39 / 32.07 ps. At sf, where the rising and falling steps lie 11 % apart, the model gives 29.69 / 33.33 ps and ngspice 29.78 / 33.31 ps. The case allows 5 % on each step at both corners, and 1.5 ps on the difference of the falling and rising steps at sf. A second case gives the solver a model that is linear in the unit count and the resistor, with a 16-unit peak, and checks that variant n gets n units and the peak's resistor.
+
+Against the extracted variants of iteration 3 ("Iterations" below), the predicted worst error of every variant at every corner holds within 0.0012 of the measured one. The worst case is u07 at slow-cold in both.
+
+Mismatch
+--------
+
+The solver predicts the sigma of each cell's normalised error from the Pelgrom fit of design/char/mismatch.json. A variant's own σ(dD)/dD is sqrt(A² / (W·L) + floor²), with the floor scaled by the bank's and the resistor's area against the peak's at once. This bounds the units' and the resistor's own mismatch from above. The sigma of e_n is the level times the root sum of squares of the variant's and the peak's σ(dD)/dD. It is largest at the peak (table of the variants), against the solver's limit of 0.02 and the specification's 0.04. The fit itself was made on the schematic stage at tt with 30 samples ("Step study, Mismatch"), not on the extracted variants.
+
+Bad input
+---------
+
+The command stops with a message that names the option or file, and writes nothing, when
+
+- the profile is not triangle (``--profile``),
+- the cell count is odd or under 2 (``--cells``),
+- δ·T0 lies outside the step window that the message gives (``--delta``),
+- a characterisation file is missing or garbled, with the line of garbled JSON,
+- the extracted steps or the variants' steps belong to another cell, or miss a corner,
+- the kit is not ihp-sg13g2, on the command line (``--kit nokit``) or in design/cell.json.
 
 Iterations
 ----------
@@ -304,37 +347,13 @@ Each iteration was built, checked in DRC, LVS and extraction, and run with ``mak
      - corrected by the steps of iteration 2, units kept, resistors trimmed, at most the longest that the cell holds
      - the worst \|e_n\| row of the measured table above
 
-In iteration 1 the levels from 9/16 to 15/16 came out 0.002 to 0.031 of the peak low, the levels from 3/16 to 6/16 0.002 to 0.019 low, and u07 and u08 up to 0.011 high. The pattern follows the unit count, not the level. The schematic stage of the fit has no wiring of the switched plate, and the extracted bank adds a different capacitance to the plate for each arrangement of its pairs, so the extracted step does not scale with the unit count as the fit does. The correction by the measured steps takes that in. The limit on the resistor length came from the DRC failure of iteration 2, whose generator had checked the resistor's body against the rails but not the via pads on its heads.
-
-Checks of the model
--------------------
-
-A pytest case (tests/test_size.py) runs the schematic stage of u05 with its units and resistor from the table above, a point that the fit did not hold, in ngspice at tt and sf and compares the solver's model with it. At tt the model gives 31.35 / 32.03 ps and ngspice 31.39 / 32.07 ps. At sf, where the rising and falling steps lie 11 % apart, the model gives 29.69 / 33.33 ps and ngspice 29.78 / 33.31 ps. The case allows 5 % on each step at both corners, and 1.5 ps on the difference of the falling and rising steps at sf. A second case gives the solver a model that is linear in the unit count and the resistor, with a 16-unit peak, and checks that variant n gets n units and the peak's resistor.
-
-Against the extracted variants of iteration 3, the predicted worst error of every variant at every corner holds within 0.0012 of the measured one. The worst case is u07 at slow-cold in both.
-
-Mismatch
---------
-
-The solver predicts the sigma of each cell's normalised error from the Pelgrom fit of design/char/mismatch.json. A variant's own σ(dD)/dD is sqrt(A² / (W·L) + floor²), with the floor scaled by the bank's and the resistor's area against the peak's at once, which bounds the units' and the resistor's own mismatch from above. The sigma of e_n is the level times the root sum of squares of the variant's and the peak's σ(dD)/dD. It is largest at the peak (table above), against the solver's limit of 0.02 and the specification's 0.04. The fit itself was made on the schematic stage at tt with 30 samples (step study), not on the extracted variants.
-
-Bad input
----------
-
-The command stops with a message that names the option or file, and writes nothing, when:
-
-- the profile is not triangle (``--profile``);
-- the cell count is odd or under 2 (``--cells``);
-- δ·T0 lies outside 70 to 140 ps (``--delta``);
-- a characterisation file is missing or garbled, with the line of garbled JSON;
-- the extracted steps or the variants' steps belong to another cell, or miss a corner;
-- the kit is not ihp-sg13g2, on the command line (``--kit nokit``) or in design/cell.json.
+In iteration 1 the levels from 9/16 to 15/16 came out 0.002 to 0.031 of the peak low, the levels from 3/16 to 6/16 0.002 to 0.019 low, and u07 and u08 up to 0.011 high. The pattern follows the unit count, not the level. The schematic stage of the fit has no wiring of the switched plate, and the extracted bank adds a different capacitance to the plate for each arrangement of its pairs. The extracted step therefore does not scale with the unit count as the fit does, and the correction by the measured steps takes that in. The limit on the resistor length came from the DRC failure of iteration 2, whose generator had checked the resistor's body against the rails but not the via pads on its heads.
 
 Not done
 --------
 
 - The profile rows of the specification need the cells bench of the array, with neighbours of other variants.
 - The mismatch of the variants was predicted, not run. No Monte Carlo of an extracted variant was made.
-- The corrections were measured at tt, ss, ff and slow-cold only. fast-hot and the passive crossings were not run on the variants.
+- The corrections were measured at tt, ss, ff and slow-cold only. Fast-hot and the passive crossings were not run on the variants.
 - Half units (four series MIMs) were not drawn. The trimmed resistor reached the limits, so they were not needed.
-- The stage model in design/char/stage.json was fitted before the switch got its least width of 0.3 um. A new run of ``make char``'s command on the working tree that became commit f93794e (1057 runs in 306 s on 6 workers) gives the same inverter fits to the last digit and mismatch figures within 0.001, and the same stage figures within 0.003 ps except at the one-unit point, where the switch is now 0.3 um wide. There the steps move by up to 0.60 ps (slow_cold) and the delays by up to 1.18 ps. The committed model was kept, because the design was not to change while the package was restructured, and a new model has not been tried in the solver. Its corner names sc and fh were renamed to slow_cold and fast_hot in place.
+- The stage model in design/char/stage.json was fitted before the switch got its least width of 0.3 um. A new run of the command of ``make char`` on the working tree that became commit f93794e (1057 runs in 306 s on 6 workers) gives the same inverter fits to the last digit, mismatch figures within 0.001, and the same stage figures within 0.003 ps except at the one-unit point, where the switch is now 0.3 um wide. There the steps move by up to 0.60 ps (slow_cold) and the delays by up to 1.18 ps. The committed model was kept, because the design was not to change while the package was restructured, and a new model has not been tried in the solver. Its corner names sc and fh were renamed to slow_cold and fast_hot in place.
