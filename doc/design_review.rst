@@ -1,9 +1,9 @@
 Design review
 =============
 
-The design under review is the delay-cell array of "abode-spread architecture", as far as this project has built it. It consists of the 16 variants of the delay cell, ``dca_cell_u01`` to ``dca_cell_u16``, sized by ``abode size dca`` ("Sizing the variants"), of which ``dca_cell_u16`` is the peak cell chosen by the step study ("Step study"), and of their flop ``dca_flop``. With them come ``abode char``, the onecell and clear benches (the onecell template abode/templates/onecell.sp.j2 and benches/clear.sp) with their post scripts and pytest cases, the onecell bench on every variant, the crossing corners in signoff/crossings.toml, the cmim_spacing and landed_clear faults, and CI. CI runs the onecell and clear benches on the extracted peak cell and the onecell bench on every extracted variant at tt, ss and ff with ``signoff sim``, and then ``signoff run signoff/dca.toml``.
+The design under review is the delay-cell array of "abode-spread architecture", as far as this project has built it. Its delay cell has 16 variants, ``dca_cell_u01`` to ``dca_cell_u16``, sized by ``abode size dca`` ("Sizing the variants"). The peak cell ``dca_cell_u16`` was chosen in "Step study", and the flop ``dca_flop`` holds each cell's state bit. The findings also cover ``abode char``, the onecell and clear benches (the onecell template abode/templates/onecell.sp.j2 and benches/clear.sp) with their post scripts and pytest cases, the onecell bench on every variant, the crossing corners in signoff/crossings.toml, the cmim_spacing and landed_clear faults, and CI. CI runs the onecell and clear benches on the extracted peak cell and the onecell bench on every extracted variant at tt, ss and ff with ``signoff sim``, and then ``signoff run signoff/dca.toml``.
 
-The plan was checked by a design review before any design work, and its findings R1 to R12 are listed in "Design review of the architecture". The findings S1 to S8 of the same record came from a second review, the first extracted cell, a review of the degenerated restoring stage and an array trial, and T1 to T5 from "Design review of the architecture, Review of the plan after the sized variants". Each finding is given with its failing case, severity, fix and the test or run in this project that covers it. Where that part does not exist yet, its row says "not built yet".
+The plan was checked by a design review before any design work. Its record, "Design review of the architecture", lists the findings R1 to R12. The findings S1 to S8 of the same record came from a second review, the first extracted cell, a review of the degenerated restoring stage and an array trial. T1 to T5 are in its section "Review of the plan after the sized variants". For each finding, the tables below give you its failing case, severity and fix, and the test or run of this project that covers it. Where that part does not exist yet, the row says so.
 
 Findings R1 to R12
 ------------------
@@ -81,7 +81,7 @@ Findings R1 to R12
 Second review
 -------------
 
-A second review of the plan raised the case below without simulating it. It was run here on the neighbour study of "abode-spread architecture, Corner study", which places one cell between a driving and a loading cell and takes the step from the driving cell's output to the loading cell's output.
+A second review of the plan raised the case below by reading, without simulation. The case was then run on the neighbour study of "abode-spread architecture, Corner study". That study places one cell between a driving and a loading cell and takes the step from the driving cell's output to the loading cell's output.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ A second review of the plan raised the case below without simulating it. It was 
      - The cell gives the study's figures (table below). Centred as planned it reads above 140 ps at slow-cold, so the case holds, 1 ps worse than its estimate. Centred on slow-cold and ff it fits with about 1 ps to spare at each end. Shortening the resistor raises the slow-cold/ff spread, because the transistor share of the step does not scale, so the spread must be read at the centred resistor.
      - Closed by the step study, which centres the chosen cell on √(step_slow-cold · step_ff) = 99 ps and reads the spread on the centred, extracted cell (row S1).
 
-The rising step of the cell is given below in ps, at the study's 20 ps print step.
+The table below gives the rising step of the cell in ps, at the study's 20 ps print step.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ The rising step of the cell is given below in ps, at the study's 20 ps print ste
      - 1.79
      - 1.96
 
-The falling step at slow-cold is 140.2 ps in the last row. With a 5 ps print step the ff figures of the last two rows move by 0.3 and 0.5 ps, and every other rising figure by 0.1 ps or less. The resistor was found by bisection (rl 14, 17, 15.5, 16.25, 15.875 and 15.688 um before the second row for ss and ff, then 14.5, 15.25 and 14.875 um before the last row for slow-cold and ff). Each run used two workers and one ngspice thread. The rows above came from these commands, with the kit's PDK_ROOT set and WORK pointing to a scratch folder:
+The falling step at slow-cold is 140.2 ps in the last row. With a 5 ps print step the ff figures of the last two rows move by 0.3 and 0.5 ps, and every other rising figure by 0.1 ps or less. The resistor was found by bisection. Before the second row, centred for ss and ff, rl was run at 14, 17, 15.5, 16.25, 15.875 and 15.688 um. Before the last row, centred for slow-cold and ff, it was run at 14.5, 15.25 and 14.875 um. Each run used two workers and one ngspice thread. The rows above came from these commands, with the kit's PDK_ROOT set and WORK pointing to a scratch folder:
 
 .. code-block:: sh
 
@@ -196,7 +196,7 @@ Findings S1 to S8
      - The master's feedback is a NOR of mb and clr, clocked like the feedback inverter it replaces, and an inverter drives mb from m. A high clr forces m to 0 and mb to 1 whenever the master holds, and the slave's NOR forces q to 0 in either phase. While co is low the master is transparent and mb follows d, as in normal operation. The step study later clocked the flop through a second clock inverter (ck), so it has 25 transistors.
      - The clear bench releases clr in the middle of a high phase and of a low phase of the cell output, on the extracted cell at tt, ss and ff (``make clear`` in CI). Its post script fails the run when q rises before the next load edge, and checks that q loads a 1 afterwards. The landed_clear fault puts the landed master back, and ``signoff run`` credits it only when the bench fails.
 
-The clear bench gave the figures below on the extracted cell of the step study. The repaired cell's figures are from ``make clear`` in .ci/run on a clean clone of commit 55cdf85, and the landed master's from ``make clear`` on a clone of commit 392ee62 with tests/faults/landed_clear.patch applied. That post script stops at the first chain that fails, so the landed master released while co is low was not read.
+The clear bench gave the figures below on the extracted cell of the step study. The repaired cell's figures are from ``make clear`` in .ci/run on a clean clone of commit 55cdf85, and the landed master's from ``make clear`` on a clone of commit 392ee62 with tests/faults/landed_clear.patch applied. The post script stops at the first chain that fails, so the landed master released while co is low was not read.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ The clear bench gave the figures below on the extracted cell of the step study. 
 Findings T1 to T5
 -----------------
 
-One reviewer who had no part in the change read the specification and the plan, with the parts changed after the step study and the sizing named. The review was made by reading, without simulation, and each case was checked against the plan's own numbers before the plan was changed.
+Findings T1 to T5 come from an independent review of the specification and the plan, with the parts changed after the step study and the sizing named. The review was made by reading, without simulation, and each case was checked against the plan's own numbers before the plan was changed.
 
 .. list-table::
    :header-rows: 1
