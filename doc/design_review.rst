@@ -41,7 +41,7 @@ Findings R1 to R12
      - The 69-period modulation run took 15 minutes at the first measured rate, so CI needed 111 CPU minutes (56 minutes on 2 cores) before extraction.
      - medium
      - The rate was measured again on an rppd-cell array (9 minutes a run before extraction). Benches use one warm-up period and 2N + 1 measured periods, the flop is small, and an extracted run is timed as soon as the array exists.
-     - No run yet. The array is not drawn, so there is no timed extracted run.
+     - A 150 ns trial of the extracted array at tt gives the rate, and the controller bench runs the extracted array at tt and ss (``make controller``). The README's CI time section gives both. The benches still to come do not fit CI yet.
    * - R6
      - With real loads the chain takes 7 to 10 ns at the slow corner. The turn flop then had 0.2 ns to capture the new Q_1, and a miss shortens Tm to 62 periods.
      - medium
@@ -51,7 +51,7 @@ Findings R1 to R12
      - With the RC-extracted netlist at twice the schematic's cost, CI takes 84 minutes on 2 cores and a single run exceeds signoff's 30-minute run limit.
      - medium
      - CI targets 60 minutes on 2 cores and 25 on 8, with at most 10 CPU minutes a modulation run. The budget in "abode-spread architecture, CI time" is rebuilt from the first extracted run.
-     - No test of the budget yet. Each closing note gives the CI time. The array and the modulation bench are not written.
+     - No test of the budget yet. Each closing note gives the CI time, and the README's CI time section gives the measured rate of the extracted array. The modulation bench is not written.
    * - R8
      - After the operating point the lower plate of an off bank sits at 0 V, and the first edge drives it below ground through the switch. That edge is 24 % slow at tt (111 ps against 88 ps), so cells that start at Q = 0 read a quarter low.
      - high
@@ -61,7 +61,7 @@ Findings R1 to R12
      - Under a layout fault signoff reaches only nets labelled in the top cell, so ``.ic`` on nodes inside cells is dropped. With q16_wire_cut, cell 16's floating ``d`` settles near 0.6·VDD and loads one fixed value, which a one-shift bench cannot tell from a working cell.
      - medium
      - Every chain net and state net is labelled in the top cell, ``.ic`` is set only on those, and each cell must load both a 0 and a 1.
-     - No test yet. The array layout, the cells bench and the q16_wire_cut fault entries are not written.
+     - The top cell labels every chain net and state net, and the q16_wire_cut fault must fail LVS of ``dca`` in ``signoff run``. The cells bench and the fault's second entry, on the profile row, are not written.
    * - R10
      - The resistor was budgeted as 100 ps / (0.69 × 34.7 fF) = 4.2 kΩ, which ignores the transistor share. The study's 0.5 × 6 um rppd is 3.2 kΩ, and a step near 100 ps with real loads needs about 1.4 kΩ.
      - medium
@@ -179,7 +179,7 @@ Findings S1 to S8
      - The 32-cell chain takes 13.7 to 22.6 ns, so a modulation bench with en low for two periods sees no settled output edge, and a 5-period cells bench ends too early at ss.
      - high
      - Benches are sized by output edges and find the first modulated edge from the data.
-     - With the chosen cell's base delay at tt and slow-cold ("Step study, The chosen cell"), 32 cells take about 18.0 and 25.7 ns. The controller bench holds en low for almost five periods and checks every cell in its own clock's frame (README, "The array"). The cells and modulation benches: not built yet.
+     - With the chosen cell's base delay at tt and slow-cold ("Step study, The chosen cell"), 32 cells take about 18.0 and 25.7 ns. The controller bench holds en low for almost five periods and checks every cell in its own clock's frame (the controller bench, benches/controller.sp). The cells and modulation benches: not built yet.
    * - S6
      - The degenerated stage's falling delay is 39.4 ps longer than its rising delay at tt, which gives 62.6 % output duty over 32 cells.
      - medium
