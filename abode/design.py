@@ -26,10 +26,12 @@ REQUIRED = {
 }
 
 
-def load(path=DEFAULT):
+def load(path=DEFAULT, what="sizing file"):
     path = Path(path)
-    data, text = read_json(path, "sizing file")
-    kit.check(data.get("kit", ""), f"{path}:{line_of(text, 'kit') or 1}")
+    data, text = read_json(path, what)
+    if "kit" not in data:
+        raise InputError(path, "missing 'kit'", 1)
+    kit.check(data["kit"], f"{path}:{line_of(text, 'kit')}")
     for group, keys in REQUIRED.items():
         if group not in data:
             raise InputError(path, f"missing '{group}'")
@@ -122,14 +124,19 @@ FITS = {
 }
 
 
+def check_note(path, data):
+    """A generated file opens with its note."""
+    if "note" not in data:
+        raise InputError(path, "missing 'note'", 1)
+    if next(iter(data)) != "note":
+        raise InputError(path, "the first key must be 'note'", 1)
+
+
 def read_characterisation(path, kind):
     """Read a characterisation file back; stops on a missing, garbled or incomplete one."""
     path = Path(path)
     data, text = read_json(path, "characterisation file")
-    if not data:
-        raise InputError(path, "the characterisation file must hold one JSON object", 1)
-    if next(iter(data)) != "note":
-        raise InputError(path, "the first key must be 'note'", 1)
+    check_note(path, data)
     for key in CHARACTERISED[kind]:
         if key not in data:
             raise InputError(path, f"missing '{key}' in a {kind} characterisation")
@@ -161,8 +168,7 @@ def read_measured(path, what, body, centre):
     """A generated file of extracted steps, whose design must be the characterised cell."""
     path = Path(path)
     data, text = read_json(path, what)
-    if next(iter(data), None) != "note":
-        raise InputError(path, "the first key must be 'note'", 1)
+    check_note(path, data)
     for key in ("design", body):
         if key not in data:
             raise InputError(path, f"missing '{key}'")

@@ -2,17 +2,18 @@
 
 import json
 import math
-import shutil
-import tempfile
+import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-from . import corners, design, schematic
+from . import corners, design, files, schematic
 from .errors import InputError, line_of
+from .files import shown
 from .layout import dca_cell
-from .model import WINDOW, nominal, predict
+from .model import STEP_WINDOW_PS, nominal, predict
 from .runs import PROFILE_LIMIT
 
 PROFILES = ("triangle",)
@@ -22,6 +23,14 @@ EDGES = ("rise", "fall")
 # The corners that the profile is solved over, and their conditions in the characterisation
 SOLVED = {name: corners.condition(name).key for name in corners.SOLVED}
 SLOW, FAST = corners.SLOW, corners.FAST
+
+# The sign-off configuration, whose cells bound the array that can be sized
+CONFIGURATION = files.project("signoff/dca.toml")
+VARIANTS = "variants.json"
+
+# Generated files of the variants, which a new sizing replaces whole
+VIEWS = ("dca_cell_u*.sch", "dca_cell_u*.sym")
+NETLISTS = ("dca_cell_u*.spice",)
 
 SHORTEST_SEGMENT = 1.0
 SEGMENT_GRID = 0.005
@@ -58,10 +67,43 @@ def check_request(f0, delta, cells, profile):
     if not f0 > 0:
         raise InputError("--f0", f"the clock frequency must be positive, not {f0:g} Hz")
     peak = delta / f0 * 1e12
-    if not WINDOW[0] <= peak <= WINDOW[1]:
-        raise InputError("--delta", f"a peak step of {peak:.1f} ps (delta {delta:g} at {f0:g} Hz) lies outside "
-                         f"the window of {WINDOW[0]:g} to {WINDOW[1]:g} ps")
+    low, high = STEP_WINDOW_PS
+    if not low <= peak <= high:
+        raise InputError("--delta", f"a peak step of {peak:.1f} ps (delta {delta:g} at {hertz(f0)}) lies outside "
+                         f"the window of {low:g} to {high:g} ps")
     return peak
+
+
+def hertz(f0):
+    return f"{f0 / 1e6:g} MHz"
+
+
+def served(cells, path=None):
+    """Stop unless the sign-off configuration lists the variants of exactly this many cells, the controller and the
+    array, because a sizing that signoff and the benches cannot take would leave the project half updated."""
+    path = Path(path or CONFIGURATION)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(shown(path), f"cannot read the sign-off configuration ({error.strerror})")
+    try:
+        library = tomllib.loads(text).get("library")
+    except tomllib.TOMLDecodeError as error:
+        found = re.search(r"at line (\d+)", str(error))
+        raise InputError(shown(path), f"garbled TOML: {error}", found and int(found.group(1)))
+    listed = library.get("cells") if isinstance(library, dict) else None
+    if not isinstance(listed, list):
+        raise InputError(shown(path), "no cell list in [library]")
+    variants = [name for name in listed if isinstance(name, str) and re.fullmatch(r"dca_cell_u\d+", name)]
+    whole = (bool(variants) and variants == variant_names(2 * len(variants))
+             and {schematic.CONTROLLER, schematic.ARRAY} <= set(listed))
+    if not whole:
+        raise InputError(shown(path), f"lists no whole array, which needs the variants from {variant_names(2)[0]} "
+                         f"on, {schematic.CONTROLLER} and {schematic.ARRAY}")
+    if variants != variant_names(cells):
+        raise InputError("--cells", f"{shown(path)} serves an array of {2 * len(variants)} cells ({variants[0]} to "
+                         f"{variants[-1]}, {schematic.CONTROLLER} and {schematic.ARRAY}), not one of {cells} cells; "
+                         f"extend it and the benches before sizing another")
 
 
 def read_extracted(path, centre):
@@ -164,6 +206,30 @@ def centring(model, units, length):
     return math.sqrt(slow * fast)
 
 
+def resistor_bounds(data, peak_units):
+    """The shortest and the longest series resistor that every bank leaves room for, on the segment grid."""
+    segments = int(data["resistor"]["segments"])
+    longest = min(layout_room(data, units) for units in range(1, peak_units + 1)) - SEGMENT_GRID * segments
+    return SHORTEST_SEGMENT * segments, snap_length(longest, segments)
+
+
+def reach(model, units, bounds):
+    """The least and the greatest peak step that the peak bank centres on within the resistor bounds."""
+    ends = [centring(model, units, length) for length in bounds]
+    return min(ends), max(ends)
+
+
+def check_reach(model, target, bounds, f0, delta):
+    """Stop on a peak step that the cell cannot centre, with the range that it can."""
+    units = model.centre["units"]
+    low, high = reach(model, units, bounds)
+    if not low <= target <= high:
+        raise InputError("--delta", f"a peak step of {target:.1f} ps (delta {delta:g} at {hertz(f0)}) is out of "
+                         f"the cell's reach of {low:.1f} to {high:.1f} ps (delta {low * f0 * 1e-12:.5f} to "
+                         f"{high * f0 * 1e-12:.5f}), which it centres on with {units} units and a series resistor "
+                         f"of {bounds[0]:g} to {bounds[1]:g} um")
+
+
 def centre_peak(model, units, target, bounds, segments):
     """The series resistor that centres the peak variant on the target step."""
     low, high = bounds
@@ -222,9 +288,7 @@ def solve(data, model, mismatch, target, cells):
     """Every variant's units, switch and resistor, with its predicted errors and mismatch."""
     segments = int(data["resistor"]["segments"])
     peak_units = model.centre["units"]
-    longest = snap_length(min(layout_room(data, units) for units in range(1, peak_units + 1)) - SEGMENT_GRID * segments,
-                          segments)
-    bounds = (SHORTEST_SEGMENT * segments, longest)
+    bounds = resistor_bounds(data, peak_units)
     peak_length = centre_peak(model, peak_units, target, bounds, segments)
     peaks = {(corner, edge): model.step(corner, edge, peak_units, peak_length) for corner in SOLVED for edge in EDGES}
 
@@ -314,58 +378,62 @@ def sizing_body(data, solution, request, sources):
 
 
 def write_outputs(body, note, out, folder, netlists):
-    """Render and netlist every view in a scratch folder, then put each file in place."""
-    out, folder = Path(out), Path(folder)
-    data = {"note": note, **body}
-    with tempfile.TemporaryDirectory(prefix="abode-size-") as scratch:
-        scratch = Path(scratch)
-        staged = scratch / "sizing.json"
-        staged.write_text(json.dumps(data, indent=1) + "\n")
+    """Render and netlist every view in a scratch folder, then put all files in place together and remove the
+    views and netlists of variants that the sizing no longer names; returns (placed, removed)."""
+    with files.Outputs(prefix="abode-size-") as outputs:
+        staged = outputs.scratch / "sizing.json"
+        staged.write_text(json.dumps({"note": note, **body}, indent=1) + "\n")
         loaded = design.load(staged)
         loaded["source"] = str(out)
-        views = scratch / "xschem"
-        written = schematic.write_all(loaded, views)
-        netlisted = []
+        views = outputs.scratch / "xschem"
+        for path in schematic.write_all(loaded, views):
+            outputs.text(Path(folder) / path.name, path.read_text())
+        outputs.exact(folder, *VIEWS)
         if netlists is not None:
             for name, ports in schematic.netlisted(loaded):
-                netlisted.append(schematic.netlist(views / f"{name}.sch", scratch / "netlist", ports))
-
-        # Nothing failed, so move every file in place
-        placed = []
-        folder.mkdir(parents=True, exist_ok=True)
-        for path in written:
-            placed.append(Path(shutil.copyfile(path, folder / path.name)))
-        if netlists is not None:
-            Path(netlists).mkdir(parents=True, exist_ok=True)
-            for path in netlisted:
-                placed.append(Path(shutil.copyfile(path, Path(netlists) / path.name)))
-        out.parent.mkdir(parents=True, exist_ok=True)
-        partial = out.with_suffix(out.suffix + ".partial")
-        shutil.copyfile(staged, partial)
-        partial.replace(out)
-        placed.append(out)
-    return placed
+                path = schematic.netlist(views / f"{name}.sch", outputs.scratch / "netlist", ports)
+                outputs.text(Path(netlists) / path.name, path.read_text())
+            outputs.exact(netlists, *NETLISTS)
+        outputs.json(out, note, body)
+        return outputs.place()
 
 
-def command_line(arguments):
-    words = (f"abode size dca --f0 {arguments.f0:g} --delta {arguments.delta:g} --cells {arguments.cells} "
-             f"--profile {arguments.profile}")
-    if arguments.variants:
-        words += f" --variants {shown(arguments.variants)}"
+def engineering(value):
+    """A number as the command line takes it, with an exponent that is a multiple of 3 (100e6)."""
+    if value == 0:
+        return "0"
+    exponent = 3 * math.floor(math.log10(abs(value)) / 3)
+    if exponent == 0:
+        return f"{value:g}"
+    return f"{round(value / 10 ** exponent, 9):g}e{exponent}"
+
+
+def command_line(arguments, path):
+    """The command as the note names it, with the corrections' file only where it is not the default."""
+    words = (f"abode size dca --f0 {engineering(arguments.f0)} --delta {arguments.delta:g} "
+             f"--cells {arguments.cells} --profile {arguments.profile}")
+    if path is None:
+        words += " --no-variants"
+    elif path.resolve() != (Path(arguments.char) / VARIANTS).resolve():
+        words += f" --variants {shown(path)}"
     return words
 
 
-def shown(path):
-    """A path as the notes name it, from the project's root where it lies inside."""
-    try:
-        return str(Path(path).resolve().relative_to(design.DESIGN.parent))
-    except ValueError:
-        return str(path)
+def variants_file(arguments):
+    """The extracted variants' steps that correct the model, or None with --no-variants."""
+    if arguments.no_variants:
+        return None
+    path = Path(arguments.char) / VARIANTS if arguments.variants is None else Path(arguments.variants)
+    if not path.is_file():
+        raise InputError(shown(path), "cannot read the extracted variant steps; size without them with "
+                         "--no-variants")
+    return path
 
 
 def main(arguments):
     target = check_request(arguments.f0, arguments.delta, arguments.cells, arguments.profile)
-    data = design.load(arguments.cell)
+    served(arguments.cells)
+    data = design.load(arguments.cell, "characterised cell file")
     folder = Path(arguments.char)
     stage_path, mismatch_path, extracted_path = (folder / "stage.json", folder / "mismatch.json",
                                                  folder / "extracted.json")
@@ -373,10 +441,16 @@ def main(arguments):
     mismatch = design.read_characterisation(mismatch_path, "mismatch")
     centre = nominal(data)
     extracted = read_extracted(extracted_path, centre)
-    variants = read_variants(arguments.variants, centre) if arguments.variants else None
+    variants_path = variants_file(arguments)
+    variants = read_variants(variants_path, centre) if variants_path else None
     model = Model(data, stage, stage_path, extracted, variants)
     if variants:
-        print(f"corrected by {len(variants)} extracted steps of the variants in {shown(arguments.variants)}")
+        print(f"corrected by the extracted steps of {len(model.drawn)} variants in {shown(variants_path)} "
+              f"(--no-variants leaves them out)")
+    else:
+        print("not corrected by extracted variants (--no-variants)")
+    bounds = resistor_bounds(data, centre["units"])
+    check_reach(model, target, bounds, arguments.f0, arguments.delta)
 
     # Solve and judge
     solution = solve(data, model, mismatch, target, arguments.cells)
@@ -400,14 +474,17 @@ def main(arguments):
     request = {"cells": arguments.cells, "f0_hz": arguments.f0, "delta": arguments.delta,
                "profile": arguments.profile, "peak_ps": round(target, 3)}
     sources = [shown(path) for path in (arguments.cell, stage_path, mismatch_path, extracted_path)]
-    if arguments.variants:
-        sources.append(shown(arguments.variants))
-    note = (f"Generated by {command_line(arguments)} from {', '.join(sources)}. Edit those and rerun, not this file. "
+    if variants_path:
+        sources.append(shown(variants_path))
+    note = (f"Generated by {command_line(arguments, variants_path)} from {', '.join(sources)}. Edit those and rerun, not this file. "
             f"Lengths in um, steps in ps. Each cell's error is its predicted |dD_n / peak - ideal_n| at each solved "
             f"corner, worst over both edges, and sigma is the predicted sigma of that error.")
-    for path in write_outputs(sizing_body(data, solution, request, sources), note, arguments.out, arguments.folder,
-                              arguments.netlist):
-        print(f"wrote {path}")
+    placed, removed = write_outputs(sizing_body(data, solution, request, sources), note, arguments.out,
+                                    arguments.folder, arguments.netlist)
+    for path in placed:
+        print(f"wrote {shown(path)}")
+    for path in removed:
+        print(f"removed {shown(path)}, which the sizing no longer names")
     return 0
 
 
@@ -416,14 +493,27 @@ class SizingFailed(Exception):
 
 
 def arguments_of(command):
-    command.add_argument("design", choices=["dca", "ring"])
-    command.add_argument("--f0", type=float, default=100e6, help="clock frequency in Hz")
-    command.add_argument("--delta", type=float, default=0.01, help="peak period step over the period")
-    command.add_argument("--cells", type=int, default=32, help="cells in the array, even")
-    command.add_argument("--profile", default="triangle", help="profile of the steps: " + ", ".join(PROFILES))
-    command.add_argument("--cell", default=str(design.CELL), help="the characterised cell")
-    command.add_argument("--char", default=str(design.CHAR), help="folder of the characterisation files")
-    command.add_argument("--variants", help="correct the model by the extracted variants' steps in this file")
-    command.add_argument("--out", default=str(design.DEFAULT), help="the sizing file to write")
-    command.add_argument("--folder", default="xschem", help="folder of the symbols and schematics")
-    command.add_argument("--netlist", default="build/netlist", help="folder of the netlists")
+    command.add_argument("design", choices=["dca", "ring"], help="the block to size (the ring is not written yet)")
+    command.add_argument("--f0", type=float, default=100e6, help="clock frequency in Hz (default 100e6)")
+    command.add_argument("--delta", type=float, default=0.01,
+                         help="peak period step as a fraction of the period (default 0.01)")
+    command.add_argument("--cells", type=int, default=32,
+                         help=f"cells in the array, whose variants {shown(CONFIGURATION)} must list (default 32)")
+    command.add_argument("--profile", default="triangle",
+                         help=f"profile of the steps, one of {', '.join(PROFILES)} (default triangle)")
+    command.add_argument("--cell", default=str(design.CELL),
+                         help=f"the characterised cell file (default {shown(design.CELL)})")
+    command.add_argument("--char", default=str(design.CHAR),
+                         help=f"folder of the characterisation files (default {shown(design.CHAR)})")
+    corrections = command.add_mutually_exclusive_group()
+    corrections.add_argument("--variants", help=f"extracted variants' steps that correct the model (default "
+                                                f"{VARIANTS} in the --char folder, {shown(design.CHAR / VARIANTS)})")
+    corrections.add_argument("--no-variants", action="store_true",
+                             help="size from the fitted model alone, without the extracted variants' "
+                                  "corrections (default off)")
+    command.add_argument("--out", default=str(design.DEFAULT),
+                         help=f"the sizing file to write (default {shown(design.DEFAULT)})")
+    command.add_argument("--folder", default=str(files.project("xschem")),
+                         help="folder of the symbols and schematics (default xschem)")
+    command.add_argument("--netlist", default=str(files.project("build/netlist")),
+                         help="folder of the netlists (default build/netlist)")
