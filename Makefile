@@ -56,9 +56,10 @@ variants_cold: netlist gds decks
 	signoff sim signoff/variants.toml $(VARIANTS:%=onecell_%) --corner slow_cold --out build/sim/variants_cold
 	$(ABODE) profile build/sim/variants_cold --corners slow_cold
 
-# The variants' sizes, schematics and netlists from the characterisation; it rewrites design/dca.json and xschem
+# The variants' sizes, schematics and netlists from the characterisation and the committed corrections of the
+# extracted variants; it rewrites design/dca.json and xschem
 sizing: | $(HOME)/.xschem
-	$(ABODE) size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle --variants design/char/variants.json
+	$(ABODE) size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle
 
 # The full characterisation, run outside CI; it rewrites design/char
 char:

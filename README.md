@@ -73,7 +73,7 @@ The package's modules follow the command line, and none imports another in a cyc
 | abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage of design/cell.json between real neighbours, fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit |
 | abode char --extracted build/sim/onecell | reads the extracted peak cell's steps at tt, ss, ff and slow_cold from onecell runs into design/char/extracted.json |
 | abode char --variants build/sim/variants build/sim/variants_cold | reads every extracted variant's steps into design/char/variants.json |
-| abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle | solves every variant's units, switch and resistor for the triangle, prints the predicted error of each at every corner, and writes design/dca.json, the schematics and symbols in xschem/ and the netlists in build/netlist ("Sizing the variants"); `--variants design/char/variants.json` corrects the model by the extracted variants |
+| abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle | solves every variant's units, switch and resistor for the triangle, corrected by the extracted variants' steps in design/char/variants.json, prints the predicted error of each at every corner, and writes design/dca.json, the schematics and symbols in xschem/ and the netlists in build/netlist ("Sizing the variants"). It removes the views and netlists of variants that the new sizing does not name, and it refuses a cell count other than the one that signoff/dca.toml lists variants for (32). `--no-variants` sizes from the fitted model alone, and a peak step that the cell cannot centre is refused with the range that it can |
 | abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past the profile limit that `abode size dca` keeps ("Sizing the variants"); `--plot FILE` draws it |
 | make onecell | runs the onecell bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
 | make clear | runs the clear bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
