@@ -11,7 +11,8 @@ SHEET = 0.26
 
 # Budgets of the nominal stage
 RATIO_LIMIT = 1.92
-WINDOW = (70.0, 140.0)
+STEP_WINDOW_PS = (70.0, 140.0)
+WINDOW = STEP_WINDOW_PS  # the older name of the same window
 WINDOW_MARGIN = 0.02
 CURRENT_LIMIT = 11.0
 BOW_LIMIT = 0.03
@@ -98,6 +99,12 @@ INVERTER_NAMES = ("a", "b", "c", "d", "e")
 
 # Judge of the nominal stage
 
+def judged_window():
+    """The steps that the judge accepts: the window less its margin at each end."""
+    low, high = STEP_WINDOW_PS
+    return low * (1 + WINDOW_MARGIN), high * (1 - WINDOW_MARGIN)
+
+
 def bow(records, centre):
     """Largest departure of the unit sweep from a straight line through zero and the peak, a fraction of the peak."""
     sweep = {record["point"]["units"]: record["step"] for record in records
@@ -133,7 +140,7 @@ def judge(record):
         raise ValueError("the record holds no step")
     slowest = max(steps, key=lambda item: item[2])
     fastest = min(steps, key=lambda item: item[2])
-    low, high = WINDOW[0] * (1 + WINDOW_MARGIN), WINDOW[1] * (1 - WINDOW_MARGIN)
+    low, high = judged_window()
     outside = [item for item in steps if not low - 1e-9 <= item[2] <= high + 1e-9]
     difference = {corner: float(edges["fall"]) - float(edges["rise"]) for corner, edges in record["steps"].items()
                   if "rise" in edges and "fall" in edges}
@@ -162,12 +169,12 @@ def judge(record):
 
 def report(verdict):
     """Print the judge's verdict."""
-    low, high = verdict["window_ps"]
     print(f"  slowest {verdict['slowest']['corner']} {verdict['slowest']['edge']} {verdict['slowest']['step_ps']:.1f} ps, "
           f"fastest {verdict['fastest']['corner']} {verdict['fastest']['edge']} {verdict['fastest']['step_ps']:.1f} ps, "
           f"ratio {verdict['ratio']:.3f} against {RATIO_LIMIT}: {'pass' if verdict['ratio_ok'] else 'FAIL'}")
     outside = ", ".join(f"{item['corner']} {item['edge']} {item['step_ps']:.1f}" for item in verdict["outside"])
-    print(f"  window {low:.1f} to {high:.1f} ps: {'pass' if verdict['window_ok'] else 'FAIL (' + outside + ')'}")
+    print(f"  window {STEP_WINDOW_PS[0]:g} to {STEP_WINDOW_PS[1]:g} ps less {WINDOW_MARGIN * 100:g} % at each end: "
+          f"{'pass' if verdict['window_ok'] else 'FAIL (' + outside + ')'}")
     print("  fall minus rise: " + ", ".join(f"{corner} {value:+.1f} ps"
                                              for corner, value in verdict["rise_fall_ps"].items()))
     if verdict["current_ua"] is None:
