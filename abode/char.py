@@ -3,14 +3,16 @@
 import json
 import os
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import curve_fit
 
-from . import corners, design, mismatch, model
+from . import corners, design, mismatch, model, size
 from .corners import CORNERS
 from .errors import InputError
+from .files import Outputs, cannot_write, project, shown
 from .runs import bench_of, read_steps
 from .spice import INVERTER_MEASURES, STAGE_MEASURES, Run, folder_name, inverter_deck, run_all, stage_deck
 
@@ -20,8 +22,10 @@ SUPPLY_RANGE = (0.8, 1.6)
 
 # Conditions
 
-def conditions(corner_text, supply_text, temp=None):
-    """The runs' corners, supplies and temperatures, with notes on fixed supplies."""
+def conditions(corner_text, supply_text):
+    """The runs' corners and supplies, each corner at its own temperature, with notes on the crossings.
+
+    The crossings are always added, each at its own supply, because the sizing centres the step on slow_cold."""
     names = [name.strip() for name in corner_text.split(",") if name.strip()]
     if not names:
         raise InputError("--corners", "no corner given")
@@ -38,16 +42,32 @@ def conditions(corner_text, supply_text, temp=None):
         supplies.append(value)
 
     planned, notes = [], []
+    added = [name for name in corners.CROSSINGS if name not in names]
     for name in dict.fromkeys(names):
         corner = CORNERS[name]
         if corner.crossing:
             if supplies != [corner.vdd]:
                 notes.append(f"{name} keeps {corner.vdd:g} V whatever --vdd says")
-            planned.append(corners.condition(name, temp=temp))
+            planned.append(corners.condition(name))
             continue
         for vdd in dict.fromkeys(supplies):
-            planned.append(corners.condition(name, vdd=vdd, temp=temp))
+            planned.append(corners.condition(name, vdd=vdd))
+    planned += [corners.condition(name) for name in added]
+    if added:
+        notes.append(f"added the crossing corners {', '.join(added)}, each at its own supply and temperature")
     return planned, notes
+
+
+def check_plan(planned):
+    """Stop before any run when the plan lacks a condition that abode size reads."""
+    keys = {condition.key for condition in planned}
+    missing = [(name, key) for name, key in size.SOLVED.items() if key not in keys]
+    if not missing:
+        return
+    named = {condition.corner for condition in planned}
+    option = "--corners" if any(name not in named for name, _ in missing) else "--vdd"
+    raise InputError(option, f"abode size reads the characterisation at {', '.join(key for _, key in missing)}, "
+                             f"which these corners and supplies leave out; nothing was run or written")
 
 
 # Design points
@@ -179,65 +199,111 @@ def fit_inverter(records):
 
 # Plots
 
-def plot(stage, folder):
-    """Step against unit count at each condition, and step against condition for the nominal design."""
+def caption(runs, source):
+    """The line under a plot that names the run folder and the file it was drawn from."""
+    return f"runs: {shown(runs)}    characterisation: {shown(source)}"
+
+
+def condition_label(condition):
+    return f"{condition['corner']} {condition['vdd']:g} V {condition['temp']:g} C"
+
+
+def pyplot_module():
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
+    return pyplot
 
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+
+def step_units_figure(stage, text):
+    """Step against unit count at each condition, both edges, with one key below the panels."""
+    pyplot = pyplot_module()
     centre = stage["design"]
-    written = []
-
-    # Step against unit count
+    conditions = list(stage["conditions"].values())
     colours = {corner: pyplot.get_cmap("tab10")(index) for index, corner in enumerate(CORNERS)}
-    supplies = sorted({condition["vdd"] for condition in stage["conditions"].values()})
+    supplies = sorted({condition["vdd"] for condition in conditions})
     styles = dict(zip(supplies, ("--", "-", ":") if len(supplies) == 3 else ("-", "--", ":", "-.") * 3))
-    figure, axes = pyplot.subplots(1, 2, figsize=(11, 4.8), sharey=True)
-    for key, condition in stage["conditions"].items():
+    columns = 5
+    rows = -(-len(conditions) // columns)
+    figure = pyplot.figure(figsize=(11, 4.4 + 0.2 * rows))
+    grid = figure.add_gridspec(2, 2, height_ratios=(4.0, 0.35 + 0.2 * rows))
+    rising = figure.add_subplot(grid[0, 0])
+    axes = (rising, figure.add_subplot(grid[0, 1], sharey=rising))
+    key = figure.add_subplot(grid[1, :])
+    key.axis("off")
+
+    for condition in conditions:
         sweep = sorted((record for record in condition["points"]
                         if all(record["point"][name] == centre[name] for name in centre if name != "units")),
                        key=lambda record: record["point"]["units"])
         units = [record["point"]["units"] for record in sweep]
         for axis, edge in zip(axes, ("rise", "fall")):
             axis.plot(units, [record["step"][edge] for record in sweep], marker="o", markersize=4,
-                      color=colours[condition["corner"]], linestyle=styles[condition["vdd"]], label=condition["label"])
+                      color=colours[condition["corner"]], linestyle=styles[condition["vdd"]],
+                      label=condition_label(condition))
     for axis, edge in zip(axes, ("rising", "falling")):
         axis.set_xlabel("units switched in")
         axis.set_title(f"{edge} edge")
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("step dD (ps)")
-    axes[1].legend(fontsize=7, ncol=2)
+    handles, labels = axes[0].get_legend_handles_labels()
+    key.legend(handles, labels, loc="center", ncol=columns, fontsize=7, frameon=False)
     figure.suptitle("Step against unit count")
-    figure.tight_layout()
-    written.append(folder / "step_units.png")
-    figure.savefig(written[-1], dpi=110)
-    pyplot.close(figure)
+    figure.text(0.01, 0.01, text, fontsize=7, color="dimgrey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure
 
-    # Step against condition
-    figure, axis = pyplot.subplots(figsize=(max(6, 0.6 * len(stage["conditions"]) + 2), 4.5))
+
+def step_corners_figure(stage, text):
+    """Step of the nominal design at each condition, against the window and the judge's limits."""
+    pyplot = pyplot_module()
+    centre = stage["design"]
+    conditions = list(stage["conditions"].values())
+    figure, axis = pyplot.subplots(figsize=(max(7, 0.45 * len(conditions) + 3), 5.2))
     labels, rises, falls = [], [], []
-    for key, condition in stage["conditions"].items():
+    for condition in conditions:
         record = next(record for record in condition["points"] if record["point"] == centre)
-        labels.append(condition["label"])
+        labels.append(condition_label(condition))
         rises.append(record["step"]["rise"])
         falls.append(record["step"]["fall"])
     positions = np.arange(len(labels))
     axis.bar(positions - 0.2, rises, 0.4, label="rising")
     axis.bar(positions + 0.2, falls, 0.4, label="falling")
-    low, high = model.WINDOW[0] * (1 + model.WINDOW_MARGIN), model.WINDOW[1] * (1 - model.WINDOW_MARGIN)
+
+    # Window and the judge's limits, kept clear of the frame
+    low, high = model.STEP_WINDOW_PS
+    judged = model.judged_window()
+    axis.set_ylim(0, max(high, *rises, *falls) * 1.12)
+    axis.set_xlim(-0.7, len(labels) - 0.3)
     for limit in (low, high):
-        axis.axhline(limit, color="grey", linestyle="--", linewidth=1)
+        axis.axhline(limit, color="black", linewidth=1,
+                     label=f"window {low:g} to {high:g} ps" if limit == low else None)
+        axis.text(len(labels) - 0.35, limit, f"{limit:g} ps", ha="right", va="bottom", fontsize=7,
+                  bbox={"facecolor": "white", "edgecolor": "none", "pad": 1})
+    for limit in judged:
+        axis.axhline(limit, color="grey", linestyle=":", linewidth=1,
+                     label=(f"judged {judged[0]:.1f} to {judged[1]:.1f} ps ({model.WINDOW_MARGIN * 100:g} % inside)"
+                            if limit == judged[0] else None))
     axis.set_xticks(positions, labels, rotation=45, ha="right", fontsize=8)
     axis.set_ylabel("step dD (ps)")
-    axis.set_title(f"Step of the nominal design ({centre['units']} units), window {low:.1f} to {high:.1f} ps")
-    axis.legend(fontsize=8)
+    axis.set_title(f"Step of the nominal design ({centre['units']} units)")
+    axis.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0), borderaxespad=0)
     axis.grid(True, axis="y", alpha=0.3)
-    figure.tight_layout()
-    written.append(folder / "step_corners.png")
-    figure.savefig(written[-1], dpi=110)
-    pyplot.close(figure)
+    figure.text(0.01, 0.01, text, fontsize=7, color="dimgrey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure
+
+
+def plot(stage, outputs, folder, text):
+    """Both plots of the stage, rendered into outputs; returns their targets."""
+    pyplot = pyplot_module()
+    written = []
+    for name, draw in (("step_units.png", step_units_figure), ("step_corners.png", step_corners_figure)):
+        figure = draw(stage, text)
+        target = Path(folder) / name
+        figure.savefig(outputs.path(target), dpi=110)
+        pyplot.close(figure)
+        written.append(target)
     return written
 
 
@@ -245,8 +311,6 @@ def plot(stage, folder):
 
 def command_line(arguments):
     parts = ["abode char", f"--corners {arguments.corners}", f"--vdd {arguments.vdd}"]
-    if arguments.temp is not None:
-        parts.append(f"--temp {arguments.temp:g}")
     if arguments.samples:
         parts.append(f"--samples {arguments.samples} --seed {arguments.seed}")
     return " ".join(parts)
@@ -280,42 +344,119 @@ def sweep(data, settings, work, jobs, points=None, shapes=None):
     return stage, inverter, len(planned)
 
 
+# Checks before writing
+
+@contextmanager
+def refused(target):
+    """Name target, not its scratch copy, in a reader's stop, and say that nothing was written."""
+    try:
+        yield
+    except InputError as error:
+        where = f"{error.path}:{error.line}" if error.line is not None else f"{error.path}"
+        raise InputError(shown(target), f"{str(error)[len(where) + 2:]}; nothing was written", error.line)
+
+
+def staged(outputs, target):
+    return outputs.staged[Path(target).absolute()]
+
+
+def check_writable(*folders):
+    """Stop before the runs when an output folder cannot be made or written."""
+    for folder in folders:
+        folder = Path(folder).absolute()
+        existing = next(path for path in (folder, *folder.parents) if path.exists())
+        if not existing.is_dir():
+            raise cannot_write(folder, f"{shown(existing)} is a file, not a folder")
+        if not os.access(existing, os.W_OK | os.X_OK):
+            raise cannot_write(folder, f"{shown(existing)} is not writable")
+
+
+def check_characterisation(outputs, data, targets):
+    """Read the staged files back as abode size does; stops naming the file at fault."""
+    read = {}
+    for kind, target in targets.items():
+        with refused(target):
+            read[kind] = design.read_characterisation(staged(outputs, target), kind)
+    with refused(targets["stage"]):
+        solver = size.Model(data, read["stage"], targets["stage"])
+    for corner, key in size.SOLVED.items():
+        for edge in size.EDGES:
+            value = solver.step(corner, edge, solver.centre["units"], solver.centre["resistor_l"])
+            if not np.isfinite(value) or value <= 0:
+                raise InputError(shown(targets["stage"]), f"the fitted {edge} step of the nominal design at {key} is "
+                                 f"{value:g} ps, which abode size cannot solve with; nothing was written")
+
 
 # Extracted cells
 
-def read_extracted(folders, bench, what):
-    """Steps of one bench at every solved corner, from signoff sim runs; stops naming the corners missing."""
-    found = read_steps(folders, bench, corners.SOLVED)
-    missing = [corner for corner in corners.SOLVED if corner not in found]
+# make targets of each kind of onecell run, at the sign-off corners and at the crossings
+MAKES = {"onecell": ("make onecell", "make crossings"), "variants": ("make variants", "make variants_cold")}
+
+
+def read_extracted(folders, benches, kind):
+    """Steps of each bench at every solved corner, from signoff sim run folders; stops naming the missing runs
+    and the make target that writes them."""
+    for folder in folders:
+        if not (Path(folder) / "spec").is_dir():
+            raise InputError(shown(folder), "not a signoff sim run folder (it has no spec/); nothing was written")
+    steps, logs, missing = {}, [], {}
+    for bench in benches:
+        found = read_steps(folders, bench, corners.SOLVED)
+        for corner in corners.SOLVED:
+            if corner not in found:
+                held, named = missing.setdefault(MAKES[kind][corners.CORNERS[corner].crossing], ({}, {}))
+                held[corner] = named[bench] = True
+        steps[bench] = {corner: edges for corner, (edges, _) in found.items()}
+        logs += [log for _, log in found.values()]
     if missing:
-        raise InputError(folders[0], f"no {what} run at {', '.join(missing)}")
-    return {corner: steps for corner, (steps, _) in found.items()}, [log for _, log in found.values()]
+        parts = []
+        for target, (held, named) in missing.items():
+            held, named = list(held), list(named)
+            others = f" (nor of {len(named) - 1} more variants)" if len(named) > 1 else ""
+            where = held[0] if len(held) == 1 else f"{', '.join(held[:-1])} or {held[-1]}"
+            parts.append(f"no {named[0]} run at {where}{others}, which {target} writes")
+        raise InputError(", ".join(shown(folder) for folder in folders), "; ".join(parts) + "; nothing was written")
+    return steps, logs
 
 
 def write_extracted(data, arguments):
-    steps, logs = read_extracted(arguments.extracted, "onecell", "onecell")
+    found, logs = read_extracted(arguments.extracted, ["onecell"], "onecell")
     note = (f"Generated by abode char --extracted {' '.join(arguments.extracted)}, from the onecell bench on the "
             f"extracted peak cell. Steps in ps.")
+    target = Path(arguments.out) / "extracted.json"
+    centre = model.nominal(data)
+    with Outputs() as outputs:
+        outputs.json(target, note, {"design": centre, "logs": logs, "steps": found["onecell"]})
+        with refused(target):
+            size.read_extracted(staged(outputs, target), centre)
+        placed, _ = outputs.place()
     for log in logs:
-        print(f"read {log}")
-    print(f"wrote {design.write_json(Path(arguments.out) / 'extracted.json', note, {'design': model.nominal(data), 'logs': logs, 'steps': steps})}")
+        print(f"read {shown(log)}")
+    print(f"wrote {shown(placed[0])}")
     return 0
 
 
 def write_variants(data, arguments):
     """The extracted variants' steps at every solved corner, with the sizes they were drawn with."""
     drawn = design.load(design.DEFAULT)
-    points, logs = {}, []
+    benches = {name: bench_of(name) for name in drawn["cells"]}
+    found, logs = read_extracted(arguments.variants, list(benches.values()), "variants")
+    points = {}
     for name, cell in drawn["cells"].items():
-        steps, read = read_extracted(arguments.variants, bench_of(name), bench_of(name))
-        logs += read
         width, _ = design.switch(drawn, cell["units"])
         points[name] = {"units": cell["units"], "resistor_l": cell.get("resistor_l", drawn["resistor"]["l"]),
-                        "switch_w": width, "steps": steps}
+                        "switch_w": width, "steps": found[benches[name]]}
     note = (f"Generated by abode char --variants {' '.join(arguments.variants)}, from the onecell bench on every "
             f"extracted variant of design/dca.json between neighbours of its own kind. Steps in ps, lengths in um.")
+    target = Path(arguments.out) / "variants.json"
+    centre = model.nominal(data)
+    with Outputs() as outputs:
+        outputs.json(target, note, {"design": centre, "variants": points})
+        with refused(target):
+            size.read_variants(staged(outputs, target), centre)
+        placed, _ = outputs.place()
     print(f"read {len(logs)} onecell logs")
-    print(f"wrote {design.write_json(Path(arguments.out) / 'variants.json', note, {'design': model.nominal(data), 'variants': points})}")
+    print(f"wrote {shown(placed[0])}")
     return 0
 
 
@@ -323,15 +464,19 @@ def main(arguments):
     """abode char: sweep, fit, plot and write the characterisation files."""
     started = time.time()
     data = design.load(arguments.sizing)
+    if arguments.extracted and arguments.variants:
+        raise InputError("--variants", "give --extracted or --variants, not both")
     if arguments.extracted:
         return write_extracted(data, arguments)
     if arguments.variants:
         return write_variants(data, arguments)
-    settings, notes = conditions(arguments.corners, arguments.vdd, arguments.temp)
+    settings, notes = conditions(arguments.corners, arguments.vdd)
+    check_plan(settings)
     if arguments.samples < 0 or 0 < arguments.samples < 3:
         raise InputError("--samples", "a Monte Carlo needs at least 3 samples")
     if arguments.jobs < 0:
         raise InputError("--jobs", "the worker count cannot be negative")
+    check_writable(arguments.out, arguments.plots, arguments.work)
     jobs = arguments.jobs or os.cpu_count() or 1
     for note in notes:
         print(f"note: {note}")
@@ -343,46 +488,68 @@ def main(arguments):
         spread = mismatch.characterise(data, arguments.samples, arguments.seed, arguments.work, jobs)
         count += 2 * arguments.samples * len(mismatch.SCALES) + 1
 
-    # Report
-    print("\nfits, worst residual rising / falling:")
-    for key, condition in stage["conditions"].items():
-        fits, shape = condition["fit"], inverter["conditions"][key]["fit"]
-        print(f"  {condition['label']:<10} step {fits['step_rise']['worst_residual_ps']:.2f} / "
-              f"{fits['step_fall']['worst_residual_ps']:.2f} ps, base {fits['base_rise']['worst_residual_ps']:.2f} / "
-              f"{fits['base_fall']['worst_residual_ps']:.2f} ps, inverter {shape['rise']['worst_residual_ps']:.2f} / "
-              f"{shape['fall']['worst_residual_ps']:.2f} ps")
-    print("\nnominal design:")
+    # Outputs, read back as abode size reads them before anything is reported or put in place
     stage["judge"] = model.judge(model.step_record(stage))
-    model.report(stage["judge"])
-
-    # Outputs
     note = (f"Generated by {command_line(arguments)}. Delays in ps, lengths in um, currents in uA, "
             f"resistances in kilo-ohms at the typical rppd sheet.")
-    for path in plot(stage, arguments.plots):
-        print(f"wrote {path}")
+    out, plots = Path(arguments.out), Path(arguments.plots)
+    targets = {"stage": out / "stage.json", "inverter": out / "inverter.json"}
+    bodies = {"stage": stage, "inverter": inverter}
     if spread is not None:
-        print(f"wrote {mismatch.plot(spread, arguments.plots)}")
-    out = Path(arguments.out)
-    print(f"wrote {design.write_json(out / 'stage.json', note, stage)}")
-    print(f"wrote {design.write_json(out / 'inverter.json', note, inverter)}")
-    if spread is not None:
-        print(f"wrote {design.write_json(out / 'mismatch.json', note, spread)}")
+        targets["mismatch"], bodies["mismatch"] = out / "mismatch.json", spread
+    with Outputs() as outputs:
+        for kind, target in targets.items():
+            outputs.json(target, note, bodies[kind])
+        check_characterisation(outputs, data, targets)
+
+        # Report
+        print("\nfits, worst residual rising / falling:")
+        for key, condition in stage["conditions"].items():
+            fits, shape = condition["fit"], inverter["conditions"][key]["fit"]
+            print(f"  {condition_label(condition):<22} step {fits['step_rise']['worst_residual_ps']:.2f} / "
+                  f"{fits['step_fall']['worst_residual_ps']:.2f} ps, base {fits['base_rise']['worst_residual_ps']:.2f}"
+                  f" / {fits['base_fall']['worst_residual_ps']:.2f} ps, inverter "
+                  f"{shape['rise']['worst_residual_ps']:.2f} / {shape['fall']['worst_residual_ps']:.2f} ps")
+        print("\nnominal design:")
+        model.report(stage["judge"])
+
+        # Plots, then every output put in place together
+        plot(stage, outputs, plots, caption(Path(arguments.work) / "stage", targets["stage"]))
+        if spread is not None:
+            mismatch.plot(spread, outputs.path(plots / "mismatch.png").parent,
+                          caption(Path(arguments.work) / "mismatch", targets["mismatch"]))
+        placed, _ = outputs.place()
+    for path in placed:
+        print(f"wrote {shown(path)}")
     print(f"abode char: {count} runs in {time.time() - started:.0f} s on {jobs} workers")
     return 0
 
 
 def arguments_of(command):
-    command.add_argument("--corners", default="tt", help="comma-separated corners: " + ", ".join(CORNERS))
-    command.add_argument("--vdd", default="1.2", help="comma-separated supplies in volts")
-    command.add_argument("--temp", type=float, help="temperature in C for every run, instead of the corner's own")
-    command.add_argument("--sizing", default=str(design.CELL), help="the cell to characterise")
-    command.add_argument("--work", default="build/char", help="folder of the run folders")
-    command.add_argument("--plots", default="build/char", help="folder of the plots")
-    command.add_argument("--out", default=str(design.CHAR), help="folder of the characterisation files")
-    command.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default: cores)")
-    command.add_argument("--samples", type=int, default=0, help="Monte Carlo samples of the nominal stage at tt")
-    command.add_argument("--seed", type=int, default=11, help="seed of the first sample")
+    command.add_argument("--corners", default="tt,ss,ff,sf,fs",
+                         help="comma-separated corners, of " + ", ".join(CORNERS) + "; the crossings are always "
+                              "added, each at its own supply (default: %(default)s)")
+    command.add_argument("--vdd", default="1.08,1.2,1.32",
+                         help="comma-separated supplies in volts for the corners that are not crossings "
+                              "(default: %(default)s)")
+    command.add_argument("--sizing", default=str(design.CELL),
+                         help=f"the cell to characterise (default: {shown(design.CELL)} in the project)")
+    command.add_argument("--work", default=str(project("build/char")),
+                         help="folder of the run folders (default: build/char in the project)")
+    command.add_argument("--plots", default=str(project("build/char")),
+                         help="folder of the plots (default: build/char in the project)")
+    command.add_argument("--out", default=str(design.CHAR),
+                         help=f"folder of the characterisation files (default: {shown(design.CHAR)} in the project)")
+    command.add_argument("--jobs", type=int, default=0,
+                         help="parallel ngspice runs (default: 0, one for each core)")
+    command.add_argument("--samples", type=int, default=0,
+                         help="Monte Carlo samples of the nominal stage at tt (default: 0, no Monte Carlo)")
+    command.add_argument("--seed", type=int, default=11, help="seed of the first sample (default: %(default)s)")
     command.add_argument("--extracted", nargs="+", metavar="RUNS",
-                         help="instead of sweeping, read the peak cell's steps from these signoff sim runs of onecell")
+                         help="instead of sweeping, read the peak cell's steps at tt, ss, ff and slow_cold from "
+                              "these signoff sim run folders of onecell, which make onecell and make crossings "
+                              "write (default: none, so abode char sweeps)")
     command.add_argument("--variants", nargs="+", metavar="RUNS",
-                         help="instead of sweeping, read every variant's steps from these signoff sim runs")
+                         help="instead of sweeping, read every variant's steps at tt, ss, ff and slow_cold from "
+                              "these signoff sim run folders, which make variants and make variants_cold write "
+                              "(default: none, so abode char sweeps)")

@@ -138,8 +138,8 @@ def characterise(data, samples, seed, work, jobs, scales=SCALES):
     }
 
 
-def plot(result, folder):
-    """sigma(dD)/dD against device area, with the Pelgrom fit."""
+def plot(result, folder, text=None):
+    """sigma(dD)/dD against device area, with the Pelgrom fit; text is a line that names its sources."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -162,7 +162,9 @@ def plot(result, folder):
     axis.set_title("Mismatch of the step at tt, nominal stage scaled")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
+    if text:
+        figure.text(0.01, 0.01, text, fontsize=7, color="dimgrey")
+    figure.tight_layout(rect=(0, 0.03 if text else 0, 1, 1))
     path = folder / "mismatch.png"
     figure.savefig(path, dpi=110)
     pyplot.close(figure)

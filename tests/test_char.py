@@ -149,20 +149,24 @@ def test_fixed_supply_corners_say_so():
     runs, notes = char.conditions("tt,slow_cold,fast_hot", "1.2,1.32")
     print(notes)
     assert [(run.corner, run.vdd, run.temp) for run in runs] == [
-        ("tt", 1.2, 27), ("tt", 1.32, 27), ("slow_cold", 1.08, -40), ("fast_hot", 1.08, 125)]
-    assert notes == ["slow_cold keeps 1.08 V whatever --vdd says", "fast_hot keeps 1.08 V whatever --vdd says"]
-    runs, _ = char.conditions("ss,ff", "1.08", temp=60)
-    assert [run.temp for run in runs] == [60, 60]
+        ("tt", 1.2, 27), ("tt", 1.32, 27), ("slow_cold", 1.08, -40), ("fast_hot", 1.08, 125), ("ss_bcs", 1.08, 125),
+        ("ff_wcs", 1.32, -40)]
+    assert notes == ["slow_cold keeps 1.08 V whatever --vdd says", "fast_hot keeps 1.08 V whatever --vdd says",
+                     "added the crossing corners ss_bcs, ff_wcs, each at its own supply and temperature"]
 
 
 def test_the_specification_command_finds_every_corner():
     command = ["char", "--corners", "tt,ss,ff,sf,fs", "--vdd", "1.08,1.2,1.32"]
     arguments = cli.parser().parse_args(command)
-    planned, notes = char.conditions(arguments.corners, arguments.vdd, arguments.temp)
-    print(f"abode {' '.join(command)}: {len(planned)} conditions")
-    assert [(run.corner, run.process, run.vdd) for run in planned] == [
-        (name, name, vdd) for name in ("tt", "ss", "ff", "sf", "fs") for vdd in (1.08, 1.2, 1.32)]
-    assert notes == []
+    planned, notes = char.conditions(arguments.corners, arguments.vdd)
+    print(f"abode {' '.join(command)}: {len(planned)} conditions; {notes}")
+    assert [(run.corner, run.process, run.vdd, run.temp) for run in planned] == [
+        (name, name, vdd, corners.CORNERS[name].temp) for name in ("tt", "ss", "ff", "sf", "fs")
+        for vdd in (1.08, 1.2, 1.32)
+    ] + [(name, corner.process, corner.vdd, corner.temp) for name, corner in corners.CORNERS.items() if corner.crossing]
+    assert notes == ["added the crossing corners slow_cold, fast_hot, ss_bcs, ff_wcs, each at its own supply and "
+                     "temperature"]
+    char.check_plan(planned)
 
 
 # Fits on known data
@@ -221,7 +225,7 @@ def test_failed_measure_names_run_folder(tmp_path):
     assert str(error.value).startswith(f"{tmp_path / 'never'}: measure never failed")
 
 
-def test_small_sweep_fit_predicts_a_new_point(tmp_path, monkeypatch, capsys):
+def test_small_sweep_fit_predicts_a_new_point(tmp_path, capsys):
     data = design.load(design.CELL)
     centre = model.nominal(data)
     small = [dict(centre, units=2), dict(centre, units=4), centre, dict(centre, resistor_l=centre["resistor_l"] * 0.75),
@@ -229,18 +233,12 @@ def test_small_sweep_fit_predicts_a_new_point(tmp_path, monkeypatch, capsys):
              dict(centre, switch_w_per_unit=centre["switch_w_per_unit"] * 2),
              dict(centre, source_ln=centre["source_ln"] * 0.5, source_lp=centre["source_lp"] * 0.5)]
     shapes = char.inverter_points(data, widths=(0.5, 2.0), lengths=(0.26,), loads=(5.0, 20.0))
-    monkeypatch.setattr(char, "stage_points", lambda data: small)
-    monkeypatch.setattr(char, "inverter_points", lambda data: shapes)
 
-    # Sweep through the command
+    # Sweep at tt and fit
     with capsys.disabled():
-        print("\nabode char --corners tt --vdd 1.2 on a small sweep")
-    assert cli.main(["char", "--jobs", str(JOBS), *outputs(tmp_path)]) == 0
-    stage = design.read_characterisation(tmp_path / "out" / "stage.json", "stage")
-    design.read_characterisation(tmp_path / "out" / "inverter.json", "inverter")
-    assert next(iter(stage)) == "note" and "abode char --corners tt --vdd 1.2" in stage["note"]
-    assert (tmp_path / "plots" / "step_units.png").stat().st_size > 0
-    assert (tmp_path / "plots" / "step_corners.png").stat().st_size > 0
+        print("\nthe sweep at tt 1.2 V on a small set of points")
+        stage, inverter, _ = char.sweep(data, [TT], tmp_path / "work", JOBS, points=small, shapes=shapes)
+    assert list(stage["conditions"]) == list(inverter["conditions"]) == [TT.key]
     fitted = stage["conditions"][TT.key]["fit"]
 
     # Fresh run of an unfitted point
