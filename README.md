@@ -70,9 +70,9 @@ The package's modules follow the command line, and none imports another in a cyc
 | abode decks | writes the onecell bench deck of every variant in design/dca.json to build/bench (onecell_u01.sp to onecell_u16.sp), and the peak cell's as onecell.sp |
 | abode signoff dca | runs `signoff run signoff/dca.toml` |
 | abode dummies [GDS] | checks the dummy cells of the array's top cell `dca` in build/gds/dca.gds or the GDS you name, and exits with 1 when a check fails and 2 when the GDS is missing or cannot be read |
-| abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage of design/cell.json between real neighbours, fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit |
-| abode char --extracted build/sim/onecell | reads the extracted peak cell's steps at tt, ss, ff and slow_cold from onecell runs into design/char/extracted.json |
-| abode char --variants build/sim/variants build/sim/variants_cold | reads every extracted variant's steps into design/char/variants.json |
+| abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage of design/cell.json between real neighbours at these corners and supplies and at the crossings (slow_cold, fast_hot, ss_bcs and ff_wcs, always added), fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit. It writes nothing when `abode size` would refuse the result |
+| abode char --extracted build/sim/onecell build/sim/crossings | reads the extracted peak cell's steps at tt, ss, ff and slow_cold into design/char/extracted.json, from the runs of `make onecell` (tt, ss and ff) and `make crossings` (slow_cold). It names a missing corner and writes nothing |
+| abode char --variants build/sim/variants build/sim/variants_cold | reads every extracted variant's steps at tt, ss, ff and slow_cold into design/char/variants.json, from the runs of `make variants` (tt, ss and ff) and `make variants_cold` (slow_cold). It names a missing run and writes nothing |
 | abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle | solves every variant's units, switch and resistor for the triangle, prints the predicted error of each at every corner, and writes design/dca.json, the schematics and symbols in xschem/ and the netlists in build/netlist ("Sizing the variants"); `--variants design/char/variants.json` corrects the model by the extracted variants |
 | abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past the profile limit that `abode size dca` keeps ("Sizing the variants"); `--plot FILE` draws it |
 | make onecell | runs the onecell bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
