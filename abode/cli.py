@@ -88,7 +88,8 @@ class Formatter(argparse.ArgumentDefaultsHelpFormatter):
     """Help that shows every option's default, where it has one."""
 
     def _get_help_string(self, action):
-        if action.default is None or action.default is argparse.SUPPRESS or isinstance(action.default, bool):
+        if (action.default is None or action.default is argparse.SUPPRESS or isinstance(action.default, bool)
+                or "(default" in (action.help or "")):
             return action.help
         return super()._get_help_string(action)
 

@@ -494,26 +494,26 @@ class SizingFailed(Exception):
 
 def arguments_of(command):
     command.add_argument("design", choices=["dca", "ring"], help="the block to size (the ring is not written yet)")
-    command.add_argument("--f0", type=float, default=100e6, help="clock frequency in Hz (default 100e6)")
+    command.add_argument("--f0", type=float, default=100e6, help="clock frequency in Hz (default: 100e6)")
     command.add_argument("--delta", type=float, default=0.01,
-                         help="peak period step as a fraction of the period (default 0.01)")
+                         help="peak period step as a fraction of the period (default: 0.01)")
     command.add_argument("--cells", type=int, default=32,
-                         help=f"cells in the array, whose variants {shown(CONFIGURATION)} must list (default 32)")
+                         help=f"cells in the array, whose variants {shown(CONFIGURATION)} must list (default: 32)")
     command.add_argument("--profile", default="triangle",
-                         help=f"profile of the steps, one of {', '.join(PROFILES)} (default triangle)")
+                         help=f"profile of the steps, one of {', '.join(PROFILES)} (default: triangle)")
     command.add_argument("--cell", default=str(design.CELL),
-                         help=f"the characterised cell file (default {shown(design.CELL)})")
+                         help=f"the characterised cell file (default: {shown(design.CELL)})")
     command.add_argument("--char", default=str(design.CHAR),
-                         help=f"folder of the characterisation files (default {shown(design.CHAR)})")
+                         help=f"folder of the characterisation files (default: {shown(design.CHAR)})")
     corrections = command.add_mutually_exclusive_group()
-    corrections.add_argument("--variants", help=f"extracted variants' steps that correct the model (default "
+    corrections.add_argument("--variants", help=f"extracted variants' steps that correct the model (default: "
                                                 f"{VARIANTS} in the --char folder, {shown(design.CHAR / VARIANTS)})")
     corrections.add_argument("--no-variants", action="store_true",
                              help="size from the fitted model alone, without the extracted variants' "
-                                  "corrections (default off)")
+                                  "corrections (default: off)")
     command.add_argument("--out", default=str(design.DEFAULT),
-                         help=f"the sizing file to write (default {shown(design.DEFAULT)})")
+                         help=f"the sizing file to write (default: {shown(design.DEFAULT)})")
     command.add_argument("--folder", default=str(files.project("xschem")),
-                         help="folder of the symbols and schematics (default xschem)")
+                         help="folder of the symbols and schematics (default: xschem)")
     command.add_argument("--netlist", default=str(files.project("build/netlist")),
-                         help="folder of the netlists (default build/netlist)")
+                         help="folder of the netlists (default: build/netlist)")

@@ -144,7 +144,7 @@ def test_every_option_has_a_help_line_with_its_default():
             print(name, action.dest, action.help)
             assert action.help, f"abode {name} {action.dest} has no help line"
             if action.option_strings and action.default not in (None, False, argparse.SUPPRESS):
-                assert "(default: " in sub.formatter_class("abode")._get_help_string(action)
+                assert "(default" in sub.formatter_class("abode")._get_help_string(action)
 
 
 def test_default_paths_are_the_projects_wherever_it_starts(tmp_path, monkeypatch):

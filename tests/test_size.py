@@ -514,7 +514,7 @@ def test_every_option_shows_its_default_from_the_project():
     for action in command._actions:
         if action.option_strings and action.dest != "help":
             print(f"{action.option_strings[0]}: {action.help}")
-            assert action.help and "(default " in action.help, action.option_strings[0]
+            assert action.help and "(default" in action.help, action.option_strings[0]
     arguments = top.parse_args(["size", "dca"])
     for name, default in (("cell", "design/cell.json"), ("char", "design/char"), ("out", "design/dca.json"),
                           ("folder", "xschem"), ("netlist", "build/netlist")):
