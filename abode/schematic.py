@@ -6,11 +6,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import design
+from . import design, kit
 from .errors import InputError
+from .files import ROOT, Outputs, project, shown
 from .spice import environment
 
-ROOT = Path(__file__).resolve().parent.parent
 RCFILE = ROOT / "xschem" / "xschemrc"
 PORTS = ("ci", "co", "d", "q", "clr", "vdd", "vss")
 FLOP = "dca_flop"
@@ -18,6 +18,11 @@ FLOP_PORTS = ("clk", "d", "clr", "q", "vdd", "vss")
 CONTROLLER = "dca_ctrl"
 ARRAY = "dca"
 ARRAY_PORTS = ("clk_in", "en", "clk_out", "vdd", "vss")
+ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+
+# Generated files of the variants, which the sizing may no longer name
+VARIANT_VIEWS = ("dca_cell_u*.sch", "dca_cell_u*.sym")
+VARIANT_NETLISTS = ("dca_cell_u*.spice",)
 
 
 def template(name):
@@ -114,41 +119,37 @@ def render_array(sizing):
 
 
 def write_texts(texts, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for name, text in texts.items():
-        (folder / name).write_text(text)
-        paths.append(folder / name)
-    return paths
+    """Files of a folder from their names and texts, put in place together."""
+    with Outputs("abode-schematic-") as outputs:
+        for name, text in texts.items():
+            outputs.text(Path(folder) / name, text)
+        placed, _ = outputs.place()
+    return placed
 
 
-def write_flop(sizing, folder=Path("xschem")):
+def write_flop(sizing, folder=project("xschem")):
     schematic, symbol = render_flop(sizing)
     return write_texts({f"{FLOP}.sch": schematic, f"{FLOP}.sym": symbol}, folder)
 
 
-def write_controller(sizing, folder=Path("xschem")):
+def write_controller(sizing, folder=project("xschem")):
     """The controller's schematic and symbol, with the flop that it places."""
     schematic, symbol = render_controller(sizing)
-    return write_flop(sizing, folder) + write_texts({f"{CONTROLLER}.sch": schematic, f"{CONTROLLER}.sym": symbol}, folder)
+    flop, flop_symbol = render_flop(sizing)
+    return write_texts({f"{FLOP}.sch": flop, f"{FLOP}.sym": flop_symbol,
+                        f"{CONTROLLER}.sch": schematic, f"{CONTROLLER}.sym": symbol}, folder)
 
 
-def write_variant(sizing, name, folder):
-    schematic = Path(folder) / f"{name}.sch"
-    symbol = Path(folder) / f"{name}.sym"
-    schematic.write_text(render(sizing, name))
-    symbol.write_text(render_symbol(sizing, name))
-    return [schematic, symbol]
-
-
-def write(sizing, name, folder=Path("xschem")):
+def write(sizing, name, folder=project("xschem")):
     """The schematic and symbol of one variant, with the flop that it places."""
-    return write_flop(sizing, folder) + write_variant(sizing, name, folder)
+    flop, flop_symbol = render_flop(sizing)
+    return write_texts({f"{FLOP}.sch": flop, f"{FLOP}.sym": flop_symbol,
+                        f"{name}.sch": render(sizing, name), f"{name}.sym": render_symbol(sizing, name)}, folder)
 
 
-def write_all(sizing, folder=Path("xschem")):
-    """The flop, every variant of the sizing file, the controller and the array, all rendered before any is written."""
+def views(sizing):
+    """The schematics and symbols of the flop, of every variant of the sizing file, of the controller and of the
+    array, by file name."""
     flop, flop_symbol = render_flop(sizing)
     texts = {f"{FLOP}.sch": flop, f"{FLOP}.sym": flop_symbol}
     for name in sizing["cells"]:
@@ -158,7 +159,39 @@ def write_all(sizing, folder=Path("xschem")):
     texts[f"{CONTROLLER}.sch"] = controller
     texts[f"{CONTROLLER}.sym"] = controller_symbol
     texts[f"{ARRAY}.sch"] = render_array(sizing)
-    return write_texts(texts, folder)
+    return texts
+
+
+def stage(outputs, sizing, folder, netlists=None):
+    """Render every view into the scratch of outputs and, given a netlist folder, netlist and check every cell
+    that signoff compares. The folders are to hold exactly the variants that the sizing names."""
+    folder = Path(folder)
+    rendered = outputs.scratch / "views"
+    rendered.mkdir(exist_ok=True)
+    for name, text in views(sizing).items():
+        (rendered / name).write_text(text)
+        outputs.text(folder / name, text)
+    outputs.exact(folder, *VARIANT_VIEWS)
+    if netlists is None:
+        return
+    netlists = Path(netlists)
+    for name, ports in netlisted(sizing):
+        path = netlist_into(rendered / f"{name}.sch", outputs.scratch / "netlist", ports, folder / f"{name}.sch")
+        outputs.text(netlists / path.name, path.read_text())
+    outputs.exact(netlists, *VARIANT_NETLISTS)
+
+
+def write_views(sizing, folder=project("xschem"), netlists=None):
+    """Every view and, given a folder for them, every netlist, put in place only when all are rendered and
+    checked; returns (placed, removed), the removed being the files of variants that the sizing no longer names."""
+    with Outputs("abode-schematic-") as outputs:
+        stage(outputs, sizing, folder, netlists)
+        return outputs.place()
+
+
+def write_all(sizing, folder=project("xschem")):
+    """Every view of the sizing file, put in place together; returns the placed files."""
+    return write_views(sizing, folder)[0]
 
 
 def netlisted(sizing):
@@ -167,16 +200,39 @@ def netlisted(sizing):
     return cells + [(CONTROLLER, design.controller_ports(design.counter_bits(sizing))), (ARRAY, ARRAY_PORTS)]
 
 
-def netlist(schematic_path, out_folder, ports=PORTS):
+def excerpt(output, room=300):
+    """Whole lines of xschem's output for a message: its error lines, or else its last lines, within room
+    characters where more than one line is shown."""
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    errors = [line for line in lines if ERROR.search(line)]
+    chosen, length = [], 0
+    for line in errors or reversed(lines):
+        if chosen and length + len(line) > room:
+            break
+        chosen.append(line)
+        length += len(line) + 2
+    if not errors:
+        chosen.reverse()
+    text = "; ".join(chosen) or "no output"
+    rest = len(errors or lines) - len(chosen)
+    return text + (f" (and {rest} more lines)" if rest else "")
+
+
+def netlist_into(schematic_path, out_folder, ports=PORTS, named=None):
+    """Netlist one schematic into out_folder and check the netlist; messages name the schematic as named, or by
+    its path. The kit is looked up first, because xschem without it still writes a netlist, one with every kit
+    device missing."""
+    kit.root()
     schematic_path = Path(schematic_path).resolve()
     out_folder = Path(out_folder).resolve()
     name = schematic_path.stem
     target = out_folder / f"{name}.spice"
+    where = shown(named or schematic_path)
     if not schematic_path.is_file():
-        raise InputError(schematic_path, "no such schematic")
+        raise InputError(where, "no such schematic")
     program = shutil.which("xschem")
     if program is None:
-        raise InputError(schematic_path, "xschem is not on the PATH")
+        raise InputError(where, "xschem is not on the PATH")
 
     # Prepare the run
     out_folder.mkdir(parents=True, exist_ok=True)
@@ -200,24 +256,33 @@ def netlist(schematic_path, out_folder, ports=PORTS):
                             capture_output=True, text=True)
 
     # Check the netlist
-    output = (result.stdout + result.stderr).strip()
+    output = result.stdout + result.stderr
     if result.returncode != 0:
-        raise InputError(schematic_path, f"xschem exited with {result.returncode}: {output[-400:]}")
-    errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+        raise InputError(where, f"xschem exited with {result.returncode}: {excerpt(output)}")
+    errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
     if errors:
-        raise InputError(schematic_path, f"xschem reported an error: {errors[0]}")
+        raise InputError(where, f"xschem reported an error: {errors[0]}")
     if not target.is_file():
-        raise InputError(schematic_path, f"xschem wrote no {target.name}: {output[-400:]}")
+        raise InputError(where, f"xschem wrote no {target.name}: {excerpt(output)}")
     text = target.read_text()
     if "IS MISSING" in text:
         missing = [line for line in text.splitlines() if "IS MISSING" in line]
-        raise InputError(schematic_path, f"xschem could not find a symbol: {missing[0]}")
+        raise InputError(where, f"xschem could not find a symbol: {missing[0]}")
     header = re.search(rf"^\.subckt {re.escape(name)}\b(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if header is None or not re.search(r"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
-        raise InputError(schematic_path, f"xschem wrote no .subckt {name} ... .ends")
+        raise InputError(where, f"xschem wrote no .subckt {name} ... .ends")
     if tuple(header.group(1).split()) != tuple(ports):
-        raise InputError(schematic_path, f"the ports are {header.group(1).strip()}, not {' '.join(ports)}")
+        raise InputError(where, f"the ports are {header.group(1).strip()}, not {' '.join(ports)}")
     flop = re.search(rf"^\.subckt {FLOP}\b(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if flop is not None and tuple(flop.group(1).split()) != FLOP_PORTS:
-        raise InputError(schematic_path, f"the flop's ports are {flop.group(1).strip()}, not {' '.join(FLOP_PORTS)}")
+        raise InputError(where, f"the flop's ports are {flop.group(1).strip()}, not {' '.join(FLOP_PORTS)}")
+    return target
+
+
+def netlist(schematic_path, out_folder, ports=PORTS):
+    """Netlist one schematic, and put the netlist in place of the old one only when it passes the checks."""
+    with Outputs("abode-netlist-") as outputs:
+        made = netlist_into(schematic_path, outputs.scratch / "netlist", ports)
+        target = outputs.text(Path(out_folder).resolve() / made.name, made.read_text())
+        outputs.place()
     return target

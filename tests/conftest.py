@@ -1,7 +1,9 @@
 # Shared fixtures
 
+import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -46,3 +48,32 @@ def on_waveform(tmp_path):
         print(done.stdout + done.stderr)
         return done
     return run
+
+
+@pytest.fixture
+def few_variants(tmp_path):
+    """The sizing of design/dca.json cut to its first variants, on an array of twice as many cells."""
+    def cut(variants):
+        data = json.loads((ROOT / "design" / "dca.json").read_text())
+        data["cells"] = dict(list(data["cells"].items())[:variants])
+        data["array"]["cells"] = 2 * variants
+        path = tmp_path / f"dca_{variants}.json"
+        path.write_text(json.dumps(data, indent=1))
+        print(f"sizing of {variants} variants and {2 * variants} cells")
+        return path
+    return cut
+
+
+@pytest.fixture
+def refuse_writes(monkeypatch):
+    """Refuse copies into a folder, as a read-only folder does for a user other than root. Tests run as root,
+    for whom a folder without write permission still takes files."""
+    copy = shutil.copyfile
+
+    def into(folder):
+        def refusing(source, target):
+            if Path(target).parent == Path(folder):
+                raise PermissionError(13, "Permission denied", str(target))
+            return copy(source, target)
+        monkeypatch.setattr(shutil, "copyfile", refusing)
+    return into

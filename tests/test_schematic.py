@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from abode import design, kit, schematic, spice
+from abode import cli, design, kit, schematic, spice
 from abode.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -301,6 +301,199 @@ def test_missing_schematic_fails(tmp_path):
     print("schematic file that does not exist")
     with pytest.raises(InputError, match="absent.sch"):
         schematic.netlist(tmp_path / "absent.sch", tmp_path / "netlist")
+
+
+# Outputs of the schematic command
+
+def test_views_into_a_file_are_refused(tmp_path, capsys):
+    readme = tmp_path / "README.md"
+    readme.write_text("readme")
+    print("abode schematic --folder README.md")
+    assert cli.main(["schematic", "--folder", str(readme)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert error.startswith(f"abode: {readme}/") and f"cannot write ({readme} is a file, not a folder)" in error
+    assert readme.read_text() == "readme"
+
+
+def test_views_into_a_folder_that_cannot_be_written(tmp_path, refuse_writes, capsys):
+    folder = tmp_path / "xschem"
+    folder.mkdir()
+    (folder / "dca.sch").write_text("old")
+    refuse_writes(folder)
+    print("abode schematic --folder into a folder that refuses writes")
+    assert cli.main(["schematic", "--folder", str(folder)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert "cannot write (Permission denied); nothing was put in place" in error
+    assert list(folder.iterdir()) == [folder / "dca.sch"] and (folder / "dca.sch").read_text() == "old"
+
+
+def test_netlists_that_cannot_be_written_put_no_view_in_place(few_variants, tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    data = design.load(few_variants(1))
+    readme = tmp_path / "README.md"
+    readme.write_text("readme")
+    print("views into xschem, netlists into README.md")
+    with pytest.raises(InputError, match="README.md is a file, not a folder"):
+        schematic.write_views(data, tmp_path / "xschem", readme)
+    assert not (tmp_path / "xschem").exists() and readme.read_text() == "readme"
+
+
+def test_views_hold_exactly_the_sized_variants(few_variants, tmp_path):
+    data = design.load(few_variants(2))
+    folder = tmp_path / "xschem"
+    folder.mkdir()
+    for level in range(1, 17):
+        for suffix in (".sch", ".sym"):
+            (folder / f"dca_cell_u{level:02d}{suffix}").write_text("old")
+    (folder / "xschemrc").write_text("kept")
+    schematic.write_all(data, folder)
+    held = sorted(path.name for path in folder.iterdir())
+    print(f"{folder.name} holds {', '.join(held)}")
+    assert held == sorted(["dca_cell_u01.sch", "dca_cell_u01.sym", "dca_cell_u02.sch", "dca_cell_u02.sym",
+                           "dca_flop.sch", "dca_flop.sym", "dca_ctrl.sch", "dca_ctrl.sym", "dca.sch", "xschemrc"])
+
+
+def test_netlists_hold_exactly_the_sized_cells(few_variants, tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    data = design.load(few_variants(1))
+    netlists = tmp_path / "netlist"
+    netlists.mkdir()
+    for level in range(1, 17):
+        (netlists / f"dca_cell_u{level:02d}.spice").write_text("old")
+    (netlists / "other.spice").write_text("kept")
+    placed, removed = schematic.write_views(data, tmp_path / "xschem", netlists)
+    held = sorted(path.name for path in netlists.iterdir())
+    print(f"{netlists.name} holds {', '.join(held)}; {len(removed)} removed")
+    assert held == ["dca.spice", "dca_cell_u01.spice", "dca_ctrl.spice", "other.spice"]
+    assert len(removed) == 15 and netlists / "dca.spice" in placed
+    parse(netlists / "dca_cell_u01.spice")
+
+
+@pytest.mark.parametrize("variants", [2, 4])
+def test_array_of_fewer_cells_netlists(variants, few_variants, tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    data = design.load(few_variants(variants))
+    schematic.write_views(data, tmp_path / "xschem", tmp_path / "netlist")
+    text = (tmp_path / "netlist" / "dca.spice").read_text()
+    controller = next(line.split() for line in text.splitlines() if line.startswith("xctrl "))
+    bits = design.counter_bits(data)
+    print(" ".join(controller))
+    assert controller[1:-1] == [f"c_{2 * variants}", "clr", "ctrl_out", *(f"count_{bit}" for bit in range(bits)),
+                                "vdd", "vss"]
+
+
+# The kit missing
+
+def good_netlist(tmp_path, monkeypatch):
+    """The schematic of u01 and a good netlist of it in the out folder."""
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    data, name = variant(1)
+    schematic.write(data, name, tmp_path / "xschem")
+    good = schematic.netlist(tmp_path / "xschem" / f"{name}.sch", tmp_path / "netlist")
+    return tmp_path / "xschem" / f"{name}.sch", good, good.read_text()
+
+
+def test_netlist_without_the_kit_names_pdk_root(tmp_path, monkeypatch):
+    path, good, text = good_netlist(tmp_path, monkeypatch)
+    monkeypatch.delenv("PDK_ROOT")
+    print("netlist with PDK_ROOT unset")
+    with pytest.raises(InputError, match="PDK_ROOT: the environment variable PDK_ROOT is not set"):
+        schematic.netlist(path, good.parent)
+    assert good.read_text() == text
+
+
+def test_schematic_command_without_the_kit_keeps_every_netlist(tmp_path, monkeypatch, capsys):
+    path, good, text = good_netlist(tmp_path, monkeypatch)
+    monkeypatch.delenv("PDK_ROOT")
+    print("abode schematic --netlist with PDK_ROOT unset")
+    assert cli.main(["schematic", "--folder", str(tmp_path / "views"), "--netlist", str(good.parent)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert error == "abode: PDK_ROOT: the environment variable PDK_ROOT is not set\n"
+    assert [item.name for item in good.parent.iterdir()] == [good.name] and good.read_text() == text
+
+
+def test_netlist_of_a_missing_device_is_not_put_in_place(tmp_path, monkeypatch):
+    path, good, text = good_netlist(tmp_path, monkeypatch)
+    path.write_text(path.read_text().replace("sg13g2_pr/rppd.sym", "sg13g2_pr/nothing.sym"))
+    print("netlist of a schematic with a symbol that does not exist")
+    with pytest.raises(InputError, match=re.escape(str(path))):
+        schematic.netlist(path, good.parent)
+    assert good.read_text() == text
+
+
+def test_a_netlist_holding_is_missing_is_refused(tmp_path, monkeypatch):
+    path, good, text = good_netlist(tmp_path, monkeypatch)
+    run = schematic.subprocess.run
+
+    # Let xschem run, then mark a device missing as it does without the kit
+    def missing(command, **options):
+        done = run(command, **options)
+        target = Path(command[command.index("-o") + 1]) / command[command.index("-N") + 1]
+        target.write_text(target.read_text().replace("XMN1 ", "* IS MISSING : XMN1 ", 1))
+        return done
+
+    monkeypatch.setattr(schematic.subprocess, "run", missing)
+    with pytest.raises(InputError, match="could not find a symbol: .*IS MISSING"):
+        schematic.netlist(path, good.parent)
+    assert good.read_text() == text
+
+
+def test_a_failed_netlist_puts_no_view_or_netlist_in_place(few_variants, tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    data = design.load(few_variants(1))
+    netlists = tmp_path / "netlist"
+    netlists.mkdir()
+    (netlists / "dca.spice").write_text("good")
+    run = schematic.subprocess.run
+
+    # Let xschem run, then mark a device of the controller missing
+    def missing(command, **options):
+        done = run(command, **options)
+        target = Path(command[command.index("-o") + 1]) / command[command.index("-N") + 1]
+        if target.name == "dca_ctrl.spice":
+            target.write_text(target.read_text() + "* IS MISSING : xflop\n")
+        return done
+
+    monkeypatch.setattr(schematic.subprocess, "run", missing)
+    print("views and netlists, the controller's netlist holding a missing device")
+    with pytest.raises(InputError, match=re.escape(f"{tmp_path / 'xschem' / 'dca_ctrl.sch'}: xschem could not find")):
+        schematic.write_views(data, tmp_path / "xschem", netlists)
+    assert not (tmp_path / "xschem").exists() and list(netlists.iterdir()) == [netlists / "dca.spice"]
+    assert (netlists / "dca.spice").read_text() == "good"
+
+
+def test_xschem_output_is_cut_at_whole_lines(tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    data, name = variant(1)
+    schematic.write(data, name, tmp_path)
+    lines = [f"Error: undriven node: net_{index}" for index in range(60)]
+
+    def failing(command, **options):
+        return schematic.subprocess.CompletedProcess(command, 10, "\n".join(lines) + "\n", "")
+
+    monkeypatch.setattr(schematic.subprocess, "run", failing)
+    with pytest.raises(InputError) as caught:
+        schematic.netlist(tmp_path / f"{name}.sch", tmp_path / "netlist")
+    message = str(caught.value)
+    print(message)
+    shown = message.split("xschem exited with 10: ", 1)[1]
+    parts = shown.split(" (and ")[0].split("; ")
+    assert parts[0] == lines[0] and all(part in lines for part in parts)
+    assert shown.endswith(f"(and {len(lines) - len(parts)} more lines)")
+
+
+@pytest.mark.parametrize("output, shown", [
+    ("", "no output"),
+    ("Warning: open net: d\nnetlist done\n", "Warning: open net: d; netlist done"),
+    ("x" * 500 + "\nError: last\n", "Error: last"),
+    ("Error: " + "y" * 500 + "\nError: second\n", "Error: " + "y" * 500 + " (and 1 more lines)"),
+])
+def test_excerpt_keeps_whole_lines(output, shown):
+    print(f"excerpt of {len(output)} characters")
+    assert schematic.excerpt(output) == shown
 
 
 # Drawing checks on the rendered schematics
