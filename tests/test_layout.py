@@ -10,8 +10,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from abode import design
-from abode.layout import dca_cell, dca_flop
+from abode import cli, design
+from abode.layout import build_cells, dca_cell, dca_flop
 from abode.layout.primitives import LAYERS, RULE, Drawing, pair_bank
 
 PORTS = {"ci", "co", "d", "q", "clr", "vdd", "vss"}
@@ -395,3 +395,61 @@ def test_layout_is_the_same_under_every_hash_seed(tmp_path):
                               cwd=ROOT, env=os.environ | {"PYTHONHASHSEED": seed})
         orders.add(done.stdout)
     assert len(orders) == 1
+
+
+# Outputs of the layout command
+
+def test_layout_into_a_file_is_refused(tmp_path, capsys):
+    readme = tmp_path / "README.md"
+    readme.write_text("readme")
+    print("abode layout dca --out README.md")
+    assert cli.main(["layout", "dca", "--out", str(readme)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert error.startswith(f"abode: {readme}/") and "cannot write" in error
+    assert f"{readme} is a file, not a folder" in error
+    assert readme.read_text() == "readme" and list(tmp_path.iterdir()) == [readme]
+
+
+def test_layout_into_a_folder_that_cannot_be_written(tmp_path, refuse_writes, capsys):
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    (folder / "dca.gds").write_text("old")
+    refuse_writes(folder)
+    print("abode layout dca --out into a folder that refuses writes")
+    assert cli.main(["layout", "dca", "--out", str(folder)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert "cannot write (Permission denied); nothing was put in place" in error
+    assert list(folder.iterdir()) == [folder / "dca.gds"] and (folder / "dca.gds").read_text() == "old"
+
+
+@pytest.mark.parametrize("variants", [1, 2, 4])
+def test_gds_folder_holds_exactly_the_sized_cells(variants, few_variants, tmp_path, capsys):
+    sizing = few_variants(variants)
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    for level in range(1, 17):
+        (folder / f"dca_cell_u{level:02d}.gds").write_text("old")
+    (folder / "dca_flop.gds").write_text("kept")
+    (folder / "notes.txt").write_text("kept")
+    assert cli.main(["layout", "dca", "--sizing", str(sizing), "--out", str(folder)]) == 0
+    cells = [f"dca_cell_u{level:02d}" for level in range(1, variants + 1)] + ["dca_ctrl", "dca"]
+    held = sorted(path.name for path in folder.iterdir())
+    print(f"{folder.name} holds {', '.join(held)}")
+    assert held == sorted([f"{cell}.gds" for cell in cells] + ["dca_flop.gds", "notes.txt"])
+    for cell in cells:
+        layout = kdb.Layout()
+        layout.read(str(folder / f"{cell}.gds"))
+        assert layout.top_cell().name == cell
+
+
+def test_build_cells_reports_the_removed_gds(few_variants, tmp_path):
+    data = design.load(few_variants(2))
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    (folder / "dca_cell_u05.gds").write_text("old")
+    placed, removed = build_cells(data, folder)
+    print(f"placed {len(placed)}, removed {[path.name for path in removed]}")
+    assert [path.name for path in placed] == ["dca_cell_u01.gds", "dca_cell_u02.gds", "dca_ctrl.gds", "dca.gds"]
+    assert removed == [folder / "dca_cell_u05.gds"]

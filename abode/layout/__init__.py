@@ -2,20 +2,28 @@
 
 from pathlib import Path
 
+from .. import design
+from ..errors import InputError
+from ..files import Outputs, shown
 from . import dca, dca_cell, dca_ctrl
+
+# Generated GDS of the variants, which the sizing may no longer name
+VARIANT_GDS = ("dca_cell_u*.gds",)
 
 
 def build_cells(data, folder):
-    """Write the GDS of every delay cell variant named in the sizing file, of the controller and of the array."""
-    # Draw every cell before writing any
-    drawings = {name: dca_cell.build(data, name) for name in data["cells"]}
-    drawings[dca_ctrl.NAME] = dca_ctrl.build(data)
-    drawings[dca.NAME] = dca.build(data)
+    """Write the GDS of every delay cell variant named in the sizing file, of the controller and of the array,
+    all put in place together; returns (placed, removed), the removed being the GDS of variants that the sizing
+    no longer names."""
+    try:
+        drawings = {name: dca_cell.build(data, name) for name in data["cells"]}
+        drawings[dca_ctrl.NAME] = dca_ctrl.build(data)
+        drawings[dca.NAME] = dca.build(data)
+    except ValueError as error:
+        raise InputError(shown(data.get("source", design.DEFAULT)), f"the layout cannot be drawn: {error}")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name, drawing in drawings.items():
-        path = folder / f"{name}.gds"
-        drawing.write(path)
-        written.append(path)
-    return written
+    with Outputs("abode-layout-") as outputs:
+        for name, drawing in drawings.items():
+            drawing.write(outputs.path(folder / f"{name}.gds"))
+        outputs.exact(folder, *VARIANT_GDS)
+        return outputs.place()
