@@ -12,6 +12,7 @@ from pathlib import Path
 import jinja2
 
 from . import design, kit
+from .files import Outputs
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
@@ -184,6 +185,8 @@ def run_all(runs, jobs):
 
 # Bench decks
 
+VARIANT_DECKS = ("onecell_u*.sp",)
+
 def bench_decks(data):
     """The onecell deck of every variant under its bench's name, and of the peak cell as onecell."""
     source = Path(data.get("source", design.DEFAULT))
@@ -195,3 +198,14 @@ def bench_decks(data):
     decks = {f"onecell_{name.rsplit('_', 1)[-1]}.sp": name for name in data["cells"]}
     decks["onecell.sp"] = peak
     return {file: render("onecell.sp.j2", {"cell": name, "source": source}) for file, name in decks.items()}
+
+
+def write_decks(data, folder):
+    """Every onecell deck of the sizing file, put in place together; returns (placed, removed), the removed being
+    the decks of variants that the sizing no longer names."""
+    folder = Path(folder)
+    with Outputs("abode-decks-") as outputs:
+        for name, text in bench_decks(data).items():
+            outputs.text(folder / name, text)
+        outputs.exact(folder, *VARIANT_DECKS)
+        return outputs.place()

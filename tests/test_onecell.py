@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 import onecell_post
-from abode import cli, design
+from abode import cli, design, spice
+from abode.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "onecell"
@@ -139,3 +140,38 @@ def test_every_variant_gets_its_own_deck(tmp_path, capsys):
         assert text.startswith(f"onecell bench: {name} between")
         assert cells.count(name) == 4 and "{{" not in text
     assert (tmp_path / "onecell.sp").read_text() == (tmp_path / "onecell_u16.sp").read_text()
+
+
+def test_decks_hold_exactly_the_sized_variants(few_variants, tmp_path):
+    data = design.load(few_variants(2))
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    for level in range(1, 17):
+        (folder / f"onecell_u{level:02d}.sp").write_text("old")
+    (folder / "clear.sp").write_text("kept")
+    placed, removed = spice.write_decks(data, folder)
+    held = sorted(path.name for path in folder.iterdir())
+    print(f"{folder.name} holds {', '.join(held)}; {len(removed)} removed")
+    assert held == ["clear.sp", "onecell.sp", "onecell_u01.sp", "onecell_u02.sp"]
+    assert len(placed) == 3 and len(removed) == 14
+    assert (folder / "onecell.sp").read_text() == (folder / "onecell_u02.sp").read_text()
+
+
+def test_decks_into_a_file_are_refused(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("readme")
+    print("decks into README.md")
+    with pytest.raises(InputError, match=f"cannot write \\({re.escape(str(readme))} is a file, not a folder\\)"):
+        spice.write_decks(design.load(), readme)
+    assert readme.read_text() == "readme"
+
+
+def test_decks_into_a_folder_that_cannot_be_written(tmp_path, refuse_writes):
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    (folder / "onecell.sp").write_text("old")
+    refuse_writes(folder)
+    print("decks into a folder that refuses writes")
+    with pytest.raises(InputError, match="cannot write \\(Permission denied\\); nothing was put in place"):
+        spice.write_decks(design.load(), folder)
+    assert list(folder.iterdir()) == [folder / "onecell.sp"] and (folder / "onecell.sp").read_text() == "old"
