@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import design
 from .errors import InputError
+from .files import Outputs, cannot_write, shown
 from .runs import EDGES, PROFILE_LIMIT, bench_of, profile_error, read_steps
 
 
@@ -56,36 +57,71 @@ def report(result, names, corners):
     return worst
 
 
-def plot(result, names, corners, path):
+def caption(runs, sizing):
+    """The inputs of a plot, as its caption names them."""
+    return f"runs: {', '.join(shown(folder) for folder in runs)}; sizing: {shown(sizing)}"
+
+
+def error_range(result):
+    """Half the height of the e_n panel: half again the largest |e_n|, so that the errors fill the panel."""
+    largest = max(abs(error) for entry in result.values() for error in entry["errors"])
+    return max(1.5 * largest, 0.002)
+
+
+def figure(result, names, corners, runs, sizing):
+    """The measured steps against the ideal levels above, e_n and the limit below, and the inputs in a caption."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
+    variants = range(1, len(names) + 1)
     levels = [(index + 1) / len(names) for index in range(len(names))]
-    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(7, 7), sharex=True, height_ratios=(2, 1))
-    upper.plot(range(1, len(names) + 1), levels, "k-", label="ideal")
+    drawn, (upper, lower) = pyplot.subplots(2, 1, figsize=(7, 7.4), sharex=True, height_ratios=(2, 1))
+    upper.plot(variants, levels, "k-", label="ideal")
     for corner in corners:
         for edge, marker in (("rise", "o"), ("fall", "x")):
             entry = result[(corner, edge)]
-            upper.plot(range(1, len(names) + 1), entry["normalised"], marker, linestyle="none", markersize=4,
-                       label=f"{corner} {edge}")
-            lower.plot(range(1, len(names) + 1), entry["errors"], marker + "-", markersize=3, linewidth=0.6,
-                       label=f"{corner} {edge}")
-    for limit in (PROFILE_LIMIT, -PROFILE_LIMIT):
-        lower.axhline(limit, color="r", linewidth=0.8)
+            upper.plot(variants, entry["normalised"], marker, linestyle="none", markersize=4, label=f"{corner} {edge}")
+            lower.plot(variants, entry["errors"], marker + "-", markersize=3, linewidth=0.6)
     upper.set_ylabel("dD_n / peak")
     upper.legend(fontsize=7, ncol=2)
     upper.grid(True, linewidth=0.3)
+
+    # Limit lines where the range reaches them, else a note
+    half = error_range(result)
+    if half > PROFILE_LIMIT:
+        lower.axhline(PROFILE_LIMIT, color="r", linewidth=0.8, label=f"limit ±{PROFILE_LIMIT}")
+        lower.axhline(-PROFILE_LIMIT, color="r", linewidth=0.8)
+        lower.legend(fontsize=7, loc="upper right")
+    else:
+        lower.text(0.99, 0.96, f"limit ±{PROFILE_LIMIT} lies outside this range", transform=lower.transAxes,
+                   ha="right", va="top", fontsize=7, color="r")
+    lower.set_ylim(-half, half)
     lower.set_ylabel("e_n")
-    lower.set_xlabel("variant n (level n / 16 of the peak)" if len(names) == 16 else "variant n")
+    lower.set_xlabel(f"variant n (level n / {len(names)} of the peak)")
     lower.grid(True, linewidth=0.3)
-    figure.suptitle("Variants between neighbours of their own kind, extracted, onecell bench")
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=90)
-    pyplot.close(figure)
-    return path
+    drawn.suptitle("Variants between neighbours of their own kind, extracted, onecell bench")
+    drawn.text(0.01, 0.005, caption(runs, sizing), fontsize=7, ha="left", va="bottom", wrap=True)
+    drawn.tight_layout(rect=(0, 0.03, 1, 1))
+    return drawn
+
+
+def plot(result, names, corners, path, runs, sizing):
+    """Write the figure to path, or stop naming path when it cannot be written."""
+    from matplotlib import pyplot
+
+    drawn = figure(result, names, corners, runs, sizing)
+    try:
+        with Outputs("abode-profile-") as outputs:
+            # Name the format, so that a path without a suffix is written as given
+            try:
+                drawn.savefig(outputs.path(path), dpi=90, format=Path(path).suffix[1:].lower() or "png")
+            except ValueError as error:
+                raise cannot_write(path, error)
+            placed, _ = outputs.place()
+    finally:
+        pyplot.close(drawn)
+    return placed[0]
 
 
 def main(arguments):
@@ -98,7 +134,7 @@ def main(arguments):
     result = profile(steps, names, corners)
     worst = report(result, names, corners)
     if arguments.plot:
-        print(f"wrote {plot(result, names, corners, arguments.plot)}")
+        print(f"wrote {shown(plot(result, names, corners, arguments.plot, arguments.runs, arguments.sizing))}")
     past = {corner: value for corner, value in worst.items() if value > PROFILE_LIMIT}
     if past:
         print(f"abode profile: past {PROFILE_LIMIT} at " + ", ".join(f"{corner} ({value:.4f})"
@@ -109,7 +145,11 @@ def main(arguments):
 
 
 def arguments_of(command):
-    command.add_argument("runs", nargs="+", help="folders of signoff sim runs of the variant benches")
-    command.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners of the runs")
-    command.add_argument("--sizing", default=str(design.DEFAULT))
-    command.add_argument("--plot", help="write a plot of measured against ideal here")
+    command.add_argument("runs", nargs="+", metavar="RUNS",
+                         help="folders of signoff sim runs of the variant benches; each corner is read from the "
+                              "first folder that holds it")
+    command.add_argument("--corners", default="tt,ss,ff",
+                         help="comma-separated corners of the runs (default: %(default)s)")
+    command.add_argument("--sizing", default=design.DEFAULT,
+                         help="the sizing file that names the variants (default: %(default)s)")
+    command.add_argument("--plot", help="write a plot of measured against ideal here (default: no plot)")

@@ -1,5 +1,6 @@
 # Measured profile of the variants
 
+import argparse
 import json
 from pathlib import Path
 
@@ -105,6 +106,105 @@ def test_missing_variant_is_named(tmp_path, capsys):
     (folder / "spec" / "onecell_u09" / "tt" / "post.log").unlink()
     assert cli.main(["profile", str(folder), "--corners", "tt"]) == 2
     assert "onecell_u09/tt/post.log: cannot read" in capsys.readouterr().err
+
+
+# Plot
+
+def result_of(tmp_path, steps, corners=("tt", "ss")):
+    folder = runs(tmp_path / "runs", corners, steps)
+    return profile.profile(profile.measured([folder], NAMES, corners), NAMES, corners), folder
+
+
+def texts_of(figure):
+    """Every text on a figure: its own, its axes' and their legends'."""
+    found = [text.get_text() for text in figure.texts]
+    for axes in figure.axes:
+        found += [text.get_text() for text in axes.texts]
+        legend = axes.get_legend()
+        if legend is not None:
+            found += [text.get_text() for text in legend.get_texts()]
+    return found
+
+
+# u08 and u03 off their levels by the given fractions of the peak, at tt and ss
+@pytest.mark.parametrize("tt, ss, largest", [(0.006, -0.004, 0.006), (-0.004, 0.006, 0.006), (0.004, -0.006, 0.006),
+                                             (0.0533, 0.0, 0.0533), (0.0534, 0.0, 0.0534), (0.0, -0.0801, 0.0801)])
+def test_error_panel_shows_the_errors_and_the_limit(tt, ss, largest, tmp_path):
+    steps = {("dca_cell_u08", "tt"): (48.0 + 96.0 * tt, 50.0), ("dca_cell_u03", "ss"): (18.0 + 96.0 * ss, 18.75)}
+    result, folder = result_of(tmp_path, steps)
+    sizing = tmp_path / "dca.json"
+    figure = profile.figure(result, NAMES, ["tt", "ss"], [folder, tmp_path / "cold"], sizing)
+    lower = figure.axes[1]
+    texts = texts_of(figure)
+    print(f"largest |e_n| {largest}: e_n panel {lower.get_ylim()}; {texts}")
+    assert lower.get_ylim() == pytest.approx((-1.5 * largest, 1.5 * largest), rel=1e-3)
+    if 1.5 * largest > 0.08:
+        assert "limit ±0.08" in texts and "limit ±0.08 lies outside this range" not in texts
+    else:
+        assert "limit ±0.08 lies outside this range" in texts and "limit ±0.08" not in texts
+    assert f"runs: {folder}, {tmp_path / 'cold'}; sizing: {sizing}" in texts
+
+
+def test_caption_names_project_paths_from_the_root():
+    caption = profile.caption([ROOT / "build" / "sim" / "variants", "/tmp/runs"], design.DEFAULT)
+    print(caption)
+    assert caption == "runs: build/sim/variants, /tmp/runs; sizing: design/dca.json"
+
+
+def test_plot_into_a_folder_is_refused(tmp_path, capsys):
+    folder = runs(tmp_path / "runs", ["tt"])
+    plots = tmp_path / "plots"
+    plots.mkdir()
+    print("abode profile --plot into a folder")
+    assert cli.main(["profile", str(folder), "--corners", "tt", "--plot", str(plots)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert error == f"abode: {plots}: cannot write (it is a folder); nothing was put in place\n"
+    assert list(plots.iterdir()) == []
+
+
+def test_plot_into_a_folder_that_cannot_be_written(tmp_path, refuse_writes, capsys):
+    folder = runs(tmp_path / "runs", ["tt"])
+    plots = tmp_path / "plots"
+    plots.mkdir()
+    (plots / "profile.png").write_text("old")
+    refuse_writes(plots)
+    print("abode profile --plot into a folder that refuses writes")
+    assert cli.main(["profile", str(folder), "--corners", "tt", "--plot", str(plots / "profile.png")]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert "profile.png: cannot write (Permission denied); nothing was put in place" in error
+    assert list(plots.iterdir()) == [plots / "profile.png"] and (plots / "profile.png").read_text() == "old"
+
+
+@pytest.mark.parametrize("name, written", [("profile", True), ("profile.PNG", True), ("profile.svg", True),
+                                           ("profile.xyz", False)])
+def test_plot_format_follows_the_suffix(name, written, tmp_path, capsys):
+    folder = runs(tmp_path / "runs", ["tt"])
+    path = tmp_path / "plots" / name
+    print(f"abode profile --plot {name}")
+    status = cli.main(["profile", str(folder), "--corners", "tt", "--plot", str(path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == (0 if written else 2) and path.exists() == written
+    assert sorted(item.name for item in tmp_path.iterdir()) == (["plots", "runs"] if written else ["runs"])
+    if not written:
+        assert error.startswith(f"abode: {path}: cannot write (Format 'xyz' is not supported")
+
+
+# Options
+
+def test_every_option_has_a_help_line_with_its_default():
+    command = argparse.ArgumentParser(prog="abode profile")
+    profile.arguments_of(command)
+    for action in command._actions:
+        shown = (action.help or "") % {**vars(action), "prog": command.prog}
+        print(f"{action.dest}: {shown}")
+        assert shown
+        if action.option_strings and action.dest != "help":
+            assert "(default: " in shown
+    sizing = next(action for action in command._actions if action.dest == "sizing")
+    assert sizing.default == design.DEFAULT and "(default: %(default)s)" in sizing.help
 
 
 # Extracted steps for the solver
