@@ -11,7 +11,7 @@ from . import schematic as drawn
 from .errors import InputError
 from .files import ProjectPath
 from .layout import build_cells
-from .spice import RunFailed, bench_decks
+from .spice import RunFailed, write_decks
 
 UNBUILT = {
     "bench": "abode bench is not written yet: run signoff sim signoff/dca.toml onecell --schematic",
@@ -39,35 +39,24 @@ def solve(arguments):
         return 1
 
 
-def layout(arguments):
-    data = design.load(arguments.sizing)
-    try:
-        paths = build_cells(data, arguments.out)
-    except ValueError as error:
-        raise InputError(arguments.sizing, f"the layout cannot be drawn: {error}")
-    for path in paths:
-        print(f"wrote {path}")
+def written(placed, removed):
+    for path in placed:
+        print(f"wrote {files.shown(path)}")
+    for path in removed:
+        print(f"removed {files.shown(path)}")
     return 0
+
+
+def layout(arguments):
+    return written(*build_cells(design.load(arguments.sizing), arguments.out))
 
 
 def schematic(arguments):
-    data = design.load(arguments.sizing)
-    for path in drawn.write_all(data, Path(arguments.folder)):
-        print(f"wrote {path}")
-    if arguments.netlist:
-        for name, ports in drawn.netlisted(data):
-            print(f"wrote {drawn.netlist(Path(arguments.folder) / f'{name}.sch', Path(arguments.netlist), ports)}")
-    return 0
+    return written(*drawn.write_views(design.load(arguments.sizing), arguments.folder, arguments.netlist))
 
 
 def decks(arguments):
-    data = design.load(arguments.sizing)
-    folder = Path(arguments.out)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, text in bench_decks(data).items():
-        (folder / name).write_text(text)
-        print(f"wrote {folder / name}")
-    return 0
+    return written(*write_decks(design.load(arguments.sizing), arguments.out))
 
 
 def signoff(arguments):

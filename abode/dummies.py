@@ -8,9 +8,10 @@ from typing import NamedTuple
 import klayout.db as kdb
 
 from .errors import InputError
+from .files import ProjectPath, project
 from .layout.primitives import GRID, LAYERS
 
-DEFAULT = Path(__file__).resolve().parent.parent / "build" / "gds" / "dca.gds"
+DEFAULT = project("build/gds/dca.gds")
 TOP = "dca"
 DELAY_CELL = re.compile(r"dca_cell_u\d{2}")
 LEAST = 3
@@ -278,4 +279,4 @@ def main(arguments):
 
 
 def arguments_of(command):
-    command.add_argument("gds", nargs="?", default=str(DEFAULT), help="the array's GDS")
+    command.add_argument("gds", nargs="?", default=ProjectPath("build/gds/dca.gds"), help="the array's GDS")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import design
 from .errors import InputError
-from .files import Outputs, cannot_write, shown
+from .files import Outputs, ProjectPath, cannot_write, shown
 from .runs import EDGES, PROFILE_LIMIT, bench_of, profile_error, read_steps
 
 
@@ -150,6 +150,6 @@ def arguments_of(command):
                               "first folder that holds it")
     command.add_argument("--corners", default="tt,ss,ff",
                          help="comma-separated corners of the runs (default: %(default)s)")
-    command.add_argument("--sizing", default=design.DEFAULT,
+    command.add_argument("--sizing", default=ProjectPath("design/dca.json"),
                          help="the sizing file that names the variants (default: %(default)s)")
     command.add_argument("--plot", help="write a plot of measured against ideal here (default: no plot)")

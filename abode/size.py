@@ -29,8 +29,6 @@ CONFIGURATION = files.project("signoff/dca.toml")
 VARIANTS = "variants.json"
 
 # Generated files of the variants, which a new sizing replaces whole
-VIEWS = ("dca_cell_u*.sch", "dca_cell_u*.sym")
-NETLISTS = ("dca_cell_u*.spice",)
 
 SHORTEST_SEGMENT = 1.0
 SEGMENT_GRID = 0.005
@@ -385,15 +383,7 @@ def write_outputs(body, note, out, folder, netlists):
         staged.write_text(json.dumps({"note": note, **body}, indent=1) + "\n")
         loaded = design.load(staged)
         loaded["source"] = str(out)
-        views = outputs.scratch / "xschem"
-        for path in schematic.write_all(loaded, views):
-            outputs.text(Path(folder) / path.name, path.read_text())
-        outputs.exact(folder, *VIEWS)
-        if netlists is not None:
-            for name, ports in schematic.netlisted(loaded):
-                path = schematic.netlist(views / f"{name}.sch", outputs.scratch / "netlist", ports)
-                outputs.text(Path(netlists) / path.name, path.read_text())
-            outputs.exact(netlists, *NETLISTS)
+        schematic.stage(outputs, loaded, folder, netlists)
         outputs.json(out, note, body)
         return outputs.place()
 

@@ -267,6 +267,6 @@ def test_gds_without_top_cell_fails(tmp_path, capsys):
 
 
 def test_default_gds_is_the_built_array():
-    arguments = cli.parser().parse_args(["dummies"])
+    arguments = cli.located(cli.parser().parse_args(["dummies"]))
     print(arguments.gds)
     assert Path(arguments.gds) == ROOT / "build" / "gds" / "dca.gds"

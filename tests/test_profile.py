@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from abode import cli, design, profile
+from abode import cli, design, files, profile
 from abode.model import nominal
 from abode.runs import read_figures, steps_of
 from abode.errors import InputError
@@ -204,7 +204,7 @@ def test_every_option_has_a_help_line_with_its_default():
         if action.option_strings and action.dest != "help":
             assert "(default: " in shown
     sizing = next(action for action in command._actions if action.dest == "sizing")
-    assert sizing.default == design.DEFAULT and "(default: %(default)s)" in sizing.help
+    assert files.project(sizing.default) == design.DEFAULT and "(default: %(default)s)" in sizing.help
 
 
 # Extracted steps for the solver
