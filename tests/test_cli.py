@@ -89,7 +89,10 @@ def test_undrawable_bank_is_refused(change, tmp_path, capsys):
     sizing = tmp_path / "dca.json"
     sizing.write_text(json.dumps(data, indent=2))
     assert cli.main(["layout", "dca", "--sizing", str(sizing), "--out", str(tmp_path / "gds")]) == 2
-    assert f"{sizing}: the layout cannot be drawn" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    print(error.strip())
+    cell = "dca_cell_u9" if change == "9 units" else "dca_cell_u01"
+    assert f"{sizing}: the layout of {cell} cannot be drawn" in error
     assert not (tmp_path / "gds").exists()
 
 

@@ -228,7 +228,7 @@ def test_resistor_too_long_for_the_cell_is_refused(segments):
     print(f"series resistor in {segments} segments")
     data, name = variant(8)
     data["resistor"]["segments"] = segments
-    with pytest.raises(ValueError, match="does not fit the cell"):
+    with pytest.raises(ValueError, match=f"in {segments} segments is longer than the"):
         dca_cell.build(data, name)
 
 
@@ -240,8 +240,10 @@ def test_longest_resistor_keeps_metal1_space_to_the_rails():
     drawing = dca_cell.build(data, name)
     assert shapes(drawing, "metal1").space_check(nm(RULE["m1_space"])).count() == 0
     data["resistor"]["l"] = longest + 0.03
-    with pytest.raises(ValueError, match="does not fit the cell"):
+    with pytest.raises(ValueError) as refused:
         dca_cell.build(data, name)
+    print(refused.value)
+    assert f"series resistor of {longest + 0.03:.3f} um in 3 segments is longer than the {longest:.3f} um" in str(refused.value)
 
 
 def test_variant_resistor_comes_from_its_own_entry():

@@ -15,12 +15,14 @@ def build_cells(data, folder):
     """Write the GDS of every delay cell variant named in the sizing file, of the controller and of the array,
     all put in place together; returns (placed, removed), the removed being the GDS of variants that the sizing
     no longer names."""
-    try:
-        drawings = {name: dca_cell.build(data, name) for name in data["cells"]}
-        drawings[dca_ctrl.NAME] = dca_ctrl.build(data)
-        drawings[dca.NAME] = dca.build(data)
-    except ValueError as error:
-        raise InputError(shown(data.get("source", design.DEFAULT)), f"the layout cannot be drawn: {error}")
+    source = shown(data.get("source", design.DEFAULT))
+    drawings = {}
+    for name, build in [*((name, lambda name=name: dca_cell.build(data, name)) for name in data["cells"]),
+                        (dca_ctrl.NAME, lambda: dca_ctrl.build(data)), (dca.NAME, lambda: dca.build(data))]:
+        try:
+            drawings[name] = build()
+        except ValueError as error:
+            raise InputError(source, f"the layout of {name} cannot be drawn: {error}")
     folder = Path(folder)
     with Outputs("abode-layout-") as outputs:
         for name, drawing in drawings.items():

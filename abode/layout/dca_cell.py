@@ -190,9 +190,12 @@ def build(sizing, name, flat=False, layout=None, flop=None):
     resistor_widths = [resistor["w"]] * segments + [sources["w"], sources["w"]]
     middle_y = snap(top / 2)
     room = resistor_room(vdd_y, rail)
-    if max(lengths) > room:
-        raise ValueError(f"a resistor of {max(lengths):.2f} um does not fit the cell's {room:.2f} um between the rails; "
-                         f"draw the series resistor in more segments")
+    if resistor["l"] / segments > room:
+        raise ValueError(f"the series resistor of {resistor['l']:.3f} um in {segments} segments is longer than the "
+                         f"{room * segments:.3f} um that the cell holds ({room:.3f} um a segment between the rails)")
+    if max(sources["lp"], sources["ln"]) > room:
+        raise ValueError(f"a source resistor of {max(sources['lp'], sources['ln']):.3f} um is longer than the "
+                         f"{room:.3f} um that the cell holds between the rails")
     heads = []
     for index, (size, width) in enumerate(zip(lengths, resistor_widths)):
         x = snap(gap[0] + (index + 0.5) * RESISTOR_PITCH)
