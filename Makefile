@@ -63,7 +63,7 @@ sizing: | $(HOME)/.xschem
 
 # The full characterisation, run outside CI; it rewrites design/char
 char:
-	$(ABODE) char --corners tt,ss,ff,sf,fs,slow_cold,fast_hot --vdd 1.08,1.2,1.32 --samples 30 --seed 11
+	$(ABODE) char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 --samples 30 --seed 11
 
 test: netlist gds decks
 	$(PYTHON) -m pytest -v

@@ -5,7 +5,7 @@ The array of 32 cells needs 16 cell variants, ``dca_cell_u01`` to ``dca_cell_u16
 
 You size them with one command, which ``make sizing`` runs::
 
-    abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle --variants design/char/variants.json
+    abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle
 
 It writes design/dca.json, the xschem symbols and schematics of the flop and of every variant into xschem/, and their netlists into build/netlist. The schematic template and the layout generator read only design/dca.json. The command prints the predicted error of every variant at every corner. It refuses to write anything when one of them is past 0.08, or when the mismatch model asks for larger devices than the stage model was fitted on.
 
@@ -17,7 +17,7 @@ The solver starts from the fitted stage model of ``abode char`` (design/char/sta
 1. The model is scaled at each corner and edge to the extracted peak cell, whose steps ``abode char --extracted`` reads from the onecell runs into design/char/extracted.json. Those steps are given in the table below, and the stage model reads 3 to 7 % higher. The stage is a schematic with lumped loads in place of the neighbours' flops, and has no wiring.
 2. The peak variant keeps the 8 units of the chosen cell, and its resistor is set so that the log-midpoint of the slowest slow-cold step and the fastest ff step is δ·T0 = 100 ps.
 3. Every other variant gets the unit count and resistor whose worst normalised error over tt, ss, ff and slow-cold, both edges, is least. Predicted errors within 0.002 of each other count as equal, and then the resistor nearest the peak's wins.
-4. With ``--variants``, the model is also corrected by the measured steps of the extracted variants (design/char/variants.json, written by ``abode char --variants``). The correction is the ratio of measured to predicted step for each unit count, corner and edge, linear in the resistor between the measured lengths. A variant that was measured keeps its unit count, and only its resistor is trimmed.
+4. The model is also corrected by the measured steps of the extracted variants (design/char/variants.json, written by ``abode char --variants``). ``--no-variants`` leaves this correction out, and ``--variants FILE`` takes it from another file. The correction is the ratio of measured to predicted step for each unit count, corner and edge, linear in the resistor between the measured lengths. A variant that was measured keeps its unit count, and only its resistor is trimmed.
 
 The onecell runs of the peak cell were made with ``signoff sim signoff/crossings.toml onecell --corner tt,ss,ff,slow_cold --out build/sim/onecell`` on a copy of commit d011c86, the chosen cell of the step study, with the KLU and 20 ps settings of commit a78c87a.
 

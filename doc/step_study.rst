@@ -113,10 +113,10 @@ The passive share in the table below is the step read where the cell's slow node
      - none
    * - least step
      - ff, rising (table above)
-     - 71.4 ps at least
+     - 71.4 ps at least, the window's 70 ps with a margin of 2 %
    * - greatest step
      - slow-cold, falling (table above)
-     - 137.2 ps at most
+     - 137.2 ps at most, the window's 140 ps less a margin of 2 %
    * - mean current at tt, 100 MHz
      - table above (10.47 uA with Q = 0, 11.14 uA with Q = 1)
      - 11 uA at most
@@ -207,7 +207,7 @@ The variants below the peak follow the triangle with their own unit counts and t
 Characterisation
 ----------------
 
-You characterise the stage with ``abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32``. It sweeps one inverter (delay against W, L and load) and one switched-load stage between real neighbours. The previous cell's degenerated inverter 2 drives the stage, and the next cell's inverter 1 and the flop's clock inverters load it. Slow-cold (``slow_cold``) and fast-hot (``fast_hot``) are two more named corners, which keep their own supply. The stage is swept one variable at a time around design/dca.json, over the unit count from 1 to the peak, the series resistor, the switch width a unit and both source resistors of inverter 2. Each run discards its first period. The fits, their data and a judgement of the nominal stage are written to design/char/ (stage.json, inverter.json and mismatch.json), and the plots of step against unit count and against corner to build/char.
+You characterise the stage with ``abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32``. It sweeps one inverter (delay against W, L and load) and one switched-load stage between real neighbours. The previous cell's degenerated inverter 2 drives the stage, and the next cell's inverter 1 and the flop's clock inverters load it. The command always adds the crossings slow-cold, fast-hot and the two passive crossings (``slow_cold``, ``fast_hot``, ``ss_bcs`` and ``ff_wcs``), each at its own supply, because the sizing centres the step on slow-cold and ff. The stage is swept one variable at a time around design/dca.json, over the unit count from 1 to the peak, the series resistor, the switch width a unit and both source resistors of inverter 2. Each run discards its first period. The fits, their data and a judgement of the nominal stage are written to design/char/ (stage.json, inverter.json and mismatch.json), and the plots of step against unit count and against corner to build/char.
 
 The stage model is dD = k · n · (r0 + R) · (1 + g · √Rs) · n / (n + a · AD + b · W), with n units, R the series resistor, Rs a source resistor, AD the switch drain area and W the switch width. It is fitted at each corner and supply. The base delay and the inverter delay have polynomial fits.
 
