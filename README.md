@@ -187,28 +187,31 @@ Every command takes `--kit`, before or after the subcommand, which accepts only 
 shows each option with its default. A missing or garbled input stops a command with a message that names the
 file and line, and an output that cannot be written stops it with a message that names the path. Either way the
 command exits with 2 and puts nothing in place, because it renders every output into a scratch folder first.
+The table gives the commands in the order of the design flow. `make` runs the steps from `abode schematic`
+on, and the characterisation and sizing steps rewrite committed files under design/ and xschem/, so run them
+only when you change the cell.
 
 | command | does |
 |---|---|
-| abode layout dca | writes the GDS of every delay cell variant in design/dca.json, of the controller and of the array `dca` to build/gds |
-| abode schematic | renders the xschem schematics and symbols into xschem/ (add `--folder build/xschem --netlist build/netlist` to netlist them, as make does) |
-| abode decks | writes the onecell bench deck of every variant in design/dca.json to build/bench (onecell_u01.sp to onecell_u16.sp), and the peak cell's as onecell.sp |
-| abode signoff dca | runs `signoff run signoff/dca.toml` |
-| abode dummies [GDS] | checks the dummy cells of the array's top cell `dca` in build/gds/dca.gds or the GDS you name, and exits with 1 when a check fails and 2 when the GDS is missing or cannot be read |
 | abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage of design/cell.json between real neighbours at these corners and supplies and at the crossings (slow_cold, fast_hot, ss_bcs and ff_wcs, always added), fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit. It writes nothing when `abode size` would refuse the result |
 | abode char --extracted build/sim/onecell build/sim/crossings | reads the extracted peak cell's steps at tt, ss, ff and slow_cold into design/char/extracted.json, from the runs of `make onecell` (tt, ss and ff) and `make crossings` (slow_cold). It names a missing corner and writes nothing |
 | abode char --variants build/sim/variants build/sim/variants_cold | reads every extracted variant's steps at tt, ss, ff and slow_cold into design/char/variants.json, from the runs of `make variants` (tt, ss and ff) and `make variants_cold` (slow_cold). It names a missing run and writes nothing |
 | abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle | solves every variant's units, switch and resistor for the triangle, corrected by the extracted variants' steps in design/char/variants.json, prints the predicted error of each at every corner, and writes design/dca.json, the schematics and symbols in xschem/ and the netlists in build/netlist ("Sizing the variants"). It removes the views and netlists of variants that the new sizing does not name, and it refuses a cell count other than the one that signoff/dca.toml lists variants for (32). `--no-variants` sizes from the fitted model alone, and a peak step that the cell cannot centre is refused with the range that it can |
+| abode schematic | renders the xschem schematics and symbols into xschem/ (add `--folder build/xschem --netlist build/netlist` to netlist them, as make does), and stops naming PDK_ROOT when the kit is missing |
+| abode layout dca | writes the GDS of every delay cell variant in design/dca.json, of the controller and of the array `dca` to build/gds |
+| abode decks | writes the onecell bench deck of every variant in design/dca.json to build/bench (onecell_u01.sp to onecell_u16.sp), and the peak cell's as onecell.sp |
+| abode dummies [GDS] | checks the dummy cells of the array's top cell `dca` in build/gds/dca.gds or the GDS you name, and exits with 1 when a check fails and 2 when the GDS is missing or cannot be read |
 | abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past the profile limit that `abode size dca` keeps ("Sizing the variants"); `--plot FILE` draws it |
-| make onecell | runs the onecell bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
-| make clear | runs the clear bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
-| make dummies | builds the GDS and runs `abode dummies` on the array |
-| make controller | runs the controller bench on the extracted array at tt and ss (outside CI, about an hour a corner) |
-| make crossings | runs the onecell bench on the extracted peak cell at slow-cold, fast-hot and the two passive crossings (outside CI) |
-| make variants | runs the onecell bench on every extracted variant at tt, ss and ff, between neighbours of its own kind, and `abode profile` on the runs |
-| make variants_cold | the same at slow-cold (outside CI) |
+| abode signoff dca | runs `signoff run signoff/dca.toml` |
 | make sizing | runs `abode size dca` with the committed corrections, as design/dca.json names it |
 | make char | the full characterisation with the Monte Carlo, run outside CI ("Step study, Characterisation" gives the time of its recorded run) |
+| make dummies | builds the GDS and runs `abode dummies` on the array |
+| make onecell | runs the onecell bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
+| make clear | runs the clear bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
+| make variants | runs the onecell bench on every extracted variant at tt, ss and ff, between neighbours of its own kind, and `abode profile` on the runs |
+| make variants_cold | the same at slow-cold (outside CI) |
+| make crossings | runs the onecell bench on the extracted peak cell at slow-cold, fast-hot and the two passive crossings (outside CI) |
+| make controller | runs the controller bench on the extracted array at tt and ss (outside CI, about an hour a corner) |
 
 `abode size ring`, `abode bench`, `abode spectrum` and `abode views` are not written yet. They exit with a message
 that says so.
@@ -234,6 +237,7 @@ The package's modules follow the command line, and none imports another in a cyc
 | module | contents |
 |---|---|
 | cli.py | the command line |
+| files.py | the project's root, from which default paths are taken, and outputs put in place together |
 | corners.py | the corner table, with signoff's names (tt, ss, ff, sf, fs, slow_cold, fast_hot, ss_bcs, ff_wcs) |
 | spice.py | deck rendering from the templates, the ngspice runner (one thread a run, one folder a worker) and its progress line |
 | runs.py | the one reader of signoff run folders and bench logs, and the profile error |
