@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import kit
 from .errors import InputError, line_of, read_json
-from .files import ROOT, Outputs
+from .files import ROOT
 
 DESIGN = ROOT / "design"
 DEFAULT = DESIGN / "dca.json"
@@ -103,14 +103,6 @@ def variant(data, name):
 
 
 # Characterisation files
-
-def write_json(path, note, body):
-    """Write a generated file whole, so an interrupted write leaves the old one."""
-    with Outputs() as outputs:
-        outputs.json(path, note, body)
-        placed, _ = outputs.place()
-    return placed[0]
-
 
 CHARACTERISED = {
     "stage": ("design", "conditions"),
