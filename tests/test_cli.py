@@ -184,3 +184,15 @@ def test_another_checkout_is_refused(tmp_path, monkeypatch, capsys):
 def test_the_package_runs_as_a_module():
     done = subprocess.run([sys.executable, "-m", "abode", "--version"], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0 and done.stdout.strip() == f"abode {abode.__version__}"
+
+
+def test_every_command_of_the_readme_parses():
+    text = (ROOT / "README.md").read_text()
+    lines = [line.split(" | ")[0].lstrip("| ") for line in text.splitlines() if line.startswith("| abode ")]
+    assert len(lines) >= 10
+    for line in lines:
+        words = [word for word in line.replace("RUNS...", "build/sim/variants").replace("[GDS]", "").split()
+                 if word != "abode"]
+        print(f"abode {' '.join(words)}")
+        arguments, unknown = cli.parser().parse_known_args(words)
+        assert not unknown and arguments.run is not None
