@@ -476,3 +476,10 @@ def test_plots_name_their_run_folder_and_file(tmp_path, fake):
     for draw in (char.step_units_figure, char.step_corners_figure):
         assert text in texts(draw(stage, text))
     assert shown(tmp_path / "x") in char.caption(tmp_path / "x", tmp_path / "y.json")
+
+
+def test_the_sweeps_files_name_the_command_without_the_samples():
+    arguments = parser().parse_args(["--samples", "30", "--seed", "11"])
+    print(char.command_line(arguments, samples=False))
+    assert char.command_line(arguments, samples=False) == "abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32"
+    assert char.command_line(arguments).endswith("--vdd 1.08,1.2,1.32 --samples 30 --seed 11")
