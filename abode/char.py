@@ -270,7 +270,7 @@ def step_corners_figure(stage, text):
     axis.bar(positions - 0.2, rises, 0.4, label="rising")
     axis.bar(positions + 0.2, falls, 0.4, label="falling")
 
-    # Window and the judge's limits, kept clear of the frame
+    # Window and the judge's limits, kept clear of the frame and named in the key beside the axes
     low, high = model.STEP_WINDOW_PS
     judged = model.judged_window()
     axis.set_ylim(0, max(high, *rises, *falls) * 1.12)
@@ -278,8 +278,6 @@ def step_corners_figure(stage, text):
     for limit in (low, high):
         axis.axhline(limit, color="black", linewidth=1,
                      label=f"window {low:g} to {high:g} ps" if limit == low else None)
-        axis.text(len(labels) - 0.35, limit, f"{limit:g} ps", ha="right", va="bottom", fontsize=7,
-                  bbox={"facecolor": "white", "edgecolor": "none", "pad": 1})
     for limit in judged:
         axis.axhline(limit, color="grey", linestyle=":", linewidth=1,
                      label=(f"judged {judged[0]:.1f} to {judged[1]:.1f} ps ({model.WINDOW_MARGIN * 100:g} % inside)"

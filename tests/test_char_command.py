@@ -452,7 +452,7 @@ def test_step_corners_limits_lie_inside_the_axes(tmp_path, fake, monkeypatch):
         print(f"window {window}: limits {lines}, y from {bottom:g} to {top:g}")
         assert lines == pytest.approx([window[0], window[0] * 1.02, window[1] * 0.98, window[1]])
         assert bottom < lines[0] and lines[-1] < 0.95 * top
-        assert f"{window[1]:g} ps" in shown_texts and f"window {window[0]:g} to {window[1]:g} ps" in shown_texts
+        assert f"window {window[0]:g} to {window[1]:g} ps" in shown_texts
         assert "slow_cold 1.08 V -40 C" in shown_texts
 
 
