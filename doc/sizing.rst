@@ -356,4 +356,4 @@ Not done
 - The mismatch of the variants was predicted, not run. No Monte Carlo of an extracted variant was made.
 - The corrections were measured at tt, ss, ff and slow-cold only. Fast-hot and the passive crossings were not run on the variants.
 - Half units (four series MIMs) were not drawn. The trimmed resistor reached the limits, so they were not needed.
-- The stage model in design/char/stage.json was fitted before the switch got its least width of 0.3 um. A new run of the command of ``make char`` on the working tree that became commit f93794e (1057 runs in 306 s on 6 workers) gives the same inverter fits to the last digit, mismatch figures within 0.001, and the same stage figures within 0.003 ps except at the one-unit point, where the switch is now 0.3 um wide. There the steps move by up to 0.60 ps (slow_cold) and the delays by up to 1.18 ps. The committed model was kept, because the design was not to change while the package was restructured, and a new model has not been tried in the solver. Its corner names sc and fh were renamed to slow_cold and fast_hot in place.
+- The characterisation files design/char/stage.json, inverter.json and mismatch.json come from ``make char`` on commit d1dd06e, with the switch at its least width of 0.3 um at one unit and with the passive crossings ss_bcs and ff_wcs, which ``abode char`` now always adds. ``make sizing`` on them gives the same units and resistors as before, and only the predicted sigma of u06 moves in the fifth decimal (0.00613 to 0.00612). The sizing was solved on the earlier model, whose one-unit steps were up to 0.60 ps (slow_cold) lower, and a new solve was not needed because the corrections of the extracted variants absorb the difference.

@@ -211,7 +211,7 @@ You characterise the stage with ``abode char --corners tt,ss,ff,sf,fs --vdd 1.08
 
 The stage model is dD = k · n · (r0 + R) · (1 + g · √Rs) · n / (n + a · AD + b · W), with n units, R the series resistor, Rs a source resistor, AD the switch drain area and W the switch width. It is fitted at each corner and supply. The base delay and the inverter delay have polynomial fits.
 
-The recorded run is ``make char`` on commit c0bb269, with the flop clock load of the stage deck updated to the flop's two clock inverters. It covered tt, ss, ff, sf and fs on the three supplies and slow-cold and fast-hot at their own, with ``--samples 30 --seed 11``. It made 1057 ngspice runs (816 for the sweeps and 241 for the mismatch) in 298 s on 8 workers, while ``make crossings`` ran beside it.
+The recorded run is ``make char`` on commit d1dd06e. It covered tt, ss, ff, sf and fs on the three supplies and the four crossings at their own, with ``--samples 30 --seed 11``. It made 1153 ngspice runs (912 for the sweeps and 241 for the mismatch) in 336 s on 8 workers. The earlier run on commit c0bb269, before the switch got its least width of 0.3 um, gave the same mismatch figures to the digits below and stage figures within 0.003 ps except at the one-unit point.
 
 .. list-table:: Worst residual of the step fit, rising / falling (ps), from the same run of make char
    :header-rows: 1
