@@ -356,4 +356,4 @@ Not done
 - The mismatch of the variants was predicted, not run. No Monte Carlo of an extracted variant was made.
 - The corrections were measured at tt, ss, ff and slow-cold only. Fast-hot and the passive crossings were not run on the variants.
 - Half units (four series MIMs) were not drawn. The trimmed resistor reached the limits, so they were not needed.
-- The characterisation files design/char/stage.json, inverter.json and mismatch.json come from ``make char`` on commit d1dd06e, with the switch at its least width of 0.3 um at one unit and with the passive crossings ss_bcs and ff_wcs, which ``abode char`` now always adds. ``make sizing`` on them gives the same units and resistors as before, and only the predicted sigma of u06 moves in the fifth decimal (0.00613 to 0.00612). The sizing was solved on the earlier model, whose one-unit steps were up to 0.60 ps (slow_cold) lower, and a new solve was not needed because the corrections of the extracted variants absorb the difference.
+- The characterisation files design/char/stage.json, inverter.json and mismatch.json come from ``make char`` on commit d1dd06e, with the switch at its least width of 0.3 um at one unit and with the passive crossings ss_bcs and ff_wcs, which ``abode char`` now always adds. ``make sizing`` on them gives the same units and resistors as before, and only the predicted sigma of u06 moves in the fifth decimal (0.00613 to 0.00612). The earlier model, on which the sizing was first solved, gave one-unit steps up to 0.60 ps (slow_cold) apart from the new one.
