@@ -253,14 +253,14 @@ The package's modules follow the command line, and none imports another in a cyc
 
 ## CI time
 
-`.ci/run` on a clean clone of the commit that set abstol=1e-10, with an empty HOME and `CI=true`, pinned to two
-cores, took 7 min 18 s of wall time and 12.5 CPU minutes.
+`.ci/run` on a clean clone of commit e62ebec, with an empty HOME and `CI=true`, pinned to two cores, took
+8 min 12 s of wall time and 13.5 CPU minutes.
 
 | step | time |
 |---|---|
-| pytest, 414 cases | 62 s |
-| drc, lvs and rc extraction of the 16 variants, the controller and the array | 21, 18 and 28 s |
-| faults: cmim_spacing, landed_clear and q16_wire_cut | 77 s |
+| pytest, 536 cases | 113 s |
+| drc, lvs and rc extraction of the 16 variants, the controller and the array | 20, 18 and 28 s |
+| faults: cmim_spacing, landed_clear and q16_wire_cut | 75 s |
 
 The controller bench is not run in CI. A 150 ns trial of the extracted array at tt took 673 s of analysis time on
 one ngspice thread (4.5 s for each ns) and 922 MB, so one run of the bench's 730 ns takes close to an hour a
