@@ -6,7 +6,7 @@ CONFIGS = signoff/dca.toml
 
 VARIANTS = $(shell seq -f 'u%02g' 1 16)
 
-.PHONY: all netlist gds decks dummies signoff onecell clear controller crossings variants variants_cold sizing char test clean
+.PHONY: all netlist gds decks dummies signoff onecell clear cells cells_mc controller crossings variants variants_cold sizing char test clean
 
 all: netlist gds signoff
 
@@ -24,7 +24,7 @@ gds:
 dummies: gds
 	$(ABODE) dummies build/gds/dca.gds
 
-# The onecell deck of every variant, and of the peak cell
+# The onecell deck of every variant and of the peak cell, and the cells bench of the array
 decks:
 	$(ABODE) decks --out build/bench
 
@@ -38,13 +38,22 @@ onecell: netlist gds decks
 clear: netlist gds
 	signoff sim signoff/dca.toml clear --corner tt,ss,ff --out build/sim/clear
 
+# The cells bench on the extracted array at tt, ss and ff, run outside CI, and its peak against the onecell bench
+cells: netlist gds decks
+	signoff sim signoff/cells.toml cells --corner tt,ss,ff --samples 0 --out build/sim/cells
+	$(ABODE) proof --cells build/sim/cells
+
+# The cells bench's 30 mismatch samples at tt, run outside CI
+cells_mc: netlist gds decks
+	signoff sim signoff/cells.toml cells --corner tt --samples 30 --out build/sim/cells_mc
+
 # The extracted array from the clear through one modulation period, at tt and ss, run outside CI
 controller: netlist gds
 	signoff sim signoff/dca.toml controller --corner tt,ss --out build/sim/controller
 
-# The crossing corners of the step study, run outside CI
+# The crossing corners, on the peak cell and on the array, run outside CI; the mismatch samples stay at tt
 crossings: netlist gds decks
-	signoff sim signoff/crossings.toml onecell --corner slow_cold,fast_hot,ss_bcs,ff_wcs --out build/sim/crossings
+	signoff sim signoff/crossings.toml onecell cells --corner slow_cold,fast_hot,ss_bcs,ff_wcs --samples 0 --out build/sim/crossings
 
 # The onecell bench on every variant, between neighbours of its own kind
 variants: netlist gds decks

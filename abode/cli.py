@@ -4,9 +4,10 @@ import argparse
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-from . import __version__, char, design, dummies, files, kit, profile, size
+from . import __version__, char, design, dummies, files, kit, profile, proof, size
 from . import schematic as drawn
 from .errors import InputError
 from .files import ProjectPath
@@ -14,7 +15,6 @@ from .layout import build_cells
 from .spice import RunFailed, write_decks
 
 UNBUILT = {
-    "bench": "abode bench is not written yet: run signoff sim signoff/dca.toml onecell --schematic",
     "spectrum": "abode spectrum is not written yet: it comes with the modulation bench",
     "views": "abode views is not written yet: LEF, Verilog-A and the datasheet come after the array",
 }
@@ -66,6 +66,38 @@ def signoff(arguments):
     if shutil.which("signoff") is None:
         raise InputError("signoff", "the sign-off command is not on the PATH")
     return subprocess.call(["signoff", "run", files.shown(config)], cwd=files.ROOT)
+
+
+# The benches of the specification's rows, in the order that signoff sim takes them, and the configuration that
+# declares them for each design: cells.toml includes dca.toml and adds the benches that CI cannot run in time
+SPEC_BENCHES = ("cells", "modulation")
+BENCH_CONFIGS = {"dca": "signoff/cells.toml"}
+
+
+def bench(arguments):
+    """Run the specification's benches that the configuration declares on the schematic netlists."""
+    config = files.project(BENCH_CONFIGS[arguments.design])
+    try:
+        declared = [entry.get("name") for entry in tomllib.loads(config.read_text()).get("bench", [])]
+    except OSError as error:
+        raise InputError(files.shown(config), f"cannot read the sign-off configuration ({error.strerror})")
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(files.shown(config), f"garbled TOML: {error}")
+    benches = [name for name in SPEC_BENCHES if name in declared]
+    if not benches:
+        raise InputError(files.shown(config), f"declares none of the benches {', '.join(SPEC_BENCHES)}")
+    if arguments.mc < 0:
+        raise InputError("--mc", f"{arguments.mc} is not a sample count")
+    if shutil.which("signoff") is None:
+        raise InputError("signoff", "the sign-off command is not on the PATH")
+    command = ["signoff", "sim", files.shown(config), *benches, "--schematic", "--samples", str(arguments.mc),
+               "--out", files.shown(arguments.out)]
+    if arguments.seed is not None:
+        command += ["--seed", str(arguments.seed)]
+    if arguments.corner:
+        command += ["--corner", arguments.corner]
+    print(" ".join(command), flush=True)
+    return subprocess.call(command, cwd=files.ROOT)
 
 
 def unbuilt(arguments):
@@ -126,6 +158,16 @@ def parser():
     sub = command("decks", "write the onecell bench deck of every variant", decks)
     sub.add_argument("--sizing", default=ProjectPath("design/dca.json"), help="the sizing file")
     sub.add_argument("--out", default=ProjectPath("build/bench"), help="folder of the decks")
+
+    sub = command("bench", "run the specification's benches on the schematic netlists with signoff sim", bench)
+    sub.add_argument("design", choices=["dca"], help="the design, whose configuration is signoff/DESIGN.toml")
+    sub.add_argument("--mc", type=int, default=0, help="mismatch samples for the rows that have any, 0 leaves them out")
+    sub.add_argument("--seed", type=int, help="another draw of samples (default: signoff's own)")
+    sub.add_argument("--corner", help="these corners, with commas between them (default: each row's)")
+    sub.add_argument("--out", default=ProjectPath("build/sim/bench"), help="folder of the runs, emptied first")
+
+    sub = command("proof", "compare the peak step of the cells bench with the onecell bench at each corner", proof.main)
+    proof.arguments_of(sub)
 
     sub = command("signoff", "run signoff on the design's configuration", signoff)
     sub.add_argument("design", choices=["dca"], help="the design, whose configuration is signoff/DESIGN.toml")

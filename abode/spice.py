@@ -188,7 +188,8 @@ def run_all(runs, jobs):
 VARIANT_DECKS = ("onecell_u*.sp",)
 
 def bench_decks(data):
-    """The onecell deck of every variant under its bench's name, and of the peak cell as onecell."""
+    """The onecell deck of every variant under its bench's name, of the peak cell as onecell, and the cells bench
+    of the array."""
     source = Path(data.get("source", design.DEFAULT))
     try:
         source = source.resolve().relative_to(design.DESIGN.parent)
@@ -197,7 +198,28 @@ def bench_decks(data):
     peak = max(data["cells"], key=lambda name: (data["cells"][name].get("level", 0), data["cells"][name]["units"]))
     decks = {f"onecell_{name.rsplit('_', 1)[-1]}.sp": name for name in data["cells"]}
     decks["onecell.sp"] = peak
-    return {file: render("onecell.sp.j2", {"cell": name, "source": source}) for file, name in decks.items()}
+    texts = {file: render("onecell.sp.j2", {"cell": name, "source": source}) for file, name in decks.items()}
+    texts["cells.sp"] = cells_deck(data, source)
+    return texts
+
+
+# The cells bench runs until rising edge 3 has left the array: 31 ns for the edge to enter, and the chain's
+# delay with half of the bits set, up to 30.2 ns with every bit set at ss in the controller run of the array.
+CELLS_STOP_NS = 64
+
+
+def cells_deck(data, source):
+    """The cells bench of the array, whose state and vectors follow the cell count of the sizing."""
+    cells = data["array"]["cells"]
+    bits = design.counter_bits(data)
+    count = cells - 1
+    settings = [f"v(xdut.q_{n})={{vdd}}" if n % 4 in (0, 1) else f"v(xdut.q_{n})=0" for n in range(1, cells + 1)]
+    settings += [f"v(xdut.count_{bit})={{vdd}}" if count >> bit & 1 else f"v(xdut.count_{bit})=0"
+                 for bit in range(bits)]
+    state = [" ".join(settings[start:start + 8]) for start in range(0, len(settings), 8)]
+    vectors = " ".join(["v(clk_out)"] + [f"v(xdut.c_{n})" for n in range(cells + 1)]
+                       + [f"v(xdut.q_{n})" for n in range(1, cells + 1)])
+    return render("cells.sp.j2", {"source": source, "state": state, "vectors": vectors, "stop_ns": CELLS_STOP_NS})
 
 
 def write_decks(data, folder):

@@ -1,5 +1,7 @@
 # Bench logs
 
+import bisect
+import math
 import os
 import re
 import sys
@@ -76,7 +78,7 @@ def run(tool, figures, arguments):
     return report(tool, path, lambda: figures(path))
 
 
-def report(tool, path, compute):
+def report(tool, path, compute, digits=3):
     """Print the figures that compute returns for the file at path, or its error, and return the exit code."""
     # Flush now, so that an error stays the last line that signoff quotes
     print(f"reading {path}", flush=True)
@@ -86,5 +88,106 @@ def report(tool, path, compute):
         print(f"{tool}: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.{digits}f}")
     return 0
+
+
+# Waveforms written by wrdata with wr_singlescale and wr_vecnames: a header "time v(a) v(b) ..", then one row of
+# numbers per time point. A deck may name the vectors inside the array instance, as v(xdut.c_1).
+INSTANCE = "xdut"
+LEAST_ROWS = 2
+
+
+class Waveforms:
+    """The columns of one wrdata file, by signal name."""
+
+    def __init__(self, path, times, values):
+        self.path = path
+        self.times = times
+        self.values = values
+
+    def at(self, name, time):
+        """The value of one signal at a time, linear between rows."""
+        times, values = self.times, self.values[name]
+        high = min(max(bisect.bisect_right(times, time), 1), len(times) - 1)
+        low = high - 1
+        if times[high] == times[low]:
+            return values[high]
+        share = (time - times[low]) / (times[high] - times[low])
+        return values[low] + share * (values[high] - values[low])
+
+    def crossings(self, name, level, rising):
+        """The times at which one signal crosses a level in one direction, linear between rows."""
+        times, values = self.times, self.values[name]
+        found = []
+        for index in range(1, len(times)):
+            before, after = values[index - 1], values[index]
+            if (before < level <= after) if rising else (before > level >= after):
+                found.append(times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1]))
+        return found
+
+
+def read_waveforms(path, names_of):
+    """The waveforms of a wrdata file. names_of gives the signal names for a column count, or the words that
+    follow "N columns" in the message where the count is wrong; a wrong header, a non-number, time going back or too few rows stop it."""
+    path = Path(path)
+    try:
+        lines = path.read_text(errors="replace").split("\n")
+    except OSError as error:
+        raise PostError(f"{path}: cannot read: {error.strerror}") from None
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise PostError(f"{path}: the file is empty")
+
+    # Header
+    header = lines[0].split()
+    if not header or header[0].lower() != "time":
+        raise PostError(f"{path}:1: no header of vector names (write it with set wr_singlescale and set "
+                        f"wr_vecnames): {lines[0][:60]!r}")
+    names = names_of(len(header))
+    if isinstance(names, str):
+        raise PostError(f"{path}:1: {len(header)} columns {names}")
+    columns = ["time"] + [f"v({name})" for name in names]
+    for index, (column, expected) in enumerate(zip(header, columns), 1):
+        if column.lower() not in (expected, expected.replace("v(", f"v({INSTANCE}.")):
+            raise PostError(f"{path}:1: column {index} is {column}, not {expected}")
+
+    # Rows
+    times, values = [], {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(header):
+            raise PostError(f"{path}:{number}: {len(words)} columns, not {len(header)}")
+        row = []
+        for index, word in enumerate(words):
+            try:
+                value = float(word)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise PostError(f"{path}:{number}: column {index + 1} ({header[index]}) is not a number: {word!r}")
+            row.append(value)
+        time = row[0]
+        if times and time < times[-1]:
+            raise PostError(f"{path}:{number}: time {time:g} s comes before the previous row's {times[-1]:g} s")
+        times.append(time)
+        for name, value in zip(names, row[1:]):
+            values[name].append(value)
+    if len(times) < LEAST_ROWS:
+        raise PostError(f"{path}: too few rows: {len(times)} of data, at least {LEAST_ROWS} needed")
+    return Waveforms(path, times, values)
+
+
+def supply(path):
+    """The supply that signoff gives the run."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise PostError(f"{path}: SIGNOFF_VDD is not set, so the logic levels are unknown")
+    try:
+        vdd = float(text)
+    except ValueError:
+        vdd = math.nan
+    if not vdd > 0 or not math.isfinite(vdd):
+        raise PostError(f"{path}: SIGNOFF_VDD is {text!r}, not a supply in volts")
+    return vdd

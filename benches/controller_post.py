@@ -12,37 +12,12 @@ from pathlib import Path
 import benchlog
 from benchlog import PostError
 
-# wrdata with wr_singlescale and wr_vecnames: a header "time v(ctrl_out) v(c_1) .. v(c_N) v(q_1) .. v(q_N)",
-# then one row of numbers per time point
 WAVEFORM = "controller.txt"
 OUTPUT = "ctrl_out"
-# The deck may name the vectors inside the array instance, as v(xdut.c_1)
-INSTANCE = "xdut"
 LOW, HIGH = 0.2, 0.8
-LEAST_ROWS = 2
 SAMPLE = 0.75
 # A period this far from the median one means a missing or an extra edge of c_N
 LONG, SHORT = 1.5, 0.5
-
-
-class Waveforms:
-    """The columns of one wrdata file, by signal name."""
-
-    def __init__(self, path, cells, times, values):
-        self.path = path
-        self.cells = cells
-        self.times = times
-        self.values = values
-
-    def at(self, name, time):
-        """The value of one signal at a time, linear between rows."""
-        times, values = self.times, self.values[name]
-        high = min(max(bisect.bisect_right(times, time), 1), len(times) - 1)
-        low = high - 1
-        if times[high] == times[low]:
-            return values[high]
-        share = (time - times[low]) / (times[high] - times[low])
-        return values[low] + share * (values[high] - values[low])
 
 
 # Reading
@@ -52,85 +27,26 @@ def signal_names(cells):
     return [OUTPUT] + [f"c_{n}" for n in cell_range] + [f"q_{n}" for n in cell_range]
 
 
+def names_of(columns):
+    """The signals of a file with this many columns: time and ctrl_out, then c_n and q_n of every cell."""
+    if columns % 2 or columns < 4:
+        return (f"give no whole number of cells, because the header needs time and v({OUTPUT}), then v(c_n) and "
+                f"v(q_n) of at least one cell")
+    return signal_names((columns - 2) // 2)
+
+
 def read(path):
-    """The waveforms of a wrdata file; a wrong header, a non-number or too few rows stop it."""
-    path = Path(path)
-    try:
-        lines = path.read_text(errors="replace").split("\n")
-    except OSError as error:
-        raise PostError(f"{path}: cannot read: {error.strerror}") from None
-    while lines and not lines[-1].strip():
-        lines.pop()
-    if not lines:
-        raise PostError(f"{path}: the file is empty")
-
-    # Header
-    header = lines[0].split()
-    if not header or header[0].lower() != "time":
-        raise PostError(f"{path}:1: no header of vector names (write it with set wr_singlescale and set "
-                        f"wr_vecnames): {lines[0][:60]!r}")
-    if len(header) % 2 or len(header) < 4:
-        raise PostError(f"{path}:1: {len(header)} columns give no whole number of cells, because the header "
-                        f"needs time and v({OUTPUT}), then v(c_n) and v(q_n) of at least one cell")
-    names = signal_names((len(header) - 2) // 2)
-    columns = ["time"] + [f"v({name})" for name in names]
-    for index, (column, expected) in enumerate(zip(header, columns), 1):
-        if column.lower() not in (expected, expected.replace("v(", f"v({INSTANCE}.")):
-            raise PostError(f"{path}:1: column {index} is {column}, not {expected}")
-
-    # Rows
-    times, values = [], {name: [] for name in names}
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(header):
-            raise PostError(f"{path}:{number}: {len(words)} columns, not {len(header)}")
-        row = []
-        for index, word in enumerate(words):
-            try:
-                value = float(word)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise PostError(f"{path}:{number}: column {index + 1} ({header[index]}) is not a number: {word!r}")
-            row.append(value)
-        time = row[0]
-        if times and time < times[-1]:
-            raise PostError(f"{path}:{number}: time {time:g} s comes before the previous row's {times[-1]:g} s")
-        times.append(time)
-        for name, value in zip(names, row[1:]):
-            values[name].append(value)
-    if len(times) < LEAST_ROWS:
-        raise PostError(f"{path}: too few rows: {len(times)} of data, at least {LEAST_ROWS} needed")
-    return Waveforms(path, len(names) // 2, times, values)
-
-
-def supply(path):
-    """The supply that signoff gives the run."""
-    text = os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise PostError(f"{path}: SIGNOFF_VDD is not set, so the logic levels are unknown")
-    try:
-        vdd = float(text)
-    except ValueError:
-        vdd = math.nan
-    if not vdd > 0 or not math.isfinite(vdd):
-        raise PostError(f"{path}: SIGNOFF_VDD is {text!r}, not a supply in volts")
-    return vdd
+    """The waveforms of a controller run, with its cell count."""
+    waveforms = benchlog.read_waveforms(path, names_of)
+    waveforms.cells = (len(waveforms.values) - 1) // 2
+    return waveforms
 
 
 # Clock edges
 
 def rising_edges(waveforms, name, vdd, start=-math.inf):
     """The times at which one signal rises through vdd/2 after start."""
-    times, values, half = waveforms.times, waveforms.values[name], vdd / 2
-    edges = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if before < half <= after:
-            time = times[index - 1] + (half - before) / (after - before) * (times[index] - times[index - 1])
-            if time > start:
-                edges.append(time)
-    return edges
+    return [time for time in waveforms.crossings(name, vdd / 2, True) if time > start]
 
 
 def check_edges(waveforms, edges, start):
@@ -277,7 +193,7 @@ def main(arguments):
     if start is None:
         return 2
 
-    return benchlog.report("controller_post", path, lambda: figures(path, supply(path), start))
+    return benchlog.report("controller_post", path, lambda: figures(path, benchlog.supply(path), start))
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ Findings R1 to R12
      - A cells bench that probes each cell alone reads its own step minus the slowing caused by the bank of cell n-1 (137 ps at tt). The period jitter reads the own step plus the slowing it causes in cell n+1 (156 ps). The two peak rows then have no common sizing.
      - high
      - The cells bench flips cells whose neighbours hold (pattern 0011, which finding T1 moves to 1001) and probes from cell n's input to cell n+1's output. The onecell bench has a driving and a loading cell.
-     - The onecell bench places the peak cell between a driving and a loading cell, and the stage deck of ``abode char`` places the stage between the previous cell's inverter 2 and the next cell's inverter 1 and flop clock. peak_dd against peak_dd_edges: not built yet (cells and modulation benches).
+     - The onecell bench places the peak cell between a driving and a loading cell, and the stage deck of ``abode char`` places the stage between the previous cell's inverter 2 and the next cell's inverter 1 and flop clock. The cells bench probes from c_n-1 to c_n+1 (benches/cells_post.py, with the hand calculation ``tests/test_cells_post.py::test_steps_by_hand_on_a_waveform_written_by_ngspice``). peak_dd against peak_dd_edges: not built yet (modulation bench).
    * - R2
      - Centred at 99 ps at tt, the study's resistor stage reads 141.7 ps at ss, above the 140 ps limit. With real loads its ss/ff spread is 2.03 to 2.07, above the window's factor of 2, and the passives span 1.54 rather than the 1.8 the plan assumed.
      - high
@@ -36,7 +36,7 @@ Findings R1 to R12
      - In a checkerboard the Johnson turn feeds cell 32 its own bit, so cell 32 is never seen in both states and its row passes on a wrong figure.
      - medium
      - The pattern starts from 0011, the counter starts one period before its top bit changes, and a cell not seen in both states gets dD = 0 and fails on its figure. Finding T1 below moves the start to 1001, and T2 voids a run in which a cell is not seen in both states.
-     - No test yet. The cells bench and its test case with one cell held are not written.
+     - ``tests/test_cells_post.py::test_a_cell_seen_in_one_state_voids_the_run`` (cells 1, 2 and 4 of a 4-cell waveform) and ``test_an_end_cell_that_never_flips_voids_the_run_although_its_error_would_pass``.
    * - R5
      - The 69-period modulation run took 15 minutes at the first measured rate, so CI needed 111 CPU minutes (56 minutes on 2 cores) before extraction.
      - medium
@@ -61,7 +61,7 @@ Findings R1 to R12
      - Under a layout fault signoff reaches only nets labelled in the top cell, so ``.ic`` on nodes inside cells is dropped. With q16_wire_cut, cell 16's floating ``d`` settles near 0.6·VDD and loads one fixed value, which a one-shift bench cannot tell from a working cell.
      - medium
      - Every chain net and state net is labelled in the top cell, ``.ic`` is set only on those, and each cell must load both a 0 and a 1.
-     - The top cell labels every chain net and state net, and the q16_wire_cut fault must fail LVS of ``dca`` in ``signoff run``. The cells bench and the fault's second entry, on the profile row, are not written.
+     - The top cell labels every chain net and state net, and the q16_wire_cut fault must fail LVS of ``dca`` in ``signoff run``. The cells bench sets ``.ic`` on labelled nets only, and its post script voids a run in which a cell was not seen in both states. The fault's second entry, on the profile row, is in signoff/cells.toml and has not been run.
    * - R10
      - The resistor was budgeted as 100 ps / (0.69 × 34.7 fF) = 4.2 kΩ, which ignores the transistor share. The study's 0.5 × 6 um rppd is 3.2 kΩ, and a step near 100 ps with real loads needs about 1.4 kΩ.
      - medium
@@ -237,12 +237,12 @@ Findings T1 to T5 come from an independent review of the specification and the p
      - From the pattern 0011, cell 1 holds Q = 0 only on the warm-up edge and on edge 1, so the warm-up check finds one settled Q = 0 edge and voids every run. Read from cell N instead (1100), cell 32 needs d = 1, 1, 0, a top bit that changes after two periods. With the planned start one period before the change, cell 30 either never flips (e_30 = -0.1875) or flips with cell 31 (e_30 = -0.125).
      - high
      - The pattern starts from 1001, with the counter one period before its top bit changes. Cell 1 then holds Q = 0 on edges 1 and 2, and cell N receives 1, 0, 0, which continues the pattern.
-     - The cells bench, with post-script cases for a cell seen in one state only and for the warm-up check: not built yet.
+     - The cells bench (``tests/test_cells_deck.py::test_the_state_starts_from_1001_and_the_counter_one_period_before_its_top_bit_changes``), with the post-script cases ``tests/test_cells_post.py::test_a_cell_seen_in_one_state_voids_the_run`` and ``test_warm_up_limit``. The extracted runs at tt and ss settle within 0.17 ps on rising edges 1 and 2 (``make cells``, see the README's CI time section).
    * - T2
      - Under q16_wire_cut the ``.ic`` on the counter's unlabelled bits is dropped, so the profile row fails in the fault copy whatever the cut does, and the entry is credited without showing that the cut is seen. A cell never seen in both states scores e = -ideal_n, which is -0.0625 for cells 1 and 32, inside the profile limit.
      - medium
      - The counter's state nets are labelled in the top cell. A run in which any cell is not seen in both states is void, with a message that names the cell, and the fault entry's ``says`` holds that message.
-     - The cells bench and the q16_wire_cut profile entry: not built yet.
+     - The counter's bits count_0 .. count_5 are labelled in the top cell, and the void message names the cells (``tests/test_cells_post.py::test_a_cell_seen_in_one_state_voids_the_run``). The q16_wire_cut_profile entry of signoff/cells.toml, whose ``says`` holds "cell 16 not seen flipping", has not been run.
    * - T3
      - The CI estimate already holds the shortest bench lengths, so those levers are spent. Three faulted copies and six cells runs take 20 to 25 CPU minutes, not 15, which brings the total to about 165. On 8 cores the floor is the build, the extraction of dca and one single-thread modulation run of about 20 minutes, so CI takes about 24 to 27 minutes against the target on 8 cores of row R7.
      - high

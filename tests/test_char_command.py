@@ -381,7 +381,7 @@ def make_target(name):
     """The corners and the run folder of a make target's signoff sim line."""
     text = MAKEFILE.read_text()
     recipe = text[text.index(f"\n{name}:"):].split("\n\n")[0]
-    found = re.search(r"signoff sim .* --corner (\S+) --out (\S+)", recipe)
+    found = re.search(r"signoff sim .* --corner (\S+) (?:.* )?--out (\S+)", recipe)
     return found[1].split(","), found[2]
 
 

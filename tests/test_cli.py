@@ -196,3 +196,34 @@ def test_every_command_of_the_readme_parses():
         print(f"abode {' '.join(words)}")
         arguments, unknown = cli.parser().parse_known_args(words)
         assert not unknown and arguments.run is not None
+
+
+def test_bench_runs_signoff_sim_on_the_schematics(tmp_path, monkeypatch, capsys):
+    calls = []
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cli.shutil, "which", lambda name: f"/usr/bin/{name}")
+    monkeypatch.setattr(cli.subprocess, "call", lambda command, cwd=None: calls.append((command, cwd)) or 0)
+    assert cli.main(["bench", "dca", "--mc", "30", "--seed", "11"]) == 0
+    print(calls)
+    assert calls == [(["signoff", "sim", "signoff/cells.toml", "cells", "--schematic", "--samples", "30",
+                       "--out", "build/sim/bench", "--seed", "11"], ROOT)]
+    assert cli.main(["bench", "dca", "--mc", "-1"]) == 2
+    assert "--mc: -1 is not a sample count" in capsys.readouterr().err
+
+
+def test_bench_passes_on_the_verdict_of_signoff(monkeypatch):
+    monkeypatch.setattr(cli.shutil, "which", lambda name: f"/usr/bin/{name}")
+    monkeypatch.setattr(cli.subprocess, "call", lambda command, cwd=None: 1)
+    assert cli.main(["bench", "dca"]) == 1
+
+
+def test_bench_refuses_a_configuration_without_the_benches(tmp_path, monkeypatch, capsys):
+    config = tmp_path / "signoff" / "cells.toml"
+    config.parent.mkdir()
+    config.write_text('[[bench]]\nname = "onecell"\ndeck = "x.sp"\n')
+    monkeypatch.setattr(cli.files, "project", lambda path: tmp_path / path)
+    assert cli.main(["bench", "dca"]) == 2
+    assert "declares none of the benches cells, modulation" in capsys.readouterr().err
+    config.write_text("[[bench]\n")
+    assert cli.main(["bench", "dca"]) == 2
+    assert "garbled TOML" in capsys.readouterr().err

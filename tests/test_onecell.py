@@ -133,7 +133,7 @@ def test_every_variant_gets_its_own_deck(tmp_path, capsys):
     assert cli.main(["decks", "--out", str(tmp_path)]) == 0
     names = list(design.load()["cells"])
     written = sorted(path.name for path in tmp_path.iterdir())
-    assert written == sorted([f"onecell_{name[-3:]}.sp" for name in names] + ["onecell.sp"])
+    assert written == sorted([f"onecell_{name[-3:]}.sp" for name in names] + ["onecell.sp", "cells.sp"])
     for name in names:
         text = (tmp_path / f"onecell_{name[-3:]}.sp").read_text()
         cells = re.findall(r"^x\w+ .* (\S+)$", text, re.MULTILINE)
@@ -152,8 +152,8 @@ def test_decks_hold_exactly_the_sized_variants(few_variants, tmp_path):
     placed, removed = spice.write_decks(data, folder)
     held = sorted(path.name for path in folder.iterdir())
     print(f"{folder.name} holds {', '.join(held)}; {len(removed)} removed")
-    assert held == ["clear.sp", "onecell.sp", "onecell_u01.sp", "onecell_u02.sp"]
-    assert len(placed) == 3 and len(removed) == 14
+    assert held == ["cells.sp", "clear.sp", "onecell.sp", "onecell_u01.sp", "onecell_u02.sp"]
+    assert len(placed) == 4 and len(removed) == 14
     assert (folder / "onecell.sp").read_text() == (folder / "onecell_u02.sp").read_text()
 
 

@@ -5,8 +5,8 @@ import klayout.db as kdb
 from .. import design
 from . import dca_cell, dca_ctrl, dca_flop
 from .dca_cell import inverter
-from .primitives import (FIRST_COLUMN, PITCH, Drawing, draw_columns, draw_riser, draw_track, place_groups, row_supplies,
-                         snap, track_span, via, via_stack)
+from .primitives import (FIRST_COLUMN, PITCH, RULE, Drawing, draw_columns, draw_riser, draw_track, place_groups,
+                         row_supplies, snap, topvia, track_span, via, via_stack)
 
 NAME = "dca"
 PORTS = ("clk_in", "en", "clk_out", "vdd", "vss")
@@ -18,7 +18,16 @@ CLEAR_Y = 8.96         # Metal4 line of the clear, over the cells' clr tracks
 CI_REACH = 0.9         # the top's extension of each ci track, to a via clear of the bank's Metal5
 CI_TAP = 0.65          # via on that extension, from the track's end
 RAIL_VIA = 0.4         # vias onto the vss rail, whose Metal1 pads then stay inside the row
-
+# Supply straps. vss runs on Metal1 to Metal3 in a band below the row, outside every cell, because under the banks
+# any metal would load the pairs' floating middle plates, and Metal4 or Metal5 beside the band's edge would load the
+# lowest row of them. vdd runs on TopMetal2 over the top of the row, where the
+# banks leave TopMetal1 and Metal5 free, fed from the rail by a via stack in every delay cell, left of its bank.
+VSS_BAND = 1.4
+VSS_METALS = ("metal1", "metal2", "metal3")
+VSS_STEP = 10.0        # via stacks from the vss band's Metal1 to its Metal3, one every VSS_STEP um
+VDD_TAP = 4.0          # the vdd stack in each delay cell, from the cell's left edge
+VDD_TOPVIA1 = 13.0     # TopVia1 of that stack, below the rail's vias so that TopMetal1 encloses it in the row
+VSS_METAL2 = 0.3       # Metal2 of the vss band ends this far below the row, clear of the buffers' Metal2
 
 # Buffers
 
@@ -97,6 +106,25 @@ def marker(top, net, x, y):
     top.box("metal3", x - 0.1, y - LINE / 2, x + 0.1, y + LINE / 2)
     top.label("metal3", net, x, y, x - 0.1, y - LINE / 2, x + 0.1, y + LINE / 2)
 
+
+def supply_straps(top, row, end, stacks):
+    """The vss band below the row and the vdd strap on TopMetal2, with its stack at each x of stacks."""
+    for metal in VSS_METALS:
+        top.box(metal, 0, -VSS_BAND, end, -VSS_METAL2 if metal == "metal2" else 0)
+    x = VSS_STEP / 2
+    while x < end:
+        via_stack(top, x, -VSS_BAND / 2, "metal1", VSS_METALS[-1])
+        x = snap(x + VSS_STEP)
+
+    width = RULE["tm2_width"]
+    top.box("topmetal2", 0, row.top - width, end, row.top)
+    pad = RULE["topvia2"] + 2 * RULE["tm_topvia2"]
+    for x in stacks:
+        via_stack(top, x, row.vdd_y, "metal1", "metal5")
+        topvia(top, x, VDD_TOPVIA1)
+        top.box("metal5", x - 0.41, VDD_TOPVIA1 - 0.31, x + 0.41, row.vdd_y + 0.19)
+        top.box("topmetal1", x - pad / 2, row.top - pad, x + pad / 2, row.top)
+        top.square("topvia2", x, row.top - pad / 2, RULE["topvia2"])
 
 # Top cell
 
@@ -222,6 +250,7 @@ def build(sizing):
         marker(top, net, cell_origin + x0 + 0.1, y)
     top.box("metal1", 0, 0, end, row.rail)
     top.box("metal1", 0, row.vdd_y - row.rail / 2, end, row.top)
+    supply_straps(top, row, end, [origin + VDD_TAP for origin in origins])
     top.label("metal1", "vss", 0.2, row.rail / 2, 0.05, 0.05, 0.35, row.rail - 0.05)
     top.label("metal1", "vdd", 0.2, row.vdd_y, 0.05, row.vdd_y - row.rail / 2 + 0.05, 0.35, row.top - 0.05)
     top.pitch = pitch

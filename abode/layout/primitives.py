@@ -30,6 +30,8 @@ LAYERS = {
     "metal5": (67, 0),
     "topvia1": (125, 0),
     "topmetal1": (126, 0),
+    "topvia2": (133, 0),
+    "topmetal2": (134, 0),
     "mim": (36, 0),
     "vmim": (129, 0),
     "polyres": (128, 0),
@@ -67,6 +69,9 @@ RULE = {
     "tm1_space": 1.64,            # TM1.b
     "tm1_mim_space": 0.60,        # MIM.e
     "tm1_mim": 0.20,              # TopMetal1 beyond a unit it covers
+    "topvia2": 0.90,              # TV2.a
+    "tm_topvia2": 0.50,           # TV2.c, TV2.d
+    "tm2_width": 2.00,            # TM2.a
     "vmim": 0.42,
     "rppd_head": 0.43,
     "rppd_salblock": 0.20,        # Rppd.c

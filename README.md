@@ -78,8 +78,9 @@ cell holds.
 The top cell `dca` places one row, from left to right: the input cell `dca_in`, a dummy, cells 1 to N, a second
 dummy, the controller `dca_ctrl` and the output cell `dca_out`. Cell n uses variant min(n, N + 1 - n), and both
 dummies use `dca_cell_u01`, the variant of the end cells. Every delay cell has the same footprint and the cells
-abut at a pitch of 33.83 um, so every cell sees the same neighbours. The row is 1306.04 x 13.85 um, 18,089 um2
-in `signoff run`, against the 20,000 um2 of the area row.
+abut at a pitch of 33.83 um, so every cell sees the same neighbours. The row is 1306.04 um long and 13.85 um high,
+and with the vss band below it (see below) the top cell takes 1306.04 x 15.25 um, 19,917 um2 in `signoff run`,
+against the 20,000 um2 of the area row.
 
 | port | function |
 |---|---|
@@ -119,8 +120,39 @@ top cell's own Metal1 through Metal1 to TopMetal1 and their vias, and no other c
 dummies must have the bounding box size of the inner cells. The command prints every cell it found and each
 problem with the GDS named. It does not check that a dummy's flop is held clear.
 
-The q16_wire_cut fault leaves out the Via3 that joins q_17 to cell 16's d track, so that d floats, and LVS of
-`dca` must fail.
+The supply reaches the row at the `vdd` and `vss` labels at its left end, and a 0.6 um Metal1 rail alone would put
+about 200 ohm between that end and the controller. The top cell therefore straps both rails along the whole row.
+`vss` runs on Metal1 to Metal3 in a band of 1.4 um below the row, joined by a via stack every 10 um. `vdd` runs on a
+TopMetal2 strap over the top 2 um of the row, where the banks leave Metal5 and TopMetal1 free, fed from the rail by
+a via stack in every delay cell, left of its bank. No strap runs under or beside a bank, because metal there would
+load the floating middle plates of the series pairs and shrink every step.
+
+The q16_wire_cut fault leaves out the Via3 that joins q_17 to cell 16's d track, so that d floats. LVS of `dca` must
+fail, and so must the profile row of the cells bench, whose run is void with a message that names cell 16.
+
+### The cells bench
+
+The cells bench (the template abode/templates/cells.sp.j2, written out by `abode decks` as build/bench/cells.sp)
+runs the extracted array from a set state. The state nets start from the pattern 1001 (q_1 = 1, q_2 = 0, q_3 = 0,
+q_4 = 1, repeated) and the counter from N - 1, both set with `.ic` on nets that the top cell labels. The first
+rising edge is a warm-up edge. Rising edges 1 to 3 and falling edges 0 to 2 then see two shifts, and in each shift
+half of the cells flip while both neighbours of every flipping cell hold. The controller feeds cell N a 1 and then
+0s, which continues the pattern. The run lasts 64 ns, until rising edge 3 has left the array at ss.
+
+The post script (benches/cells_post.py) follows every edge from c_0 through c_N to clk_out and reads each cell's
+state bit as the edge enters it. dD_n is the change of the delay from c_n-1 to c_n+1 (to clk_out for cell N)
+between the two edges around the shift in which cell n flips while both its neighbours hold. It prints dd_01 ..
+dd_N, peak_ps (the largest dD_n), profile_error (the largest |e_n|, with e_n = dD_n / peak - ideal_n) and error_01
+.. error_N, the same figures of the falling edges with `_fall` in their names, warmup_ps and margin_ns. It voids
+the run when a cell was not seen flipping with both neighbours holding (naming the cell), when an edge is missing
+or the run ended before the last edge left the array, when a state bit reads between 20 % and 80 % of the supply,
+when cell 1's Q = 0 delay moves by more than 1 ps between rising edges 1 and 2 (or falling edges 0 and 1), and on
+an unparsed line.
+
+`abode proof` compares the cells bench's peak_ps and peak_fall_ps with the onecell bench's dd_ps and dd_fall_ps at
+tt, ss and ff, within 10 %, and `make cells` runs it after the bench. The cells bench and its faults are declared in
+signoff/cells.toml, which includes dca.toml, and run outside CI, because its 33 runs take about two CPU hours
+(CI time below), so CI's `signoff run` leaves the cells rows open.
 
 ### The controller
 
@@ -199,9 +231,11 @@ only when you change the cell.
 | abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle | solves every variant's units, switch and resistor for the triangle, corrected by the extracted variants' steps in design/char/variants.json, prints the predicted error of each at every corner, and writes design/dca.json, the schematics and symbols in xschem/ and the netlists in build/netlist ("Sizing the variants"). It removes the views and netlists of variants that the new sizing does not name, and it refuses a cell count other than the one that signoff/dca.toml lists variants for (32). `--no-variants` sizes from the fitted model alone, and a peak step that the cell cannot centre is refused with the range that it can |
 | abode schematic | renders the xschem schematics and symbols into xschem/ (add `--folder build/xschem --netlist build/netlist` to netlist them, as make does), and stops naming PDK_ROOT when the kit is missing |
 | abode layout dca | writes the GDS of every delay cell variant in design/dca.json, of the controller and of the array `dca` to build/gds |
-| abode decks | writes the onecell bench deck of every variant in design/dca.json to build/bench (onecell_u01.sp to onecell_u16.sp), and the peak cell's as onecell.sp |
+| abode decks | writes the onecell bench deck of every variant in design/dca.json to build/bench (onecell_u01.sp to onecell_u16.sp), the peak cell's as onecell.sp, and the cells bench of the array as cells.sp |
 | abode dummies [GDS] | checks the dummy cells of the array's top cell `dca` in build/gds/dca.gds or the GDS you name, and exits with 1 when a check fails and 2 when the GDS is missing or cannot be read |
 | abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past the profile limit that `abode size dca` keeps ("Sizing the variants"); `--plot FILE` draws it |
+| abode bench dca --mc 30 --seed 11 | runs `signoff sim signoff/cells.toml cells --schematic --samples 30 --seed 11` on the schematic netlists, with the benches of the specification's rows that exist, and prints signoff's table; `--corner` narrows the corners |
+| abode proof | compares the peak step of the cells bench of `make cells` with the onecell bench of `make onecell` at tt, ss and ff, within 10 %, and exits with 1 past it |
 | abode signoff dca | runs `signoff run signoff/dca.toml` |
 | make sizing | runs `abode size dca` with the committed corrections, as design/dca.json names it |
 | make char | the full characterisation with the Monte Carlo, run outside CI ("Step study, Characterisation" gives the time of its recorded run) |
@@ -210,10 +244,12 @@ only when you change the cell.
 | make clear | runs the clear bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
 | make variants | runs the onecell bench on every extracted variant at tt, ss and ff, between neighbours of its own kind, and `abode profile` on the runs |
 | make variants_cold | the same at slow-cold (outside CI) |
-| make crossings | runs the onecell bench on the extracted peak cell at slow-cold, fast-hot and the two passive crossings (outside CI) |
+| make crossings | runs the onecell bench on the extracted peak cell and the cells bench on the extracted array at slow-cold, fast-hot and the two passive crossings (outside CI) |
+| make cells | runs the cells bench on the extracted array at tt, ss and ff with `signoff sim`, and `abode proof` on its runs (outside CI) |
+| make cells_mc | runs the cells bench's 30 mismatch samples at tt (outside CI) |
 | make controller | runs the controller bench on the extracted array at tt and ss (outside CI, about an hour a corner) |
 
-`abode size ring`, `abode bench`, `abode spectrum` and `abode views` are not written yet. They exit with a message
+`abode size ring`, `abode spectrum` and `abode views` are not written yet. They exit with a message
 that says so.
 
 
