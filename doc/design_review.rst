@@ -237,7 +237,7 @@ Findings T1 to T5 come from an independent review of the specification and the p
      - From the pattern 0011, cell 1 holds Q = 0 only on the warm-up edge and on edge 1, so the warm-up check finds one settled Q = 0 edge and voids every run. Read from cell N instead (1100), cell 32 needs d = 1, 1, 0, a top bit that changes after two periods. With the planned start one period before the change, cell 30 either never flips (e_30 = -0.1875) or flips with cell 31 (e_30 = -0.125).
      - high
      - The pattern starts from 1001, with the counter one period before its top bit changes. Cell 1 then holds Q = 0 on edges 1 and 2, and cell N receives 1, 0, 0, which continues the pattern.
-     - The cells bench (``tests/test_cells_deck.py::test_the_state_starts_from_1001_and_the_counter_one_period_before_its_top_bit_changes``), with the post-script cases ``tests/test_cells_post.py::test_a_cell_seen_in_one_state_voids_the_run`` and ``test_warm_up_limit``. The extracted runs at tt and ss settle within 0.17 ps on rising edges 1 and 2 (``make cells``, see the README's CI time section).
+     - The cells bench (``tests/test_cells_deck.py::test_the_state_starts_from_1001_and_the_counter_one_period_before_its_top_bit_changes``), with the post-script cases ``tests/test_cells_post.py::test_a_cell_seen_in_one_state_voids_the_run`` and ``test_warm_up_limit``. The extracted runs of ``make cells`` on a4f438d settle within 0.17 ps on rising edges 1 and 2 and within 0.49 ps on falling edges 0 and 1, at tt, ss and ff.
    * - T2
      - Under q16_wire_cut the ``.ic`` on the counter's unlabelled bits is dropped, so the profile row fails in the fault copy whatever the cut does, and the entry is credited without showing that the cut is seen. A cell never seen in both states scores e = -ideal_n, which is -0.0625 for cells 1 and 32, inside the profile limit.
      - medium
@@ -247,7 +247,7 @@ Findings T1 to T5 come from an independent review of the specification and the p
      - The CI estimate already holds the shortest bench lengths, so those levers are spent. Three faulted copies and six cells runs take 20 to 25 CPU minutes, not 15, which brings the total to about 165. On 8 cores the floor is the build, the extraction of dca and one single-thread modulation run of about 20 minutes, so CI takes about 24 to 27 minutes against the target on 8 cores of row R7.
      - high
      - The CI time table is rebuilt from the timed run of the array. The remaining levers are the netlist's size, a cells bench whose length follows the corner, and, for the longest run, fill and drain modulation runs that start from labelled states and join. No row, corner or sample is dropped.
-     - The controller bench on the extracted array at tt and ss (``make controller``) and the CI time table in the README. The table gives the rate of a 150 ns trial and shows that the benches still to come do not fit CI's 120 CPU minutes. The levers are not tried yet.
+     - The controller bench on the extracted array at tt and ss (``make controller``) and the CI time table in the README. Two levers are in place (U4), and the cells bench still does not fit CI's 120 CPU minutes.
    * - T4
      - The package's corner table lacked sf and fs, which ``abode char --corners tt,ss,ff,sf,fs`` names, so the command as written would stop. The passive crossings cannot be reached with ``signoff sim --at``, and as corners of signoff/dca.toml they would add four modulation runs (about 80 CPU minutes) to CI.
      - medium
@@ -258,3 +258,38 @@ Findings T1 to T5 come from an independent review of the specification and the p
      - low
      - An NMOS mirror feeds a diode-connected PMOS, which biases the PMOS sources. Both branches count in the ring's 100 uA row.
      - The ring bench at tt, ss and ff: not built yet.
+
+Findings of the cells bench
+---------------------------
+
+Findings U1 to U4 come from the first runs of the cells bench on the extracted array, before and after commit a4f438d. They are failing cases measured in simulation, not a review of the plan, and the plan has not been changed for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 31 8 29 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The top cell's Metal4 lines run under the banks, and the Metal5 jogs to the ci tracks run beside them, so they load the floating middle plates of the series pairs. The array's steps are 12.0, 13.5 and 12.6 % below the onecell bench at tt, ss and ff, the peak at ff is 64.1 ps, below 70 ps, and the two cells of one variant differ by 4 to 5 ps with the height of their chain line (cells 16 and 17, u16, 81.6 and 77.9 ps at tt). The same bench on the schematic array reads a peak of 98.7 ps and a profile error of 0.042 at tt (``abode bench dca --corner tt``).
+     - high
+     - Not fixed. Every line between two cells crosses a bank, because each cell has its ci track inside its bank and its d track left of it. The cell's ports or the routing of "abode-spread architecture, The array" must change so that no line passes a bank, and that change needs a design review first.
+     - ``make cells`` on a4f438d, and the pending rows of peak_dd, profile_error and the proof against the onecell bench.
+   * - U2
+     - The row's supply came in on 0.6 um Metal1 rails from the left end, about 200 ohm to the far end. The profile error at tt was 0.194 before the straps, and 0.057 in a trial with every rail resistor of the extracted netlist scaled by 0.01. Straps on Metal2 to Metal5 inside the row, under the banks, gave 0.089 with a peak of 66.0 ps, and Metal4 and Metal5 in a band below the row, beside the banks' lowest plates, gave 0.063 with 75.1 ps, for the reason of U1 (runs at tt on the working tree before a4f438d).
+     - high
+     - vss runs on Metal1 to Metal3 in a band of 1.4 um below the row, and vdd on TopMetal2 over the top 2 um of the row, neither under nor beside a bank (README, The array). The area is 19,917 um2.
+     - DRC, LVS and RC extraction of ``dca`` in CI, and ``make cells``: 0.056, 0.099 and 0.088 at tt, ss and ff.
+   * - U3
+     - The floating plates of the banks keep whatever voltage the operating point leaves them, and the solver reaches the operating point of the array with its state set only through a transient start after gmin and source stepping fail. Skipping gmin stepping moved the steps at ff by up to 0.69 ps and the profile error from 0.097 to 0.088, and at tt and ss by less than 0.06 ps.
+     - medium
+     - Not fixed. The cells bench's figures at ff depend on how the operating point is found.
+     - The README's CI time section.
+   * - U4
+     - The rows of the cells bench need 33 runs of about 4 CPU minutes each and two faults of three runs, about 170 CPU minutes beyond the 14 that CI takes today.
+     - high
+     - abstol=1e-9 halves the Newton iterations, and skipping gmin stepping cuts the operating point from about 150 s to 35 s. The cells bench and its faults are declared in signoff/cells.toml and run outside CI, so their rows stay pending.
+     - The README's CI time section.

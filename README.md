@@ -289,18 +289,28 @@ The package's modules follow the command line, and none imports another in a cyc
 
 ## CI time
 
-`.ci/run` on a clean clone of commit e62ebec, with an empty HOME and `CI=true`, pinned to two cores, took
-8 min 12 s of wall time and 13.5 CPU minutes.
+`.ci/run` on a clean clone of commit a4f438d, with an empty HOME and `CI=true`, pinned to two cores, took 8 min 32 s
+of wall time and 14.1 CPU minutes.
 
 | step | time |
 |---|---|
-| pytest, 536 cases | 113 s |
+| pytest, 584 cases | 111 s |
 | drc, lvs and rc extraction of the 16 variants, the controller and the array | 20, 18 and 28 s |
 | faults: cmim_spacing, landed_clear and q16_wire_cut | 75 s |
 
-The controller bench is not run in CI. A 150 ns trial of the extracted array at tt took 673 s of analysis time on
-one ngspice thread (4.5 s for each ns) and 922 MB, so one run of the bench's 730 ns takes close to an hour a
-corner. The trial ran on the extracted netlist that `make controller` wrote at commit d0279f1, with abstol=1e-10.
-At this rate a cells run of about 60 ns takes about 4.5 CPU minutes and a modulation run of about 730 ns about 55,
-so the 33 cells runs and 3 modulation runs that the specification asks of CI take about 310 CPU minutes, against
-the 120 that CI has. The levers of "abode-spread architecture, CI time" are still to be tried.
+The cells bench, the controller bench and the crossings are not run in CI. One run of the cells bench on the
+extracted array (`make cells` on a4f438d, one ngspice thread, three runs side by side) took 278, 242 and 333 s at
+tt, ss and ff, and ngspice peaked at 207 MB. The specification's rows ask for 33 such runs (tt, ss, ff and 30
+samples at tt) and two faults of three runs each, about 170 CPU minutes, which with the 14 above is beyond the 120
+that CI has on two cores. Two levers were tried on the extracted array, and both are in place:
+
+| lever | measured on | before | after |
+|---|---|---|---|
+| abstol=1e-9 in signoff's `[spice]` (it was 1e-10) | 25 ns of the controller bench at tt | 6.5 Newton iterations a timepoint, 159 s | 3.1, 75 s, output edges within 0.06 ps |
+| the operating point without gmin stepping (`optran 1 0 1`), which fails on the array with its state set | the cells bench at tt | about 150 s | about 35 s, every step within 0.06 ps at tt and ss |
+
+At ff the same change moved a step by up to 0.69 ps (cell 16) and the profile error from 0.097 to 0.088, at tt and
+ss by less than 0.001. The floating plates of the banks take whatever voltage the operating point leaves, so the cells bench's
+figures at ff depend on it. A run of 64 ns is about 4 CPU minutes, so the rows still need the netlist's size or
+the bench's length halved before they can join CI. The controller bench was last run with abstol=1e-10 and has not
+been repeated at 1e-9.
