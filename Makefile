@@ -40,8 +40,10 @@ clear: netlist gds
 
 # The cells bench on the extracted array at tt, ss and ff, run outside CI, and its peak against the onecell bench
 cells: netlist gds decks
-	signoff sim signoff/cells.toml cells --corner tt,ss,ff --samples 0 --out build/sim/cells
-	$(ABODE) proof --cells build/sim/cells
+	@status=0; \
+	signoff sim signoff/cells.toml cells --corner tt,ss,ff --samples 0 --out build/sim/cells || status=1; \
+	$(ABODE) proof --cells build/sim/cells || status=1; \
+	exit $$status
 
 # The cells bench's 30 mismatch samples at tt, run outside CI
 cells_mc: netlist gds decks
