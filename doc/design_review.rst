@@ -237,7 +237,7 @@ Findings T1 to T5 come from an independent review of the specification and the p
      - From the pattern 0011, cell 1 holds Q = 0 only on the warm-up edge and on edge 1, so the warm-up check finds one settled Q = 0 edge and voids every run. Read from cell N instead (1100), cell 32 needs d = 1, 1, 0, a top bit that changes after two periods. With the planned start one period before the change, cell 30 either never flips (e_30 = -0.1875) or flips with cell 31 (e_30 = -0.125).
      - high
      - The pattern starts from 1001, with the counter one period before its top bit changes. Cell 1 then holds Q = 0 on edges 1 and 2, and cell N receives 1, 0, 0, which continues the pattern.
-     - The cells bench (``tests/test_cells_deck.py::test_the_state_starts_from_1001_and_the_counter_one_period_before_its_top_bit_changes``), with the post-script cases ``tests/test_cells_post.py::test_a_cell_seen_in_one_state_voids_the_run`` and ``test_warm_up_limit``. The extracted runs of ``make cells`` on a4f438d settle within 0.17 ps on rising edges 1 and 2 and within 0.49 ps on falling edges 0 and 1, at tt, ss and ff.
+     - The cells bench (``tests/test_cells_deck.py::test_the_state_starts_from_1001_and_the_counter_one_period_before_its_top_bit_changes``), with the post-script cases ``tests/test_cells_post.py::test_a_cell_seen_in_one_state_voids_the_run`` and ``test_warm_up_limit``. The extracted runs of ``make cells`` on d5f8918 settle within 0.17 ps on rising edges 1 and 2 and within 0.50 ps on falling edges 0 and 1, at tt, ss and ff.
    * - T2
      - Under q16_wire_cut the ``.ic`` on the counter's unlabelled bits is dropped, so the profile row fails in the fault copy whatever the cut does, and the entry is credited without showing that the cut is seen. A cell never seen in both states scores e = -ideal_n, which is -0.0625 for cells 1 and 32, inside the profile limit.
      - medium
@@ -274,22 +274,22 @@ Findings U1 to U4 come from the first runs of the cells bench on the extracted a
      - Fix
      - Covered by
    * - U1
-     - The top cell's Metal4 lines run under the banks, and the Metal5 jogs to the ci tracks run beside them, so they load the floating middle plates of the series pairs. The array's steps are 12.0, 13.5 and 12.6 % below the onecell bench at tt, ss and ff, the peak at ff is 64.1 ps, below 70 ps, and the two cells of one variant differ by 4 to 5 ps with the height of their chain line (cells 16 and 17, u16, 81.6 and 77.9 ps at tt). The same bench on the schematic array reads a peak of 98.7 ps and a profile error of 0.042 at tt (``abode bench dca --corner tt``).
+     - The top cell's Metal4 lines run under the banks, and the Metal5 jogs to the ci tracks run beside them, so they load the floating middle plates of the series pairs. The array's steps are 12.1, 13.5 and 11.7 % below the onecell bench at tt, ss and ff (``make cells`` on d5f8918), the peak at ff is 64.8 ps, below 70 ps, and the two cells of one variant differ by 4 to 5 ps with the height of their chain line (cells 16 and 17, u16, 81.6 and 77.9 ps at tt on a4f438d). The same bench on the schematic array reads a peak of 98.7 ps and a profile error of 0.042 at tt (``abode bench dca --corner tt``).
      - high
      - Not fixed. Every line between two cells crosses a bank, because each cell has its ci track inside its bank and its d track left of it. The cell's ports or the routing of "abode-spread architecture, The array" must change so that no line passes a bank, and that change needs a design review first.
-     - ``make cells`` on a4f438d, and the pending rows of peak_dd, profile_error and the proof against the onecell bench.
+     - ``make cells`` on d5f8918, and the pending rows of peak_dd, profile_error and the proof against the onecell bench.
    * - U2
      - The row's supply came in on 0.6 um Metal1 rails from the left end, about 200 ohm to the far end. The profile error at tt was 0.194 before the straps, and 0.057 in a trial with every rail resistor of the extracted netlist scaled by 0.01. Straps on Metal2 to Metal5 inside the row, under the banks, gave 0.089 with a peak of 66.0 ps, and Metal4 and Metal5 in a band below the row, beside the banks' lowest plates, gave 0.063 with 75.1 ps, for the reason of U1 (runs at tt on the working tree before a4f438d).
      - high
      - vss runs on Metal1 to Metal3 in a band of 1.4 um below the row, and vdd on TopMetal2 over the top 2 um of the row, neither under nor beside a bank (README, The array). The area is 19,917 um2.
-     - DRC, LVS and RC extraction of ``dca`` in CI, and ``make cells``: 0.056, 0.099 and 0.088 at tt, ss and ff.
+     - DRC, LVS and RC extraction of ``dca`` in CI, and ``make cells`` on d5f8918: 0.054, 0.099 and 0.097 at tt, ss and ff.
    * - U3
-     - The floating plates of the banks keep whatever voltage the operating point leaves them, and the solver reaches the operating point of the array with its state set only through a transient start after gmin and source stepping fail. Skipping gmin stepping moved the steps at ff by up to 0.69 ps and the profile error from 0.097 to 0.088, and at tt and ss by less than 0.06 ps.
+     - The floating plates of the banks keep whatever voltage the operating point leaves them, and the solver reaches the operating point of the array with its state set only through a transient start after gmin and source stepping fail. Without gmin stepping the steps at ff moved by up to 0.69 ps and the profile error from 0.097 to 0.088, and at slow_cold the set state was lost, so the run was void. Two runs of the same deck on the same layout at tt, on the working tree before a4f438d and on d5f8918, read a peak of 81.60 and 81.46 ps and a profile error of 0.0553 and 0.0541.
      - medium
-     - Not fixed. The cells bench's figures at ff depend on how the operating point is found.
-     - The README's CI time section.
+     - Not fixed. The bench keeps gmin stepping. Its figures at ff depend on how the operating point is found.
+     - The README's CI time section, and the void run at slow_cold in ``make crossings`` on a4f438d.
    * - U4
      - The rows of the cells bench need 33 runs of about 4 CPU minutes each and two faults of three runs, about 170 CPU minutes beyond the 14 that CI takes today.
      - high
-     - abstol=1e-9 halves the Newton iterations, and skipping gmin stepping cuts the operating point from about 150 s to 35 s. The cells bench and its faults are declared in signoff/cells.toml and run outside CI, so their rows stay pending.
+     - abstol=1e-9 halves the Newton iterations. Skipping gmin stepping cut the operating point from about 150 s to 35 s but lost the set state at slow_cold (U3), so it was withdrawn. The cells bench and its faults are declared in signoff/cells.toml and run outside CI, so their rows stay pending.
      - The README's CI time section.

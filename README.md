@@ -299,18 +299,19 @@ of wall time and 14.1 CPU minutes.
 | faults: cmim_spacing, landed_clear and q16_wire_cut | 75 s |
 
 The cells bench, the controller bench and the crossings are not run in CI. One run of the cells bench on the
-extracted array (`make cells` on a4f438d, one ngspice thread, three runs side by side) took 278, 242 and 333 s at
-tt, ss and ff, and ngspice peaked at 207 MB. The specification's rows ask for 33 such runs (tt, ss, ff and 30
+extracted array (`make cells` on d5f8918, one ngspice thread, three runs side by side) took 409, 252 and 290 s at
+tt, ss and ff, and ngspice peaked at 207 MB in a run of the same deck by hand. The specification's rows ask for 33 such runs (tt, ss, ff and 30
 samples at tt) and two faults of three runs each, about 170 CPU minutes, which with the 14 above is beyond the 120
-that CI has on two cores. Two levers were tried on the extracted array, and both are in place:
+that CI has on two cores. Two levers were tried on the extracted array:
 
 | lever | measured on | before | after |
 |---|---|---|---|
-| abstol=1e-9 in signoff's `[spice]` (it was 1e-10) | 25 ns of the controller bench at tt | 6.5 Newton iterations a timepoint, 159 s | 3.1, 75 s, output edges within 0.06 ps |
-| the operating point without gmin stepping (`optran 1 0 1`), which fails on the array with its state set | the cells bench at tt | about 150 s | about 35 s, every step within 0.06 ps at tt and ss |
+| abstol=1e-9 in signoff's `[spice]` (it was 1e-10), in place | 25 ns of the controller bench at tt | 6.5 Newton iterations a timepoint, 159 s | 3.1, 75 s, output edges within 0.06 ps |
+| the operating point without gmin stepping (`optran 1 0 1`), withdrawn | the cells bench | about 150 s | about 35 s at tt, but at slow_cold the set state was lost and the run was void |
 
-At ff the same change moved a step by up to 0.69 ps (cell 16) and the profile error from 0.097 to 0.088, at tt and
-ss by less than 0.001. The floating plates of the banks take whatever voltage the operating point leaves, so the cells bench's
-figures at ff depend on it. A run of 64 ns is about 4 CPU minutes, so the rows still need the netlist's size or
-the bench's length halved before they can join CI. The controller bench was last run with abstol=1e-10 and has not
-been repeated at 1e-9.
+Gmin stepping fails on the array with its state set, then source stepping fails, and the transient start that
+follows finds the operating point. Without gmin stepping the steps at ff moved by up to 0.69 ps and the profile
+error from 0.097 to 0.088, because the floating plates of the banks keep whatever voltage the operating point
+leaves them. A run of 64 ns is about 4 to 5 CPU minutes, so the rows still need the netlist's size or the bench's
+length halved before they can join CI. The controller bench was last run with abstol=1e-10 and has not been
+repeated at 1e-9.
