@@ -77,3 +77,23 @@ def refuse_writes(monkeypatch):
             return copy(source, target)
         monkeypatch.setattr(shutil, "copyfile", refusing)
     return into
+
+
+@pytest.fixture
+def written_by_ngspice(tmp_path):
+    """Breakpoints of named signals as PWL sources, written by ngspice's wrdata into a file of the run folder."""
+    def write(points, file, end, step):
+        sources = []
+        for name, line in points.items():
+            pairs = " ".join(f"{time:.6e} {value:.6e}" for time, value in line)
+            sources.append(f"v{name} {name} 0 pwl({pairs})\nr{name} {name} 0 1meg")
+        vectors = " ".join(f"v({name})" for name in points)
+        deck = (f"{Path(file).stem} waveforms\n" + "\n".join(sources) + "\n.control\nset wr_singlescale\n"
+                f"set wr_vecnames\ntran {step:.6e} {end:.6e}\nwrdata {file} {vectors}\n.endc\n.end\n")
+        (tmp_path / "waveforms.sp").write_text(deck)
+        print("ngspice writes the waveforms")
+        done = subprocess.run(["ngspice", "-b", "waveforms.sp"], cwd=tmp_path, capture_output=True, text=True,
+                              env=os.environ | {"OMP_NUM_THREADS": "1"})
+        assert done.returncode == 0, done.stdout + done.stderr
+        return tmp_path
+    return write

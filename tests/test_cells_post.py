@@ -271,23 +271,11 @@ def test_missing_file_and_supply_fail(tmp_path, monkeypatch, check, capsys):
 
 # As signoff runs it
 
-def test_steps_by_hand_on_a_waveform_written_by_ngspice(tmp_path):
-    points = waveforms()
-    sources = []
-    for name, line in points.items():
-        pairs = " ".join(f"{time:.6e} {value:.6e}" for time, value in line)
-        sources.append(f"v{name} {name} 0 pwl({pairs})\nr{name} {name} 0 1meg")
-    vectors = " ".join(f"v({name})" for name in points)
-    deck = ("cells waveforms\n" + "\n".join(sources) + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran 0.01n {END:.6e}\nwrdata cells.txt {vectors}\n.endc\n.end\n")
-    (tmp_path / "waveforms.sp").write_text(deck)
-    print("ngspice writes the waveforms")
-    done = subprocess.run(["ngspice", "-b", "waveforms.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    assert done.returncode == 0, done.stdout + done.stderr
+def test_steps_by_hand_on_a_waveform_written_by_ngspice(written_by_ngspice):
+    folder = written_by_ngspice(waveforms(), "cells.txt", END, 0.01e-9)
 
     print("post script as signoff runs it")
-    environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}
+    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2"}
     done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True, text=True, env=environment)
     print(done.stdout + done.stderr)
     assert done.returncode == 0

@@ -371,21 +371,10 @@ def test_supply_missing_or_garbled_fails(vdd, words, tmp_path, check):
 
 # As signoff runs it
 
-def test_waveform_written_by_ngspice(tmp_path):
+def test_waveform_written_by_ngspice(written_by_ngspice):
     points = waveforms()
-    sources = []
-    for name, line in points.items():
-        pairs = " ".join(f"{time:.6e} {value:.6e}" for time, value in line)
-        sources.append(f"v{name} {name} 0 pwl({pairs})\nr{name} {name} 0 1meg")
     end = max(line[-1][0] for line in points.values())
-    vectors = " ".join(f"v({name})" for name in points)
-    deck = ("controller waveforms\n" + "\n".join(sources) + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran 0.05n {end:.6e}\nwrdata controller.txt {vectors}\n.endc\n.end\n")
-    (tmp_path / "waveforms.sp").write_text(deck)
-    print("ngspice writes the waveforms")
-    done = subprocess.run(["ngspice", "-b", "waveforms.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    assert done.returncode == 0, done.stdout + done.stderr
+    tmp_path = written_by_ngspice(points, "controller.txt", end, 0.05e-9)
 
     print("post script as signoff runs it")
     environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "CONTROLLER_START": f"{START:.6e}"}
