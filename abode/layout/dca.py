@@ -20,8 +20,8 @@ CI_TAP = 0.65          # via on that extension, from the track's end
 RAIL_VIA = 0.4         # vias onto the vss rail, whose Metal1 pads then stay inside the row
 # Supply straps. vss runs on Metal1 to Metal3 in a band below the row, outside every cell, because under the banks
 # any metal would load the pairs' floating middle plates, and Metal4 or Metal5 beside the band's edge would load the
-# lowest row of them. vdd runs on TopMetal2 over the top of the row, where the
-# banks leave TopMetal1 and Metal5 free, fed from the rail by a via stack in every delay cell, left of its bank.
+# lowest row of them. vdd runs on TopMetal2 over the top of the row, where the banks leave TopMetal1 and Metal5
+# free, fed from the rail by a via stack in every delay cell, left of its bank.
 VSS_BAND = 1.4
 VSS_METALS = ("metal1", "metal2", "metal3")
 VSS_STEP = 10.0        # via stacks from the vss band's Metal1 to its Metal3, one every VSS_STEP um
@@ -122,9 +122,11 @@ def supply_straps(top, row, end, stacks):
     for x in stacks:
         via_stack(top, x, row.vdd_y, "metal1", "metal5")
         topvia(top, x, VDD_TOPVIA1)
+        # One Metal5 pad under the rail's Via4 and the TopVia1 below it
         top.box("metal5", x - 0.41, VDD_TOPVIA1 - 0.31, x + 0.41, row.vdd_y + 0.19)
         top.box("topmetal1", x - pad / 2, row.top - pad, x + pad / 2, row.top)
         top.square("topvia2", x, row.top - pad / 2, RULE["topvia2"])
+
 
 # Top cell
 
