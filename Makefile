@@ -42,7 +42,7 @@ clear: netlist gds
 cells: netlist gds decks
 	@status=0; \
 	signoff sim signoff/cells.toml cells --corner tt,ss,ff --samples 0 --out build/sim/cells || status=1; \
-	$(ABODE) proof --cells build/sim/cells || status=1; \
+	$(ABODE) proof || status=1; \
 	exit $$status
 
 # The cells bench's 30 mismatch samples at tt, run outside CI

@@ -160,7 +160,7 @@ def parser():
     sub.add_argument("--out", default=ProjectPath("build/bench"), help="folder of the decks")
 
     sub = command("bench", "run the specification's benches on the schematic netlists with signoff sim", bench)
-    sub.add_argument("design", choices=["dca"], help="the design, whose configuration is signoff/DESIGN.toml")
+    sub.add_argument("design", choices=sorted(BENCH_CONFIGS), help="the design, whose benches signoff/cells.toml declares")
     sub.add_argument("--mc", type=int, default=0, help="mismatch samples for the rows that have any, 0 leaves them out")
     sub.add_argument("--seed", type=int, help="another draw of samples (default: signoff's own)")
     sub.add_argument("--corner", help="these corners, with commas between them (default: each row's)")

@@ -1,10 +1,8 @@
 # Proof against the one-cell bench
 
-from pathlib import Path
-
 from .errors import InputError
 from .files import ProjectPath, shown
-from .runs import read_figures
+from .runs import post_log, read_figures
 
 TOLERANCE = 0.10
 # (edge, figure of the cells bench, figure of the onecell bench)
@@ -15,7 +13,7 @@ def figures(folder, bench, corners):
     """The figures of one bench's run at each corner, from RUNS/spec/BENCH/CORNER/post.log."""
     found = {}
     for corner in corners:
-        log = Path(folder) / "spec" / bench / corner / "post.log"
+        log = post_log(folder, bench, corner)
         if not log.is_file():
             raise InputError(shown(log), f"no {bench} run at {corner} in {shown(folder)}")
         found[corner] = (read_figures(log), log)
@@ -60,8 +58,8 @@ def main(arguments):
 
 
 def arguments_of(command):
-    command.add_argument("--cells", default=ProjectPath("build/signoff/dca"),
-                         help="the signoff run folder that holds the cells bench's runs")
+    command.add_argument("--cells", default=ProjectPath("build/sim/cells"),
+                         help="the signoff sim folder that holds the cells bench's runs, as make cells writes it")
     command.add_argument("--onecell", default=ProjectPath("build/sim/onecell"),
                          help="the signoff sim folder that holds the onecell bench's runs")
     command.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners to compare")

@@ -48,6 +48,11 @@ def bench_of(name):
     return f"onecell_{name.rsplit('_', 1)[-1]}"
 
 
+def post_log(folder, bench, corner):
+    """The post script's log of one bench at one corner in a signoff run folder."""
+    return Path(folder) / "spec" / bench / corner / "post.log"
+
+
 def read_steps(folders, bench, corners):
     """The steps and post log of one bench at each corner that a run folder holds, from RUNS/spec/BENCH/CORNER/
     post.log in the first of the folders that holds the corner. Corners that no folder holds are left out."""
@@ -55,7 +60,7 @@ def read_steps(folders, bench, corners):
     for corner in corners:
         held = [Path(folder) for folder in folders if (Path(folder) / "spec" / bench / corner).is_dir()]
         if held:
-            log = held[0] / "spec" / bench / corner / "post.log"
+            log = post_log(held[0], bench, corner)
             found[corner] = (steps_of(log), str(log))
     return found
 

@@ -129,7 +129,8 @@ class Waveforms:
 
 def read_waveforms(path, names_of):
     """The waveforms of a wrdata file. names_of gives the signal names for a column count, or the words that
-    follow "N columns" in the message where the count is wrong; a wrong header, a non-number, time going back or too few rows stop it."""
+    follow "N columns" in the message where the count is wrong. A wrong header, a non-number, time going back or
+    too few rows stop it."""
     path = Path(path)
     try:
         lines = path.read_text(errors="replace").split("\n")
