@@ -45,6 +45,37 @@ def test_every_chain_and_state_net_is_labelled_in_the_top_cell(top):
     assert {"vdd", "vss"} <= set(texts(top.cell, "metal1"))
 
 
+def islands(top):
+    """The Metal5 islands of the delay cells 1 to N, in the top cell's coordinates."""
+    metal5 = top.layout.find_layer(*LAYERS["metal5"])
+    found = kdb.Region()
+    instances = sorted(top.cell.each_inst(), key=lambda instance: instance.dcplx_trans.disp.x)
+    cells = [instance for instance in instances if top.layout.cell(instance.cell_index).name.startswith("dca_cell_")]
+    for instance in cells[1:-1]:
+        found.insert(kdb.Region(top.layout.cell(instance.cell_index).begin_shapes_rec(metal5)).transformed(
+            instance.cplx_trans))
+    return found.merged()
+
+
+def top_metal(top, layer):
+    return kdb.Region(top.cell.shapes(top.layout.find_layer(*LAYERS[layer])))
+
+
+def test_the_top_cells_wiring_keeps_clear_of_every_island(top):
+    keep = islands(top).sized(int(0.6 / top.layout.dbu))
+    for layer in ("metal4", "metal5"):
+        near = top_metal(top, layer) & keep
+        print(f"{layer}: {near.count()} top-cell shapes within 0.6 um of an island")
+        assert near.is_empty(), f"{layer} of the top cell near an island at {near.bbox().to_dtype(top.layout.dbu)}"
+
+
+def test_the_island_keep_out_sees_a_line_under_a_bank(top):
+    """A Metal4 line drawn through cell 16's bank must be seen."""
+    x = top.origins[16] + 25.0
+    line = kdb.Region(kdb.DBox(x - 5, 3.86, x + 5, 4.06).to_itype(top.layout.dbu))
+    assert not (line & islands(top).sized(int(0.6 / top.layout.dbu))).is_empty()
+
+
 def test_row_holds_dummies_cells_and_controller(top):
     names = [top.layout.cell(instance.cell_index).name for instance in top.cell.each_inst()]
     row = [name for _, name in design.array_row(design.load())]

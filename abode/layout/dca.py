@@ -10,13 +10,16 @@ from .primitives import (FIRST_COLUMN, PITCH, RULE, Drawing, draw_columns, draw_
 
 NAME = "dca"
 PORTS = ("clk_in", "en", "clk_out", "vdd", "vss")
-LINE = 0.2             # Metal4 and Metal5 wire width
-SHIFT_Y = 3.96         # Metal4 line of each state net, at the height of the cells' d track
-OUTPUT_Y = 2.46        # Metal4 line of the controller's output
-CHAIN_Y = (4.46, 5.46)  # Metal4 lines of the chain nets, even and odd n
-CLEAR_Y = 8.96         # Metal4 line of the clear, over the cells' clr tracks
-CI_REACH = 0.9         # the top's extension of each ci track, to a via clear of the bank's Metal5
-CI_TAP = 0.65          # via on that extension, from the track's end
+LINE = 0.2             # Metal3 to Metal5 wire width
+# The top cell's lines run over and under the row, clear of the banks, because metal near a bank's Metal5 islands
+# loads the floating middle plates of its series pairs and shrinks the cell's step. The chain lines are on Metal3,
+# two levels below the islands, and the vertical drops on Metal4 cross them freely.
+CHAIN_Y = (12.45, 12.9)  # Metal3 lines of the chain nets above the banks, even and odd n
+SHIFT_Y = -0.80        # Metal4 line of the state nets and the controller's output, below the row
+CLEAR_Y = -1.25        # Metal4 line of the clear, below that
+CI_X = 33.6            # the vertical to each ci track, right of the bank's bar, from the cell's left edge
+DUMMY_REACH = 0.9      # a dummy's ci track extended to a via clear of the bank's Metal5
+DUMMY_TAP = 0.65       # that via, from the track's end
 RAIL_VIA = 0.4         # vias onto the vss rail, whose Metal1 pads then stay inside the row
 # Supply straps. vss runs on Metal1 to Metal3 in a band below the row, outside every cell, because under the banks
 # any metal would load the pairs' floating middle plates, and Metal4 or Metal5 beside the band's edge would load the
@@ -66,16 +69,15 @@ def buffer_cell(layout, sizing, row, name, chains, tracks, labels):
 
 # Wires of the top cell
 
-def line(top, net, y, x0, x1, label=True):
-    """A Metal4 line of one net, labelled at its left end."""
+def line(top, net, y, x0, x1, metal="metal4"):
+    """A line of one net, labelled at its left end."""
     x0, x1 = sorted((x0, x1))
-    top.box("metal4", x0 - 0.4, y - LINE / 2, x1 + 0.4, y + LINE / 2)
-    if label:
-        top.label("metal4", net, x0, y, x0 - 0.1, y - LINE / 2, x0 + 0.1, y + LINE / 2)
+    top.box(metal, x0 - 0.4, y - LINE / 2, x1 + 0.4, y + LINE / 2)
+    top.label(metal, net, x0, y, x0 - 0.1, y - LINE / 2, x0 + 0.1, y + LINE / 2)
 
 
 def tap(top, x, y, to_y=None, over=False):
-    """A Via3 onto a Metal3 track, and a jog to the net's Metal4 line on Metal4, or on Metal5 where over."""
+    """A Via3 onto a Metal3 track, and a vertical to the net's Metal4 line on Metal4, or on Metal5 where over."""
     via(top, "metal3", "metal4", x, y)
     if to_y is None or abs(to_y - y) < 1e-6:
         return
@@ -87,6 +89,12 @@ def tap(top, x, y, to_y=None, over=False):
         top.box("metal4", x - LINE / 2, min(y, to_y), x + LINE / 2, max(y, to_y))
 
 
+def drop(top, x, y, to_y):
+    """A Metal4 vertical between two Metal3 tracks, with a Via3 at each end."""
+    tap(top, x, y, to_y)
+    via(top, "metal3", "metal4", x, to_y)
+
+
 def tie_down(top, x, y, rail_y):
     """A Metal3 track tied to the vss rail on Metal5, clear of every Metal4 line."""
     via(top, "metal3", "metal4", x, y)
@@ -96,9 +104,9 @@ def tie_down(top, x, y, rail_y):
 
 
 def tie_up(top, x, y, rail_y):
-    """A Metal3 track tied to the vdd rail by a Metal3 stub."""
-    top.box("metal3", x - LINE / 2, y, x + LINE / 2, rail_y)
-    via_stack(top, x, rail_y, "metal1", "metal3")
+    """A Metal3 track tied to the vdd rail on Metal4, across the chain lines."""
+    tap(top, x, y, rail_y)
+    via_stack(top, x, rail_y, "metal1", "metal4")
 
 
 def marker(top, net, x, y):
@@ -148,8 +156,8 @@ def build(sizing):
         ("clk_in", "clk_in_b", 1, buffer["wn"] / 2, buffer["wp"] / 2),
         ("clk_in_b", "c_0", 1, buffer["wn"], buffer["wp"]),
         ("en", "clr", 1, buffer["wn"], buffer["wp"]),
-    ], {"clk_in": 2.96, "clk_in_b": 3.46, "c_0": CHAIN_Y[0], "en": 7.46, "clr": CLEAR_Y}, ("clk_in", "en", "c_0", "clr"))
-    last = CHAIN_Y[cells % 2]
+    ], {"clk_in": 2.96, "clk_in_b": 3.46, "c_0": 4.46, "en": 7.46, "clr": 8.96}, ("clk_in", "en", "c_0", "clr"))
+    last = (4.46, 5.46)[cells % 2]
     outputs = buffer_cell(layout, sizing, row, "dca_out", [
         ("c_n", "c_out_b", 1, buffer["wn"] / 2, buffer["wp"] / 2),
         ("c_out_b", "clk_out", 2, buffer["wn"] / 2, buffer["wp"] / 2),
@@ -174,68 +182,66 @@ def build(sizing):
         x0, x1, y = variants[slots[index]].ports[net]
         return origins[index] + x0, origins[index] + x1, y
 
-    # Chain nets c_0 .. c_N
+    # Chain nets c_0 .. c_N over the row, from co up to the line and down to ci beyond the bank's bar
     for n in range(cells + 1):
         y = CHAIN_Y[n % 2]
         if n == 0:
             x0, _, track = inputs.ports["c_0"]
-            source = x0 + 0.4
-            tap(top, source, track, y)
         else:
             x0, _, track = port(n, "co")
-            source = x0 + 0.4
-            tap(top, source, track, y)
+        source = x0 + 0.4
+        drop(top, source, track, y)
         if n < cells:
             _, x1, track = port(n + 1, "ci")
-            top.box("metal3", x1 - 0.1, track - LINE / 2, x1 + CI_REACH, track + LINE / 2)
-            sink = x1 + CI_TAP
-            tap(top, sink, track, y, over=True)
+            sink = origins[n + 1] + CI_X
+            top.box("metal3", x1 - 0.1, track - LINE / 2, sink, track + LINE / 2)
+            drop(top, sink, track, y)
         else:
             x0, _, track = outputs.ports["c_n"]
             sink = after + x0 + 0.4
-            tap(top, sink, track, y)
+            drop(top, sink, track, y)
             x0, _, track = control_ports["clk"]
-            tap(top, x0 + 0.4, track, y, over=True)
-        line(top, f"c_{n}", y, source, sink)
+            drop(top, x0 + 0.4, track, y)
+        line(top, f"c_{n}", y, source, sink, "metal3")
 
-    # State nets q_1 .. q_N, and the controller's output into cell N
+    # State nets q_1 .. q_N below the row, and the controller's output into cell N
     x0, _, track = port(1, "q")
     marker(top, "q_1", x0 + 0.55, track)
     for n in range(1, cells):
         d0, d1, d_track = port(n, "d")
         q0, _, q_track = port(n + 1, "q")
         target = (d0 + d1) / 2
-        tap(top, target, d_track)
+        tap(top, target, d_track, SHIFT_Y)
         tap(top, q0 + 0.55, q_track, SHIFT_Y)
         line(top, f"q_{n + 1}", SHIFT_Y, target, q0 + 0.55)
     d0, d1, d_track = port(cells, "d")
     target = (d0 + d1) / 2
-    tap(top, target, d_track, OUTPUT_Y)
+    tap(top, target, d_track, SHIFT_Y)
     x0, _, track = control_ports["out"]
-    tap(top, x0 + 0.4, track, OUTPUT_Y, over=True)
-    line(top, "ctrl_out", OUTPUT_Y, target, x0 + 0.4)
+    tap(top, x0 + 0.4, track, SHIFT_Y)
+    line(top, "ctrl_out", SHIFT_Y, target, x0 + 0.4)
     for net, (x0, _, y) in control_ports.items():
         if net.startswith("count_"):
             marker(top, net, x0 + 0.1, y)
 
-    # Clear
+    # Clear below the row; the controller's drop is on Metal5, across the controller's output line
     x0, _, track = inputs.ports["clr"]
     taps = [x0 + 0.4]
-    tap(top, taps[0], track)
+    tap(top, taps[0], track, CLEAR_Y)
     for index in range(1, cells + 1):
         x0, _, track = port(index, "clr")
         taps.append(x0 + 0.5)
-        tap(top, taps[-1], track)
+        tap(top, taps[-1], track, CLEAR_Y)
     x0, _, track = control_ports["clr"]
     taps.append(x0 + 0.4)
-    tap(top, taps[-1], track)
+    tap(top, taps[-1], track, CLEAR_Y, over=True)
     line(top, "clr", CLEAR_Y, min(taps), max(taps))
 
     # Dummies: clock input and shift input to vss, clear to vdd
     for index in (0, len(slots) - 1):
         _, x1, track = port(index, "ci")
-        top.box("metal3", x1 - 0.1, track - LINE / 2, x1 + CI_REACH, track + LINE / 2)
-        tie_down(top, x1 + CI_TAP, track, RAIL_VIA)
+        top.box("metal3", x1 - 0.1, track - LINE / 2, x1 + DUMMY_REACH, track + LINE / 2)
+        tie_down(top, x1 + DUMMY_TAP, track, RAIL_VIA)
         d0, d1, d_track = port(index, "d")
         tie_down(top, (d0 + d1) / 2, d_track, RAIL_VIA)
         x0, _, track = port(index, "clr")

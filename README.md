@@ -93,25 +93,31 @@ against the 20,000 um2 of the area row.
 `dca_out` buffers c_N into clk_out with an inverter of 0.5/1 um and one of 1/2 um in two fingers. Both are drawn on
 the delay cell's row, as the controller is.
 
-The cells connect on Metal4 lines over the row, each net on its own line, so that the cells themselves stay as
-they were signed off:
+The cells connect on lines above and below the row, each net on its own line, so that the cells themselves stay
+as they were signed off. No line of the top cell runs under, over or beside a bank, because metal near the Metal5
+islands of a bank loads the floating middle plates of its series pairs and shrinks the cell's step.
 
-| nets | Metal4 line (um above the vss rail) | taps |
+| nets | line (um above the vss rail) | taps |
 |---|---|---|
-| q_2 .. q_N, from cell n + 1's q to cell n's d | 3.96, the height of the cells' d track | Via3 on the d track, a Metal4 jog down to the q track |
-| c_0 .. c_N, even n | 4.46 | a Metal4 jog from the co track, and a Metal5 jog to the ci track |
-| c_1 .. c_N-1, odd n | 5.46 | as above |
-| clr | 8.96, the height of the cells' clr track | Via3 on every cell's clr track and the controller's |
-| ctrl_out, into cell N's d | 2.46 | a Metal4 jog from the d track, a Metal5 jog from the controller's out |
+| c_0 .. c_N, even n | Metal3 at 12.45, above the banks | a Metal4 drop from the co track; the ci track extended on Metal3 to 0.23 um short of the cell's right edge, right of the bank, and a Metal4 drop there |
+| c_1 .. c_N-1, odd n | Metal3 at 12.9 | as above |
+| q_2 .. q_N, from cell n + 1's q to cell n's d | Metal4 at -0.8, below the row | Metal4 drops from the d track and the q track |
+| ctrl_out, into cell N's d | Metal4 at -0.8 | Metal4 drops from the d track and the controller's out |
+| clr | Metal4 at -1.25 | a Metal4 drop from every cell's clr track and dca_in's, and a Metal5 drop from the controller's, across ctrl_out |
 
-The top cell extends each ci track by 0.9 um to the right, so that its Via4 keeps the Metal5 space to the bank.
-Every chain net c_0 .. c_N and state net q_2 .. q_N is labelled on its Metal4 line in the top cell, and q_1,
-ctrl_out, the counter's bits count_0 .. count_5 and the ports are labelled on Metal3 in the top cell, because
-benches and faults reach only the nets that the top cell labels. The top cell also joins the NWell of every pair
-of neighbours, which would otherwise lie 0.19 um apart, inside the NWell space.
+c_N runs on its line from cell N over the second dummy and the controller to the controller's clk and to dca_out.
+The drops cross the chain lines on Metal4, and the state segments never overlap, so one line holds them all. The
+lines still couple to the islands through their fringe field. In cell 16 of the extracted array the lines and the
+vss band add 0.09 fF to each pair's middle plate over dca_cell_u16 extracted alone, where the lines inside the row
+added 0.36 fF (signoff's "rc" extraction in `make cells`, before and after this wiring).
+
+Every chain net c_0 .. c_N is labelled on its Metal3 line and every state net q_2 .. q_N on its Metal4 line in the
+top cell, and q_1, ctrl_out, the counter's bits count_0 .. count_5 and the ports are labelled on Metal3 in the top
+cell, because benches and faults reach only the nets that the top cell labels. The top cell also joins the NWell
+of every pair of neighbours, which would otherwise lie 0.19 um apart, inside the NWell space.
 
 Each dummy has its ci and d tied to the vss rail through a Metal5 drop, and its clr tied to the vdd rail through a
-Metal3 stub, so its flop is held clear. Its co and q are left open.
+Metal4 drop, so its flop is held clear. Its co and q are left open.
 
 `abode dummies` reads the delay-cell instances (dca_cell_u01 to dca_cell_u16) that the top cell `dca` places
 directly. They must lie in one row at one pitch, exactly on the 5 nm grid, and there must be at least three.
@@ -127,7 +133,7 @@ TopMetal2 strap over the top 2 um of the row, where the banks leave Metal5 and T
 a via stack in every delay cell, left of its bank. No strap runs under or beside a bank, because metal there would
 load the floating middle plates of the series pairs and shrink every step.
 
-The q16_wire_cut fault leaves out the Via3 that joins q_17 to cell 16's d track, so that d floats. LVS of `dca` must
+The q16_wire_cut fault leaves out the Via3 and the Metal4 drop that join q_17 to cell 16's d track, so that d floats. LVS of `dca` must
 fail, and so must the profile row of the cells bench, whose run is void with a message that names cell 16.
 
 ### The cells bench
