@@ -262,7 +262,7 @@ Findings T1 to T5 come from an independent review of the specification and the p
 Findings of the cells bench
 ---------------------------
 
-Findings U1 to U4 come from the first runs of the cells bench on the extracted array, before and after commit a4f438d. They are failing cases measured in simulation, not a review of the plan, and the plan has not been changed for them.
+Findings U1 to U5 come from the runs of the cells bench on the extracted array, from commit a4f438d to daaf158. They are failing cases measured in simulation, not a review of the plan. The plan was changed for U1 after the review below.
 
 .. list-table::
    :header-rows: 1
@@ -276,8 +276,8 @@ Findings U1 to U4 come from the first runs of the cells bench on the extracted a
    * - U1
      - The top cell's Metal4 lines run under the banks, and the Metal5 jogs to the ci tracks run beside them, so they load the floating middle plates of the series pairs. The array's steps are 12.1, 13.5 and 11.7 % below the onecell bench at tt, ss and ff (``make cells`` on d5f8918), the peak at ff is 64.8 ps, below 70 ps, and the two cells of one variant differ by 4 to 5 ps with the height of their chain line (cells 16 and 17, u16, 81.6 and 77.9 ps at tt on a4f438d). The same bench on the schematic array reads a peak of 98.7 ps and a profile error of 0.042 at tt (``abode bench dca --corner tt``).
      - high
-     - Not fixed. Every line between two cells crosses a bank, because each cell has its ci track inside its bank and its d track left of it. The cell's ports or the routing of "abode-spread architecture, The array" must change so that no line passes a bank, and that change needs a design review first.
-     - ``make cells`` on d5f8918, and the pending rows of peak_dd, profile_error and the proof against the onecell bench.
+     - The top cell's lines leave the banks (README, The array), after the review of that change below (V1 to V5). The chain lines run on Metal3 above the row, the state and clear lines on Metal4 below it, and each ci track is reached right of its bank. On commit daaf158 ``make cells`` reads a peak of 90.05, 117.41 and 70.60 ps at tt, ss and ff, 2.9, 2.0 and 3.7 % below the onecell bench, and a profile error of 0.0845, 0.0688 and 0.0356.
+     - ``tests/test_array.py::test_the_top_cells_wiring_keeps_clear_of_every_island``, and ``make cells`` on daaf158.
    * - U2
      - The row's supply came in on 0.6 um Metal1 rails from the left end, about 200 ohm to the far end. The profile error at tt was 0.194 before the straps, and 0.057 in a trial with every rail resistor of the extracted netlist scaled by 0.01. Straps on Metal2 to Metal5 inside the row, under the banks, gave 0.089 with a peak of 66.0 ps, and Metal4 and Metal5 in a band below the row, beside the banks' lowest plates, gave 0.063 with 75.1 ps, for the reason of U1 (runs at tt on the working tree before a4f438d).
      - high
@@ -293,3 +293,49 @@ Findings U1 to U4 come from the first runs of the cells bench on the extracted a
      - high
      - abstol=1e-9 halves the Newton iterations. Skipping gmin stepping cut the operating point from about 150 s to 35 s but lost the set state at slow_cold (U3), so it was withdrawn. The cells bench and its faults are declared in signoff/cells.toml and run outside CI, so their rows stay pending.
      - The README's CI time section.
+   * - U5
+     - With the wiring of U1 fixed, the profile row is missed at tt by cell 4 alone (``make cells`` on daaf158). Its step is 14.9 ps, e = -0.084, while cell 29 of the same variant u04 reads 20.5 ps. The two cells of a variant are measured in opposite directions. Cells 4k and 4k + 3 turn their bank off between their two edges, with cell n - 1 on and cell n + 1 off, as in the emptying half of a modulation period. Cells 4k + 1 and 4k + 2 turn it on, with cell n - 1 off and cell n + 1 on, as in the filling half. The neighbouring variants are also mirrored, u03 drives cell 4 and u05 loads it, and cell 29 sees the reverse. Split into single cells at tt, cell 4's own delay changes by 17.1 ps and cell 5's by -2.2 ps, and cell 29's own delay by 19.6 ps and cell 30's by +1.1 ps. At ss the same cause gives e = +0.069 at cell 10 against -0.006 at cell 23 (u10), and -0.063 at cell 22 against +0.019 at cell 11 (u11).
+     - high
+     - Not fixed. The variants are sized from the onecell bench, between neighbours of their own kind with the flop loaded both ways, so the sizing sees neither the direction of the flip nor the neighbours' variants. A sizing corrected by the array's own steps would need the cells bench in the sizing loop.
+     - The pending row of profile_error, and ``make cells`` on daaf158.
+
+Review of the top cell's wiring
+-------------------------------
+
+The fix of U1 changes the plan of "The array" in the README, so it was reviewed before the layout was changed. The reviewer had no part in the change and was given the plan, the current generator and the coupling figures of U1. The reviewer drew the proposal in a scratch copy and checked it with the kit's DRC deck, a connectivity extraction of Metal1 to TopMetal1 and Magic's capacitance extraction of two windows of the row. The proposal had the chain lines on Metal4 at 12.55 and 13.05 um with Metal5 bridges, and the state and clear lines on Metal4 at -0.50 and -1.05 um. The reviewer did not run LVS or any simulation of the changed array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 31 8 29 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The vdd rail is centred at 13.41 um, so the Metal4 pad of each vdd via stack spans 13.31 to 13.51 um. The odd chain line at 13.05 um leaves 0.16 um to it against M4.b (0.21 um), in cells 2, 4, .. 32 (16 markers of the kit's deck).
+     - high
+     - The chain lines lie at 12.45 and 12.9 um, on Metal3, which leaves 0.31 um to the stack's pads.
+     - DRC of ``dca`` in ``signoff run``.
+   * - V2
+     - The controller's clr track lies under the whole ctrl_out line at -0.50 um, so a Metal4 drop from it to the clear line joins clr and ctrl_out into one net.
+     - high
+     - The controller's clr drop is on Metal5, across the ctrl_out line.
+     - LVS of ``dca`` in ``signoff run``.
+   * - V3
+     - The q16_wire_cut patch removes the line of the d tap, which the change rewrites, so ``patch --dry-run`` fails and neither fault entry could be credited.
+     - medium
+     - The patch was written again against the new generator. For cell 16 it leaves out the whole d tap (the Via3 and its Metal4 drop).
+     - ``tests/test_faults.py``, which applies every patch to a clean copy, and the q16_wire_cut fault (LVS) in ``signoff run``.
+   * - V4
+     - The lines still couple to the islands through their fringe field. On cell 16 the state line at -0.50 um adds 0.23 fF, the even chain line about 0.20 fF and the Metal5 rise from co about 0.10 fF. The labelled nets give 1.02 fF on its islands, against 0.45 fF for dca_cell_u16 alone and 2.26 fF before the change.
+     - medium
+     - The state and clear lines moved to -0.80 and -1.25 um, and the chain lines to Metal3 with Metal4 drops and no Metal5. In the netlist of ``make cells`` on daaf158, cell 16's islands carry 0.332 fF of the chain nets, 0.493 fF of the state nets and 0.022 fF of clr, against 0.135, 0.316 and none on dca_cell_u16 alone. With vss and vdd that is 0.09 fF more on each pair's middle plate, where the lines inside the row added 0.36 fF. The vss band's Metal3 still ends 0.27 um below the lowest islands.
+     - ``tests/test_array.py::test_the_top_cells_wiring_keeps_clear_of_every_island``, and the steps of ``make cells`` on daaf158 (U1).
+   * - V5
+     - The constant of the chain lines also placed the Metal3 tracks of dca_in and dca_out, so moving the lines would have moved those tracks into the vdd rail.
+     - low
+     - The buffers' tracks have their own values (4.46, 5.46 and 8.96 um).
+     - DRC and LVS of ``dca`` in ``signoff run``.
+
