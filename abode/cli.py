@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import __version__, char, design, dummies, files, kit, profile, proof, size
+from . import __version__, char, design, dummies, files, kit, profile, proof, size, spectrum
 from . import schematic as drawn
 from .errors import InputError
 from .files import ProjectPath
@@ -15,7 +15,6 @@ from .layout import build_cells
 from .spice import RunFailed, write_decks
 
 UNBUILT = {
-    "spectrum": "abode spectrum is not written yet: it comes with the modulation bench",
     "views": "abode views is not written yet: LEF, Verilog-A and the datasheet come after the array",
 }
 
@@ -168,6 +167,10 @@ def parser():
 
     sub = command("proof", "compare the peak step of the cells bench with the onecell bench at each corner", proof.main)
     proof.arguments_of(sub)
+
+    sub = command("spectrum", "the zero-RBW spectrum of a run's output edges, its attenuation and eq. (1)",
+                  spectrum.main)
+    spectrum.arguments_of(sub)
 
     sub = command("signoff", "run signoff on the design's configuration", signoff)
     sub.add_argument("design", choices=["dca"], help="the design, whose configuration is signoff/DESIGN.toml")
