@@ -100,7 +100,7 @@ def fixed_clock(path, edges, f0):
     falls = [edge for edge in edges if not edge.rising]
     periods = max(len(rises) - 1, 0)
     if periods < 2:
-        raise InputError(path, f"the fixed rows hold {periods} whole periods, at least 2 are needed",
+        raise InputError(path, f"the fixed rows hold {periods} whole period{'' if periods == 1 else 's'}, at least 2 are needed",
                          edges[-1].line if edges else None)
     nominal = 1 / f0
     for before, after in zip(rises, rises[1:]):
@@ -262,13 +262,16 @@ def figure(result, harmonic, cells, path):
 
     floor = -60.0
     f0 = 1 / result["t0"]
-    orders = numpy.arange(max(round(2 * cells * (harmonic - 0.75)), 1), round(2 * cells * (harmonic + 0.75)) + 1)
+    orders = numpy.arange(max(round(2 * cells * (harmonic - 0.6)), 1), round(2 * cells * (harmonic + 0.6)) + 1)
     relative = 20 * numpy.log10(numpy.maximum(lines(result["spread"], orders) / result["fixed_line"], 1e-12))
     frequencies = orders * result["fm_hz"] / 1e6
 
     drawn, axes = pyplot.subplots(figsize=(8, 4.6))
-    axes.vlines(frequencies, floor, numpy.maximum(relative, floor), color="C0", linewidth=1.2, label="spread lines")
-    axes.vlines([harmonic * f0 / 1e6], floor, 0, color="k", linewidth=2, label=f"fixed line at {harmonic}·f0 (0 dB)")
+    # The fixed line goes behind, because a spread line lies at n·f0 too
+    axes.vlines([harmonic * f0 / 1e6], floor, 0, color="0.7", linewidth=5, zorder=1,
+                label=f"fixed line at {harmonic}·f0 (0 dB)")
+    axes.vlines(frequencies, floor, numpy.maximum(relative, floor), color="C0", linewidth=1.2, zorder=2,
+                label="spread lines")
     for edge in (harmonic - 0.5, harmonic + 0.5):
         axes.axvline(edge * f0 / 1e6, color="0.5", linestyle=":", linewidth=0.8)
     if result["eq1_db"] is not None:
@@ -279,7 +282,7 @@ def figure(result, harmonic, cells, path):
     axes.set_ylim(floor, 5)
     axes.set_xlabel(f"frequency (MHz), band from {harmonic - 0.5:g}·f0 to {harmonic + 0.5:g}·f0 dotted")
     axes.set_ylabel("line relative to the fixed line (dB)")
-    axes.legend(fontsize=7, loc="lower right")
+    axes.legend(fontsize=7, loc="upper right")
     axes.grid(True, linewidth=0.3)
     drawn.suptitle(f"Zero-RBW lines around {harmonic}·f0, N = {cells}, fm = {result['fm_hz'] / 1e3:.6g} kHz")
     drawn.text(0.01, 0.005, f"edges: {shown(path)}", fontsize=7, ha="left", va="bottom")

@@ -9,7 +9,7 @@ HERE = Path(__file__).resolve().parent
 F0 = 100_000_000
 CELLS = 32
 CHAIN_DELAY = Fraction(205, 10) * Fraction(1, 10 ** 9)
-FIXED_PERIODS = 4
+FIXED_PERIODS = 3
 PS = Fraction(1, 10 ** 12)
 
 
@@ -35,15 +35,16 @@ def from_period_jitter(periods):
 
 
 def rows(jitter, duty=Fraction(1, 2), f0=F0, fixed_periods=FIXED_PERIODS, stretch=1):
-    """Edge rows (time, edge, phase): the fixed clock, then one modulation period from the last cleared edge.
+    """Edge rows (time, edge, phase): whole periods of the fixed clock and a falling edge, then one modulation
+    period from the last cleared edge.
 
     A falling edge sees the bits that the rising edge before it has shifted, so it carries the edge jitter of the
     next rising edge."""
     period = Fraction(1, f0) * Fraction(stretch)
     found = []
-    for k in range(fixed_periods):
+    for k in range(fixed_periods + 1):
         found += [(CHAIN_DELAY + k * period, "rise", "fixed"), (CHAIN_DELAY + (k + duty) * period, "fall", "fixed")]
-    start = CHAIN_DELAY + fixed_periods * period
+    start = CHAIN_DELAY + (fixed_periods + 1) * period
     for k, value in enumerate(jitter):
         following = jitter[(k + 1) % len(jitter)]
         found += [(start + k * period + value, "rise", "spread"), (start + (k + duty) * period + following, "fall",
