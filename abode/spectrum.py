@@ -15,7 +15,11 @@ EDGE_NAMES = {"rise": True, "fall": False}
 PHASES = ("fixed", "spread")
 PERIOD_TOLERANCE = 0.001
 AGREEMENT_DB = 0.1
+
+# The times of an unmodulated clock carry rounding near 1e-18 s, so a period jitter within 1 fs counts as none
 ZERO_JITTER_S = 1e-15
+
+# A fixed line below this share of 1/(n·pi), the largest that any duty gives, is rounding, not a line
 VANISHED_LINE = 1e-6
 
 # Point samples move every edge by up to one step, so the grid puts this many samples into the shortest high or
