@@ -46,7 +46,7 @@ Findings R1 to R12
      - With real loads the chain takes 7 to 10 ns at the slow corner. The turn flop then had 0.2 ns to capture the new Q_1, and a miss shortens Tm to 62 periods.
      - medium
      - A local divide-by-2N controller is clocked beside cell N, so no signal crosses the chain within one period. The modulation post script voids a run whose period jitter does not change sign after exactly N periods.
-     - No test yet. The modulation bench is not written.
+     - ``abode spectrum`` refuses edges whose period jitter does not change sign after exactly N periods, with pytest cases at N - 1, N and N + 1 (``tests/test_spectrum.py::test_sign_change_after_exactly_n_periods``). The modulation bench that will feed it is not written.
    * - R7
      - With the RC-extracted netlist at twice the schematic's cost, CI takes 84 minutes on 2 cores and a single run exceeds signoff's 30-minute run limit.
      - medium

@@ -242,6 +242,7 @@ only when you change the cell.
 | abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past the profile limit that `abode size dca` keeps ("Sizing the variants"); `--plot FILE` draws it |
 | abode bench dca --mc 30 --seed 11 | runs `signoff sim signoff/cells.toml cells --schematic --samples 30 --seed 11` on the schematic netlists, with the benches of the specification's rows that exist, and prints signoff's table; `--corner` narrows the corners |
 | abode proof | compares the peak step of the cells bench of `make cells` with the onecell bench of `make onecell` at tt, ss and ff, within 10 %, and exits with 1 past it |
+| abode spectrum tests/cases/spectrum/triangle_100ps.csv --harmonic 5 | reads the output edges of one run from a CSV, prints the attenuation at the 5th harmonic from the zero-RBW line spectrum beside eq. (1), and exits with 1 when its FFT cross-check differs by more than 0.1 dB; `--plot FILE` draws the lines ("The spectrum of output edges" below) |
 | abode signoff dca | runs `signoff run signoff/dca.toml` |
 | make sizing | runs `abode size dca` with the committed corrections, as design/dca.json names it |
 | make char | the full characterisation with the Monte Carlo, run outside CI ("Step study, Characterisation" gives the time of its recorded run) |
@@ -255,8 +256,66 @@ only when you change the cell.
 | make cells_mc | runs the cells bench's 30 mismatch samples at tt (outside CI) |
 | make controller | runs the controller bench on the extracted array at tt and ss (outside CI, about an hour a corner) |
 
-`abode size ring`, `abode spectrum` and `abode views` are not written yet. They exit with a message
-that says so.
+`abode size ring` and `abode views` are not written yet. They exit with a message that says so.
+
+### The spectrum of output edges
+
+`abode spectrum` is the post-processing of the modulation bench, and you can run it on any edge file without a
+simulation or the kit. The file is a CSV with a header line, one row an edge in time order, and lines that start
+with `#` are skipped.
+
+| column | contents |
+|---|---|
+| time_s | the 50 % crossing of the output, in seconds |
+| edge | `rise` or `fall` |
+| phase | `fixed` for the unmodulated clock, `spread` for one whole modulation period |
+
+The fixed rows must hold at least two whole periods, each within 0.1 % of 1/f0, and T0 is their mean period.
+The spread rows must hold exactly 2N rising and 2N falling edges, so their modulation period is Tm = 2N·T0 and
+fm = 1/Tm. Both phases start with a rising edge, and in each of them rising and falling edges take turns.
+`--f0` (100e6) and `--cells` (32) give f0 and N.
+
+Each phase is a waveform of levels 0 and 1, and its lines are the Fourier coefficients |c_k| over one period of
+that phase, computed in closed form from the edge times. The fixed clock's lines lie at multiples of f0 and the
+spread clock's at multiples of fm, so the resolution bandwidth is zero and no window is applied. The command
+also samples the spread waveform over Tm with at least 4096 samples in its shortest high or low time, rounded up
+to a power of two, and takes numpy's FFT of it. It prints these figures as `name = number` lines after a
+`reading` line that names the file:
+
+| figure | meaning |
+|---|---|
+| attenuation_db | 20·log10 of the fixed line at n·f0 over the largest spread line from (n - 0.5)·f0 to (n + 0.5)·f0, both ends included |
+| attenuation_fft_db | the same with the spread lines from the FFT |
+| eq1_db | eq. (1) of the reference paper, 10·log10(δ·n·f0 / fm), evaluated by sympy, and left out when δ = 0 |
+| delta | δ, the largest period jitter of the spread rows' rising edges over T0 |
+| fm_hz | the modulation frequency fm |
+| largest_line_hz | the frequency of the largest spread line in the band |
+| fft_samples | the FFT's sample count over Tm |
+
+On the committed ideal triangle of 100 ps peak the command prints:
+
+    $ python3 -m abode spectrum tests/cases/spectrum/triangle_100ps.csv --harmonic 5
+    reading tests/cases/spectrum/triangle_100ps.csv
+    attenuation_db = 6.8455
+    attenuation_fft_db = 6.8452
+    eq1_db = 5.0515
+    delta = 0.010000
+    fm_hz = 1562500.0
+    largest_line_hz = 498437500.0
+    fft_samples = 1048576
+
+The command exits with 1 when attenuation_db and attenuation_fft_db differ by more than 0.1 dB. It stops with a
+message that names the file and line (or the option), exits with 2 and writes nothing on a bad edge file, on a
+harmonic below 1, and on a fixed clock without a line at n·f0 (a 40 % duty clock has none at the 5th harmonic). It also stops when
+the period jitter of the spread rows' rising edges does not keep one sign for exactly N periods and take the
+other sign for the next N, where the last period ends on the first rising edge plus Tm. A spread phase without
+any period jitter passes. `--plot FILE` draws the spread lines and the fixed line around n·f0 in dB relative to
+the fixed line, with eq. (1) marked and the edge file named.
+
+The edge files under tests/cases/spectrum/ are written by generate.py beside them from the edges of eq. (9):
+ideal triangles of 0, 35, 70, 100 and 140 ps peak, the 100 ps triangle with cell 16's step halved, and the
+100 ps triangle at 40 % duty. A falling edge carries the edge jitter of the rising edge after it, because the
+bits shift on the rising edge.
 
 
 ## The repository
@@ -290,6 +349,7 @@ The package's modules follow the command line, and none imports another in a cyc
 | design.py | reading and checking the sizing and characterisation files under design/ |
 | schematic.py | xschem symbols, schematics and netlists |
 | profile.py | `abode profile` |
+| spectrum.py | `abode spectrum`, the zero-RBW spectrum of output edges |
 | dummies.py | `abode dummies`, the check of the dummy cells in the array's GDS |
 | layout/ | primitives.py and one generator for each cell: dca_flop.py, dca_cell.py, dca_ctrl.py and dca.py for the array |
 
