@@ -18,9 +18,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "spectrum"
 F0 = 100e6
 
-loader = importlib.util.spec_from_file_location("spectrum_cases", CASES / "generate.py")
-generator = importlib.util.module_from_spec(loader)
-loader.loader.exec_module(generator)
+# The edge files' generator is a script beside them, not a module of the package
+source = importlib.util.spec_from_file_location("spectrum_cases", CASES / "generate.py")
+generator = importlib.util.module_from_spec(source)
+source.loader.exec_module(generator)
 
 # The rows of a written file start below the note and the header; a small array keeps them short
 FIRST_ROW = 3
