@@ -157,8 +157,23 @@ an unparsed line.
 
 `abode proof` compares the cells bench's peak_ps and peak_fall_ps with the onecell bench's dd_ps and dd_fall_ps at
 tt, ss and ff, within 10 %, and `make cells` runs it after the bench. The cells bench and its faults are declared in
-signoff/cells.toml, which includes dca.toml, and run outside CI, because its 33 runs take about two CPU hours
-(CI time below), so CI's `signoff run` leaves the cells rows open.
+signoff/cells.toml, which includes dca.toml, and run outside CI, because its 33 runs take about 3.7 CPU hours
+(CI time below), so CI's `signoff run` leaves the cells rows open. You run the whole of it with
+`signoff run signoff/cells.toml`, which took 56 minutes on 8 cores.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| peak_ps (70 to 140 ps) | 90.05 | 117.41 | 70.60 |
+| profile_error (at most 0.08) | 0.0845 | 0.0689 | 0.0355 |
+| peak against the onecell bench (within 10 %) | -2.9 % | -2.0 % | -3.7 % |
+
+The figures come from `signoff run signoff/cells.toml` and `make cells` on commit daaf158. Over the 30 mismatch
+samples at tt the largest sigma of e_n is 0.0097 (cell 15), against 0.04. The profile row is missed at tt by cell 4,
+whose step is 14.9 ps while cell 29 of the same variant reads 20.5 ps. The two cells of a variant flip in opposite
+directions in this bench, with their neighbours in different states, and the variants are sized between
+neighbours of their own kind (finding U5 of the review record). The two profile faults show their catch (the
+wire cut voids every run and names cell 16, the halved peak cell reads a profile error of 0.49 to 0.50), but
+signoff credits neither while the clean array misses the profile row at tt.
 
 ### The controller
 
@@ -305,10 +320,21 @@ of wall time and 14.1 CPU minutes.
 | faults: cmim_spacing, landed_clear and q16_wire_cut | 75 s |
 
 The cells bench, the controller bench and the crossings are not run in CI. One run of the cells bench on the
-extracted array (`make cells` on d5f8918, one ngspice thread, three runs side by side) took 409, 252 and 290 s at
-tt, ss and ff, and ngspice peaked at 207 MB in a run of the same deck by hand. The specification's rows ask for 33 such runs (tt, ss, ff and 30
-samples at tt) and two faults of three runs each, about 170 CPU minutes, which with the 14 above is beyond the 120
-that CI has on two cores. Two levers were tried on the extracted array:
+extracted array of commit daaf158, timed with `/usr/bin/time -v` on one ngspice thread, four runs side by side
+on eight cores, took the figures below.
+
+| run | CPU time | peak memory |
+|---|---|---|
+| tt | 422 s | 207 MB |
+| ss | 303 s | 220 MB |
+| ff | 436 s | 207 MB |
+| one mismatch sample at tt | 407 s | 208 MB |
+
+The specification's rows ask for 33 such runs (tt, ss, ff and 30 samples at tt), about 223 CPU minutes, and the
+two profile faults add six runs and their builds, about 45 more. With the 14 minutes above that is more than
+twice the 120 CPU minutes that CI has on two cores, so no row, corner or sample was dropped and the cells rows stay
+open in CI. `signoff run signoff/cells.toml` on daaf158 took 55 min 38 s of wall time and 260 CPU minutes on eight
+cores. Two levers of the plan were tried on the extracted array:
 
 | lever | measured on | before | after |
 |---|---|---|---|
@@ -318,6 +344,7 @@ that CI has on two cores. Two levers were tried on the extracted array:
 Gmin stepping fails on the array with its state set, then source stepping fails, and the transient start that
 follows finds the operating point. Without gmin stepping the steps at ff moved by up to 0.69 ps and the profile
 error from 0.097 to 0.088, because the floating plates of the banks keep whatever voltage the operating point
-leaves them. A run of 64 ns is about 4 to 5 CPU minutes, so the rows still need the netlist's size or the bench's
-length halved before they can join CI. The controller bench was last run with abstol=1e-10 and has not been
+leaves them. A bench length that follows the corner was not built, because the last edge leaves the array 10.7 ns
+before the end of the run at tt (margin_ns), so it could save at most a sixth of each sample's transient, about
+30 CPU minutes. The controller bench was last run with abstol=1e-10 and has not been
 repeated at 1e-9.
