@@ -310,14 +310,14 @@ The package's modules follow the command line, and none imports another in a cyc
 
 ## CI time
 
-`.ci/run` on a clean clone of commit a4f438d, with an empty HOME and `CI=true`, pinned to two cores, took 8 min 32 s
-of wall time and 14.1 CPU minutes.
+`.ci/run` on a clean clone of commit 2415446, with an empty HOME and `CI=true`, pinned to two cores, took 8 min 19 s
+of wall time and 13.8 CPU minutes.
 
 | step | time |
 |---|---|
-| pytest, 584 cases | 111 s |
-| drc, lvs and rc extraction of the 16 variants, the controller and the array | 20, 18 and 28 s |
-| faults: cmim_spacing, landed_clear and q16_wire_cut | 75 s |
+| pytest, 586 cases | 113 s |
+| drc, lvs and rc extraction of the 16 variants, the controller and the array | 23, 20 and 31 s |
+| faults: cmim_spacing, landed_clear and q16_wire_cut | 82 s |
 
 The cells bench, the controller bench and the crossings are not run in CI. One run of the cells bench on the
 extracted array of commit daaf158, timed with `/usr/bin/time -v` on one ngspice thread, four runs side by side
