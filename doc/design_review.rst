@@ -296,7 +296,7 @@ Findings U1 to U5 come from the runs of the cells bench on the extracted array, 
    * - U5
      - With the wiring of U1 fixed, the profile row is missed at tt by cell 4 alone (``make cells`` on daaf158). Its step is 14.9 ps, e = -0.084, while cell 29 of the same variant u04 reads 20.5 ps. The two cells of a variant are measured in opposite directions. Cells 4k and 4k + 3 turn their bank off between their two edges, with cell n - 1 on and cell n + 1 off, as in the emptying half of a modulation period. Cells 4k + 1 and 4k + 2 turn it on, with cell n - 1 off and cell n + 1 on, as in the filling half. The neighbouring variants are also mirrored, u03 drives cell 4 and u05 loads it, and cell 29 sees the reverse. Split into single cells at tt, cell 4's own delay changes by 17.1 ps and cell 5's by -2.2 ps, and cell 29's own delay by 19.6 ps and cell 30's by +1.1 ps. At ss the same cause gives e = +0.069 at cell 10 against -0.006 at cell 23 (u10), and -0.063 at cell 22 against +0.019 at cell 11 (u11).
      - high
-     - Not fixed. The variants are sized from the onecell bench, between neighbours of their own kind with the flop loaded both ways, so the sizing sees neither the direction of the flip nor the neighbours' variants. A sizing corrected by the array's own steps would need the cells bench in the sizing loop.
+     - Not fixed. The variants are sized from the onecell bench, between neighbours of their own kind with the flop loaded both ways, so the sizing sees neither the direction of the flip nor the neighbours' variants. ``abode size dca --variants`` with a scratch file that held each variant's mean step over its two cells (``make cells`` and ``make crossings`` on daaf158) in place of the onecell steps predicted a worst error of 0.059 for the mean of a variant (u07 at tt), to which the split of up to 0.03 either way between the two cells of a variant adds, so that sizing was not built.
      - The pending row of profile_error, and ``make cells`` on daaf158.
 
 Review of the top cell's wiring
