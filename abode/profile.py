@@ -5,14 +5,22 @@ from pathlib import Path
 from . import design
 from .errors import InputError
 from .files import Outputs, ProjectPath, cannot_write, shown
-from .runs import EDGES, PROFILE_LIMIT, bench_of, profile_error, read_steps
+from .runs import EDGES, PROFILE_LIMIT, bench_of, post_log, profile_error, read_steps
 
 
 def measured(folders, names, corners):
-    """Steps of every variant at every corner, each from the first of the run folders that holds it."""
+    """Steps of every variant at every corner, each from the one run folder that holds it; stops when two folders
+    hold the same variant at a corner that is read."""
     steps = {}
     for name in names:
-        found = read_steps(folders, bench_of(name), corners)
+        bench = bench_of(name)
+        for corner in corners:
+            held = [folder for folder in folders if post_log(folder, bench, corner).parent.is_dir()]
+            if len(held) > 1:
+                raise InputError(", ".join(shown(folder) for folder in held),
+                                 f"each holds spec/{bench}/{corner}, the run of {name} at {corner}; give every "
+                                 f"variant and corner in one run folder only")
+        found = read_steps(folders, bench, corners)
         for corner in corners:
             if corner not in found:
                 held = ", ".join(map(str, folders))
@@ -146,8 +154,8 @@ def main(arguments):
 
 def arguments_of(command):
     command.add_argument("runs", nargs="+", metavar="RUNS",
-                         help="folders of signoff sim runs of the variant benches; each corner is read from the "
-                              "first folder that holds it")
+                         help="folders of signoff sim runs of the variant benches; each variant at each corner "
+                              "must be in one folder only")
     command.add_argument("--corners", default="tt,ss,ff",
                          help="comma-separated corners of the runs (default: %(default)s)")
     command.add_argument("--sizing", default=ProjectPath("design/dca.json"),

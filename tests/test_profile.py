@@ -88,11 +88,33 @@ def test_limit_in_both_corner_orders(offsets, tmp_path, capsys):
         assert f"past 0.08 at {corner} (0.0801)" in out
 
 
+@pytest.mark.parametrize("cold_first", [False, True])
+def test_variant_in_two_run_folders_is_refused(cold_first, tmp_path, capsys):
+    warm = runs(tmp_path / "warm", ["tt", "ss"])
+    cold = runs(tmp_path / "cold", ["slow_cold"])
+    post_log(cold / "spec" / "onecell_u07" / "tt" / "post.log", 45.0, 46.0)
+    folders = [cold, warm] if cold_first else [warm, cold]
+    plot = tmp_path / "profile.png"
+    print(f"abode profile {' '.join(map(str, folders))}, both holding onecell_u07 at tt")
+    capsys.readouterr()
+    assert cli.main(["profile", *map(str, folders), "--corners", "tt,slow_cold", "--plot", str(plot)]) == 2
+    out, error = capsys.readouterr()
+    print(error)
+    assert error == (f"abode: {folders[0]}, {folders[1]}: each holds spec/onecell_u07/tt, the run of dca_cell_u07 at "
+                     f"tt; give every variant and corner in one run folder only\n")
+    assert out == "" and not plot.exists()
+
+
 def test_corners_from_two_run_folders(tmp_path):
     warm = runs(tmp_path / "warm", ["tt", "ss", "ff"])
     cold = runs(tmp_path / "cold", ["slow_cold"], {("dca_cell_u16", "slow_cold"): (133.0, 136.0)})
     steps = profile.measured([warm, cold], NAMES, ["tt", "slow_cold"])
     assert steps[("dca_cell_u16", "slow_cold")] == {"rise": 133.0, "fall": 136.0}
+
+    # A second run at a corner that is not read is left alone
+    post_log(cold / "spec" / "onecell_u07" / "ff" / "post.log", 45.0, 46.0)
+    print("onecell_u07 at ff in both folders, reading tt and slow_cold")
+    assert profile.measured([warm, cold], NAMES, ["tt", "slow_cold"]) == steps
 
 
 def test_missing_corner_is_named(tmp_path, capsys):
