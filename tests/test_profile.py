@@ -88,6 +88,35 @@ def test_limit_in_both_corner_orders(offsets, tmp_path, capsys):
         assert f"past 0.08 at {corner} (0.0801)" in out
 
 
+def test_peak_is_the_greatest_step_not_the_last(tmp_path, capsys):
+    folder = runs(tmp_path / "runs", ["tt"], {("dca_cell_u15", "tt"): (99.0, 93.75)})
+    print("u15 rising at 99 ps, above u16 at 96 ps")
+    assert cli.main(["profile", str(folder), "--corners", "tt"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    result = profile.profile(profile.measured([folder], NAMES, ["tt"]), NAMES, ["tt"])
+    # The rising peak is u15 at 99 ps, so u15 reads 1 against 15/16 and u16 reads 96 / 99
+    rise = result[("tt", "rise")]
+    assert rise["peak_ps"] == 99.0 and rise["normalised"][14:] == pytest.approx([1.0, 96 / 99])
+    assert rise["worst"] == pytest.approx(0.0625) and rise["worst_variant"] == "dca_cell_u15"
+    assert rise["errors"][15] == pytest.approx(96 / 99 - 1)
+    assert result[("tt", "fall")]["peak_ps"] == 100.0
+    assert "worst at tt: 0.0625 (dca_cell_u15, rise), peak 99.00 / 100.00 ps" in out
+
+
+# u08 off its level by the given fractions of the peak, rising and falling, at tt
+@pytest.mark.parametrize("rise, fall, edge, worst", [(0.03, 0.0801, "fall", 0.0801), (0.0801, 0.03, "rise", 0.0801),
+                                                     (0.03, 0.0799, "fall", 0.0799), (0.0799, 0.03, "rise", 0.0799)])
+def test_worst_edge_in_both_orders(rise, fall, edge, worst, tmp_path, capsys):
+    folder = runs(tmp_path / "runs", ["tt"], {("dca_cell_u08", "tt"): (48.0 + 96.0 * rise, 50.0 + 100.0 * fall)})
+    print(f"u08 {rise} rising and {fall} falling above its level")
+    status = cli.main(["profile", str(folder), "--corners", "tt"])
+    out = capsys.readouterr().out
+    print(out)
+    assert f"worst at tt: {worst:.4f} (dca_cell_u08, {edge})" in out
+    assert status == (1 if worst > 0.08 else 0)
+
+
 @pytest.mark.parametrize("cold_first", [False, True])
 def test_variant_in_two_run_folders_is_refused(cold_first, tmp_path, capsys):
     warm = runs(tmp_path / "warm", ["tt", "ss"])
