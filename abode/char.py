@@ -2,6 +2,7 @@
 
 import json
 import os
+import sys
 import time
 from contextlib import contextmanager
 from pathlib import Path
@@ -520,6 +521,12 @@ def main(arguments):
     for path in placed:
         print(f"wrote {shown(path)}")
     print(f"abode char: {count} runs in {time.time() - started:.0f} s on {jobs} workers")
+
+    # A failed verdict is written with the rest, so that the plots show it, and then fails the command
+    failed = model.failures(stage["judge"])
+    if failed:
+        print(f"abode: {shown(targets['stage'])}: the nominal design fails {'; '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 

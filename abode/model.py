@@ -123,12 +123,22 @@ def step_record(stage):
             raise ValueError(f"{condition['label']} has no run of the nominal design")
         steps[condition["label"]] = dict(record["step"])
         if condition["corner"] == "tt":
-            currents.append((abs(condition["vdd"] - 1.2), [record["q0"]["current"], record["q1"]["current"]]))
+            currents.append((abs(condition["vdd"] - 1.2), [record[q].get("current") for q in ("q0", "q1")]))
         if all(any(other["point"] == dict(centre, units=units) for other in condition["points"])
                for units in range(1, centre["units"] + 1)):
             bows.append(bow(condition["points"], centre))
     current = min(currents, key=lambda item: item[0])[1] if currents else None
     return {"steps": steps, "current_ua": current, "bow": max(bows) if bows else None}
+
+
+def measured(currents):
+    """The mean supply current in uA and whether every current is drawn from the supply; the mean is None when a
+    current is missing or not a number."""
+    if currents is not None and not isinstance(currents, (list, tuple)):
+        currents = [currents]
+    if not currents or not all(isinstance(value, (int, float)) and np.isfinite(value) for value in currents):
+        return None, False
+    return float(np.mean(currents)), min(currents) > 0
 
 
 def judge(record):
@@ -143,9 +153,7 @@ def judge(record):
     outside = [item for item in steps if not low - 1e-9 <= item[2] <= high + 1e-9]
     difference = {corner: float(edges["fall"]) - float(edges["rise"]) for corner, edges in record["steps"].items()
                   if "rise" in edges and "fall" in edges}
-    current = record.get("current_ua")
-    if current is not None:
-        current = float(np.mean(current)) if isinstance(current, (list, tuple)) else float(current)
+    current, drawn = measured(record.get("current_ua"))
     bowed = None if record.get("bow") is None else float(record["bow"])
     ratio = slowest[2] / fastest[2]
     verdict = {
@@ -158,7 +166,7 @@ def judge(record):
         "window_ok": not outside,
         "rise_fall_ps": difference,
         "current_ua": current,
-        "current_ok": current is not None and current <= CURRENT_LIMIT + 1e-12,
+        "current_ok": current is not None and drawn and current <= CURRENT_LIMIT + 1e-12,
         "bow": bowed,
         "bow_ok": bowed is not None and bowed <= BOW_LIMIT + 1e-12,
     }
@@ -179,11 +187,38 @@ def report(verdict):
     if verdict["current_ua"] is None:
         print("  mean current: not measured at tt: FAIL")
     else:
+        sign = " (a current of the wrong sign)" if wrong_sign(verdict) else ""
         print(f"  mean current {verdict['current_ua']:.2f} uA against {CURRENT_LIMIT:g} uA (the flop as its clock inverters only): "
-              f"{'pass' if verdict['current_ok'] else 'FAIL'}")
+              f"{'pass' if verdict['current_ok'] else 'FAIL' + sign}")
     if verdict["bow"] is None:
         print("  bow: no complete unit sweep: FAIL")
     else:
         print(f"  bow {verdict['bow']:.4f} of the peak against {BOW_LIMIT}: {'pass' if verdict['bow_ok'] else 'FAIL'}")
 
 
+def wrong_sign(verdict):
+    """A measured mean within the limit fails only when a current is of the wrong sign."""
+    current = verdict["current_ua"]
+    return current is not None and not verdict["current_ok"] and current <= CURRENT_LIMIT + 1e-12
+
+
+def failures(verdict):
+    """The figures that fail the judge, each with its value, for the command's last word."""
+    failed = []
+    if not verdict["ratio_ok"]:
+        failed.append(f"the ratio ({verdict['ratio']:.3f} over {RATIO_LIMIT})")
+    if not verdict["window_ok"]:
+        steps = ", ".join(f"{item['corner']} {item['edge']} {item['step_ps']:.1f} ps" for item in verdict["outside"])
+        low, high = verdict["window_ps"]
+        failed.append(f"the window ({steps} outside {low:.1f} to {high:.1f} ps)")
+    if verdict["current_ua"] is None:
+        failed.append("the current (not measured at tt)")
+    elif wrong_sign(verdict):
+        failed.append("the current (a current of the wrong sign)")
+    elif not verdict["current_ok"]:
+        failed.append(f"the current ({verdict['current_ua']:.2f} uA over {CURRENT_LIMIT:g} uA)")
+    if verdict["bow"] is None:
+        failed.append("the bow (no complete unit sweep)")
+    elif not verdict["bow_ok"]:
+        failed.append(f"the bow ({verdict['bow']:.4f} of the peak over {BOW_LIMIT})")
+    return failed

@@ -16,7 +16,7 @@ TT = corners.Condition("tt", "tt", 27, "typ", "typ", 1.2)
 
 
 def record(steps, current=(9.0, 10.0), bow=0.02):
-    return {"steps": steps, "current_ua": list(current), "bow": bow}
+    return {"steps": steps, "current_ua": None if current is None else list(current), "bow": bow}
 
 
 # Judge
@@ -41,24 +41,43 @@ def test_judge_window_limits(corner, edge, value, passed):
     steps[corner][edge] = value
     verdict = model.judge(record(steps))
     print(f"{corner} {edge} {value} ps: outside {verdict['outside']}")
-    assert verdict["window_ok"] is passed
+    assert verdict["window_ok"] is passed and verdict["passed"] is passed
     if not passed:
         assert verdict["outside"] == [{"corner": corner, "edge": edge, "step_ps": value}]
 
 
 @pytest.mark.parametrize("current, passed", [((11.01,), False), ((10.0, 12.02), False), ((12.02, 10.0), False),
-                                             ((10.98, 11.0), True)])
+                                             ((10.98, 11.0), True), ((10.0, 11.6), True), ((11.6, 10.0), True),
+                                             ((10.5, 11.6), False), ((11.6, 10.5), False)])
 def test_judge_current_limit(current, passed):
     verdict = model.judge(record(WITHIN, current=current))
     print(f"currents {current}: mean {verdict['current_ua']:.3f} uA")
-    assert verdict["current_ok"] is passed
+    assert verdict["current_ua"] == pytest.approx(sum(current) / len(current))
+    assert verdict["current_ok"] is passed and verdict["passed"] is passed
+
+
+@pytest.mark.parametrize("current, words", [
+    ((-9.0, -10.0), "the current (a current of the wrong sign)"),
+    ((-1.0, 12.0), "the current (a current of the wrong sign)"),
+    ((0.0, 9.0), "the current (a current of the wrong sign)"),
+    (None, "the current (not measured at tt)"),
+    ((None, 9.0), "the current (not measured at tt)"),
+    ((9.0, "10"), "the current (not measured at tt)"),
+    ((9.0, float("nan")), "the current (not measured at tt)"),
+    ((), "the current (not measured at tt)"),
+])
+def test_judge_fails_a_current_of_the_wrong_sign_or_missing(current, words):
+    verdict = model.judge(record(WITHIN, current=current))
+    print(f"currents {current}: {model.failures(verdict)}")
+    assert not verdict["current_ok"] and not verdict["passed"]
+    assert model.failures(verdict) == [words]
 
 
 @pytest.mark.parametrize("bow, passed", [(0.031, False), (0.029, True), (None, False)])
 def test_judge_bow_limit(bow, passed):
     verdict = model.judge(record(WITHIN, bow=bow))
     print(f"bow {bow}: {'pass' if verdict['bow_ok'] else 'fail'}")
-    assert verdict["bow_ok"] is passed
+    assert verdict["bow_ok"] is passed and verdict["passed"] is passed
 
 
 @pytest.mark.parametrize("order", [("slow_cold", "tt", "ff"), ("ff", "tt", "slow_cold"), ("tt", "ff", "slow_cold")])
@@ -78,6 +97,115 @@ def test_judge_picks_extremes_on_either_edge():
     verdict = model.judge(record(steps))
     print(f"slowest {verdict['slowest']}, fastest {verdict['fastest']}")
     assert verdict["slowest"]["edge"] == "rise" and verdict["fastest"]["edge"] == "rise"
+
+
+@pytest.mark.parametrize("change, figure", [
+    ({"steps": dict(WITHIN, slow_cold={"rise": 137.3, "fall": 128.0})},
+     "the window (slow_cold rise 137.3 ps outside 71.4 to 137.2 ps)"),
+    ({"steps": {"slow_cold": {"rise": 137.2, "fall": 128.0}, "ff": {"rise": 71.4, "fall": 72.0}}},
+     "the ratio (1.922 over 1.92)"),
+    ({"current_ua": [11.0, 11.04]}, "the current (11.02 uA over 11 uA)"),
+    ({"bow": 0.031}, "the bow (0.0310 of the peak over 0.03)"),
+    ({"bow": None}, "the bow (no complete unit sweep)"),
+])
+def test_every_figure_alone_fails_the_verdict(change, figure):
+    verdict = model.judge(dict(record(WITHIN), **change))
+    print(f"{change}: {model.failures(verdict)}")
+    assert model.failures(model.judge(record(WITHIN))) == []
+    assert verdict["passed"] is False and model.failures(verdict) == [figure]
+
+
+# Step record of a stage
+
+CENTRE = {"units": 4, "resistor_l": 2.0}
+
+
+def condition(corner, vdd, steps, currents=(9.0, 10.0)):
+    """A stage condition whose unit sweep holds steps, a (rise, fall) pair in ps for each unit count."""
+    points = [{"point": dict(CENTRE, units=units), "step": {"rise": rise, "fall": fall},
+               "q0": {"current": currents[0]}, "q1": {"current": currents[1]}}
+              for units, (rise, fall) in steps.items()]
+    return {"corner": corner, "vdd": vdd, "label": f"{corner} {vdd:g} V", "points": points}
+
+
+def stage(*conditions):
+    return {"design": CENTRE, "conditions": {item["label"]: item for item in conditions}}
+
+
+# The rising step at 2 units lies 0.04 of the peak below the line and the falling step at 3 units 0.01 above it
+BOWED = {1: (25.0, 25.0), 2: (46.0, 50.0), 3: (75.0, 76.0), 4: (100.0, 100.0)}
+# Only the falling step at 1 unit leaves the line, by 0.02 of the peak
+SLIGHT = {1: (25.0, 27.0), 2: (50.0, 50.0), 3: (75.0, 75.0), 4: (100.0, 100.0)}
+
+
+def test_bow_is_the_largest_departure_either_side():
+    found = model.bow(condition("tt", 1.2, BOWED)["points"], CENTRE)
+    print(f"bow of the bowed sweep {found:.4f}, of the slight one {model.bow(condition('tt', 1.2, SLIGHT)['points'], CENTRE):.4f}")
+    assert found == pytest.approx(0.04)
+    assert model.bow(condition("tt", 1.2, SLIGHT)["points"], CENTRE) == pytest.approx(0.02)
+    raised = {**BOWED, 3: (75.0, 80.0)}
+    assert model.bow(condition("tt", 1.2, raised)["points"], CENTRE) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_step_record_keeps_the_worst_bow(order):
+    both = [condition("tt", 1.2, BOWED), condition("ss", 1.2, SLIGHT)]
+    found = model.step_record(stage(*(both[index] for index in order)))
+    print(f"order {[both[index]['label'] for index in order]}: bow {found['bow']:.4f}")
+    assert found["bow"] == pytest.approx(0.04)
+    assert found["steps"] == {"tt 1.2 V": {"rise": 100.0, "fall": 100.0}, "ss 1.2 V": {"rise": 100.0, "fall": 100.0}}
+
+
+def test_step_record_has_no_bow_without_a_whole_sweep():
+    partial = {units: steps for units, steps in BOWED.items() if units != 3}
+    found = model.step_record(stage(condition("tt", 1.2, partial)))
+    print(f"units {sorted(partial)}: bow {found['bow']}")
+    assert found["bow"] is None
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0), (1, 3, 0, 2)])
+def test_step_record_reads_the_current_at_tt_nearest_1v2(order):
+    conditions = [condition("tt", 1.08, SLIGHT, (4.0, 5.0)), condition("tt", 1.2, SLIGHT, (9.0, 10.0)),
+                  condition("tt", 1.32, SLIGHT, (14.0, 15.0)), condition("ss", 1.2, SLIGHT, (20.0, 21.0))]
+    found = model.step_record(stage(*(conditions[index] for index in order)))
+    print(f"order {order}: currents {found['current_ua']}")
+    assert found["current_ua"] == [9.0, 10.0]
+
+
+def test_step_record_passes_a_missing_current_to_the_judge():
+    missing = condition("tt", 1.2, SLIGHT)
+    del next(point for point in missing["points"] if point["point"] == CENTRE)["q1"]["current"]
+    found = model.step_record(stage(missing))
+    verdict = model.judge(found)
+    print(f"currents {found['current_ua']}: {model.failures(verdict)}")
+    assert found["current_ua"] == [9.0, None]
+    assert model.failures(verdict)[-1] == "the current (not measured at tt)" and not verdict["passed"]
+
+
+def test_step_record_without_tt_has_no_current():
+    found = model.step_record(stage(condition("ss", 1.2, SLIGHT)))
+    print(f"ss only: current {found['current_ua']}")
+    assert found["current_ua"] is None
+
+
+# Committed characterisation
+
+COMMITTED = ROOT / "design" / "char" / "stage.json"
+
+
+def test_committed_verdict_is_the_judges_own():
+    committed = json.loads(COMMITTED.read_text())
+    verdict = model.judge(model.step_record(committed))
+    print(f"{COMMITTED.name}: passed {verdict['passed']}, {model.failures(verdict)}")
+    assert json.loads(json.dumps(verdict)) == committed["judge"]
+
+
+@pytest.mark.xfail(strict=True, reason="the committed schematic characterisation puts the slow_cold steps (rising "
+                                       "141.3 ps, falling 142.7 ps) above the judged window's 137.2 ps")
+def test_committed_characterisation_passes_the_judge():
+    verdict = json.loads(COMMITTED.read_text())["judge"]
+    print(f"{COMMITTED.name}: {model.failures(verdict)}")
+    assert verdict["passed"]
 
 
 # Characterisation files

@@ -15,8 +15,8 @@ README = ROOT / "README.md"
 MAKEFILE = ROOT / "Makefile"
 COMMAND = ["--corners", "tt,ss,ff,sf,fs", "--vdd", "1.08,1.2,1.32"]
 
-# Model forms that the fake runs follow, so that every fit is exact
-STEP = (0.7, 3.9, 0.11, 1.1, 0.36)
+# Model forms that the fake runs follow, so that every fit is exact and the nominal design passes the judge
+STEP = (0.66, 3.9, 0.11, 1.1, 0.36)
 BASE = (100.0, 12.0, 0.15, 34.0, 5.0)
 SHAPE = (2.0, 17.0, 95.0, 4.4, 30.0)
 
@@ -120,6 +120,7 @@ def test_readme_command_writes_what_size_accepts(tmp_path, fake, monkeypatch, ca
     for corner in corners.SOLVED:
         print(f"{corner}: nominal rising step {solver.step(corner, 'rise', 8, solver.centre['resistor_l']):.1f} ps")
     assert {corners.condition(name).key for name in corners.CROSSINGS} <= set(stage["conditions"])
+    assert stage["judge"]["passed"] is True
     assert sorted(path.name for path in (tmp_path / "plots").iterdir()) == ["step_corners.png", "step_units.png"]
     assert figures == [char.caption(tmp_path / "work" / "stage", tmp_path / "out" / "stage.json")]
 
@@ -187,6 +188,58 @@ def test_characterisation_that_size_refuses_is_not_written(tmp_path, fake, monke
     assert error.startswith(f"abode: {tmp_path / 'out'}/") and words in error
     assert {path.name: path.read_text() for path in (tmp_path / "out").iterdir()} == kept
     assert not (tmp_path / "plots").exists()
+
+
+def nominal_of(stage, name):
+    return next(record for record in stage["conditions"][corners.condition(name).key]["points"]
+                if record["point"] == stage["design"])
+
+
+def slow_window(stage, inverter):
+    """Scale every step at slow_cold alike, so that only the window fails."""
+    scale = 138.0 / nominal_of(stage, "slow_cold")["step"]["fall"]
+    for record in stage["conditions"][corners.condition("slow_cold").key]["points"]:
+        record["step"] = {edge: value * scale for edge, value in record["step"].items()}
+
+
+def reversed_current(stage, inverter):
+    nominal_of(stage, "tt")["q0"]["current"] = -9.5
+
+
+def missing_current(stage, inverter):
+    del nominal_of(stage, "tt")["q1"]["current"]
+
+
+def bowed_sweep(stage, inverter):
+    centre = stage["design"]
+    points = stage["conditions"][corners.condition("ss").key]["points"]
+    half = next(record for record in points if record["point"] == dict(centre, units=centre["units"] // 2))
+    half["step"]["rise"] = 0.6 * next(record for record in points if record["point"] == centre)["step"]["rise"]
+
+
+@pytest.mark.parametrize("change, words", [
+    (slow_window, "the window (slow_cold 1.08 V fall 138.0 ps outside 71.4 to 137.2 ps)"),
+    (reversed_current, "the current (a current of the wrong sign)"),
+    (missing_current, "the current (not measured at tt)"),
+    (bowed_sweep, "the bow (0.1000 of the peak over 0.03)"),
+])
+def test_failed_verdict_is_written_and_exits_with_1(tmp_path, fake, monkeypatch, capsys, change, words):
+    swept = char.sweep
+
+    def changed(*arguments, **options):
+        stage, inverter, count = swept(*arguments, **options)
+        change(stage, inverter)
+        return stage, inverter, count
+
+    monkeypatch.setattr(char, "sweep", changed)
+    status = cli.main(["char", *COMMAND, *outputs(tmp_path)])
+    captured = capsys.readouterr()
+    print(f"exit {status}: {captured.err}")
+    assert status == 1
+    assert captured.err.startswith(f"abode: {tmp_path / 'out' / 'stage.json'}: the nominal design fails {words}")
+    assert captured.err.count("\n") == 1
+    assert design.read_characterisation(tmp_path / "out" / "stage.json", "stage")["judge"]["passed"] is False
+    assert sorted(path.name for path in (tmp_path / "plots").iterdir()) == ["step_corners.png", "step_units.png"]
 
 
 def spread(pelgrom=True):

@@ -246,7 +246,7 @@ only when you change the cell.
 
 | command | does |
 |---|---|
-| abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage of design/cell.json between real neighbours at these corners and supplies and at the crossings (slow_cold, fast_hot, ss_bcs and ff_wcs, always added), fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit. It writes nothing when `abode size` would refuse the result |
+| abode char --corners tt,ss,ff,sf,fs --vdd 1.08,1.2,1.32 | sweeps one inverter and one switched-load stage of design/cell.json between real neighbours at these corners and supplies and at the crossings (slow_cold, fast_hot, ss_bcs and ff_wcs, always added), fits their delay with scipy, writes design/char/ and plots into build/char; `--samples 30 --seed 11` adds the Monte Carlo and the Pelgrom fit. It writes nothing when `abode size` would refuse the result, and it exits with 1 after writing its files when the nominal design fails the judge, naming the figure that failed. The committed design/char/stage.json fails the judge, because the schematic stage's slow_cold steps (141.3 ps rising and 142.7 ps falling) lie above the judged window |
 | abode char --extracted build/sim/onecell build/sim/crossings | reads the extracted peak cell's steps at tt, ss, ff and slow_cold into design/char/extracted.json, from the runs of `make onecell` (tt, ss and ff) and `make crossings` (slow_cold). It names a missing corner and writes nothing |
 | abode char --variants build/sim/variants build/sim/variants_cold | reads every extracted variant's steps at tt, ss, ff and slow_cold into design/char/variants.json, from the runs of `make variants` (tt, ss and ff) and `make variants_cold` (slow_cold). It names a missing run and writes nothing |
 | abode size dca --f0 100e6 --delta 0.01 --cells 32 --profile triangle | solves every variant's units, switch and resistor for the triangle, corrected by the extracted variants' steps in design/char/variants.json, prints the predicted error of each at every corner, and writes design/dca.json, the schematics and symbols in xschem/ and the netlists in build/netlist ("Sizing the variants"). It removes the views and netlists of variants that the new sizing does not name, and it refuses a cell count other than the one that signoff/dca.toml lists variants for (32). `--no-variants` sizes from the fitted model alone, and a peak step that the cell cannot centre is refused with the range that it can |
