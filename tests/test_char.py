@@ -265,12 +265,21 @@ def test_wrong_kit_in_sizing(tmp_path, capsys):
     ("--corners", "tt,xx", "--corners: unknown corner 'xx'"),
     ("--vdd", "1.2,one", "--vdd: 'one' is not a supply"),
     ("--vdd", "12", "--vdd: 12 V is outside"),
+    ("--vdd", "0.79", "--vdd: 0.79 V is outside 0.8 to 1.6 V"),
+    ("--vdd", "1.2,1.61", "--vdd: 1.61 V is outside 0.8 to 1.6 V"),
 ])
 def test_bad_options_stop(tmp_path, capsys, option, value, words):
     print(f"abode char {option} {value}")
     assert cli.main(["char", option, value, *outputs(tmp_path)]) == 2
     assert words in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("supplies", ["0.8", "1.6", "0.8,1.6"])
+def test_supplies_at_each_end_of_the_range_are_accepted(supplies):
+    planned, _ = char.conditions("tt", supplies)
+    print(f"--vdd {supplies}: {[condition.vdd for condition in planned if condition.corner == 'tt']}")
+    assert [condition.vdd for condition in planned if condition.corner == "tt"] == [float(value) for value in supplies.split(",")]
 
 
 def test_fixed_supply_corners_say_so():
