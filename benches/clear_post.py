@@ -75,11 +75,22 @@ def check(values, chain):
             f"clock_to_q_{phase}_ps": (load - rise) * 1e12}
 
 
+def check_failed(values):
+    """Fail on the earliest measure that failed. It runs after the checks, because they name the cause."""
+    if values.failed:
+        name = min(values.failed, key=lambda key: values.failed[key][0])
+        number, line = values.failed[name]
+        raise PostError(f"{values.path}:{number}: measure {name} failed: {line}")
+
+
 def figures(path):
     values = read(path)
     result = {}
     for chain in PHASES:
         result |= check(values, chain)
+
+    # Fail the edges that feed no check
+    check_failed(values)
     return result
 
 

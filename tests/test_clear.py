@@ -42,15 +42,18 @@ def test_measured_log_passes(post):
 
 
 @pytest.mark.parametrize("chain, phase", [("a", "high"), ("b", "low")])
-@pytest.mark.parametrize("q, passes", [(0.1199, True), (0.1201, False)])
-def test_q_limit(chain, phase, q, passes, tmp_path, post):
-    print(f"chain {chain} with q at {q} V")
-    code, out, err = post(clear_post, changed(tmp_path, {f"qmax_{chain}": q}))
+@pytest.mark.parametrize("supply", [1.2, 1.08])
+@pytest.mark.parametrize("offset, passes", [(-0.0001, True), (0.0001, False)])
+def test_q_limit(chain, phase, supply, offset, passes, tmp_path, post):
+    limit = 0.1 * supply
+    q = round(limit + offset, 4)
+    print(f"chain {chain} at {supply} V with q at {q} V")
+    code, out, err = post(clear_post, changed(tmp_path, {"supply": supply, f"qmax_{chain}": q}))
     if passes:
         assert code == 0 and f"q_max_{phase}_mv = {q * 1e3:.3f}" in out
     else:
         assert code == 1
-        assert f"released while co was {phase} rose to 0.1201 V after the release, above 0.1200 V" in err
+        assert f"released while co was {phase} rose to {q:.4f} V after the release, above {limit:.4f} V" in err
 
 
 # Each release is moved to the margin from one edge of its phase, so both edges are tried in turn.
@@ -100,6 +103,54 @@ def test_bad_logs_fail(tmp_path, post):
         code, out, err = post(clear_post, path)
         assert code == 1 and f"{path}" in err and words in err, name
         assert "q_max" not in out
+
+
+# These edges feed no check, so only the reading of the log can fail them.
+UNCHECKED = ("rise_a_3", "fall_a_3", "rise_b_2", "fall_b_3")
+
+
+def failed_edges(tmp_path, edges):
+    """The measured log with some edges failed, and the line of each."""
+    lines = MEASURED.read_text().split("\n")
+    found = {}
+    for number, line in enumerate(lines, 1):
+        edge = line.split(" ", 1)[0]
+        if edge in edges:
+            kind, chain, period = edge.split("_")
+            start = int(period) * 10
+            lines[number - 1] = (f"meas tran {edge} when v(c1_{chain})=0.6 {kind}=1 from={start}n to={start + 10}n "
+                                 f"failed!")
+            found[edge] = number, lines[number - 1]
+    path = tmp_path / "failed.log"
+    path.write_text("\n".join(lines))
+    return path, found
+
+
+@pytest.mark.parametrize("edge", UNCHECKED)
+def test_unchecked_edge_that_failed_fails(edge, tmp_path, post):
+    path, found = failed_edges(tmp_path, (edge,))
+    number, line = found[edge]
+    code, out, err = post(clear_post, path)
+    assert code == 1 and err.strip().endswith(f"{path}:{number}: measure {edge} failed: {line}")
+    assert "q_max" not in out
+
+
+def test_earliest_failed_edge_is_named(tmp_path, post):
+    path, found = failed_edges(tmp_path, ("fall_b_3", "rise_a_3"))
+    code, _, err = post(clear_post, path)
+    assert code == 1 and f"{path}:{found['rise_a_3'][0]}: measure rise_a_3 failed" in err and "fall_b_3" not in err
+
+
+@pytest.mark.parametrize("edge", UNCHECKED)
+def test_unchecked_edge_absent_fails(edge, tmp_path, post):
+    code, out, err = post(clear_post, changed(tmp_path, {}, drop=(edge,)))
+    assert code == 1 and err.strip().endswith(f"no value for {edge}")
+    assert "q_max" not in out
+
+
+def test_every_absent_measure_is_named(tmp_path, post):
+    code, _, err = post(clear_post, changed(tmp_path, {}, drop=("fall_b_3", "supply", "rise_a_3")))
+    assert code == 1 and err.strip().endswith("no value for supply, rise_a_3, fall_b_3")
 
 
 def test_missing_log_fails(tmp_path, post):
