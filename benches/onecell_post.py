@@ -18,6 +18,8 @@ SLOW = ("s_fall_3", "s_fall_4")
 SUPPLY = ("supply_q0", "supply_q1")
 # Q is loaded with 1 on the rising edge of this period.
 LOAD_PERIOD = 3
+# The log gives times to 7 digits (0.01 ps at 50 ns), so a step taken from four of them may be rounding up to this.
+LEAST_STEP_PS = 0.02
 
 OURS = re.compile(r"\s*(?:error: measure\s+|meas\w*\s+tran\s+)?(c0_|c2_|q_|s_fall_|supply_)", re.I)
 
@@ -123,8 +125,9 @@ def slow_step(measures, pairs, step):
                             f"the c0 and c2 edges of period {period}")
         delays.append((measures[name] - first) * 1e12)
     slow = delays[1] - delays[0]
-    if step <= 0:
-        raise PostError(f"{measures.path}: the step is {step:.2f} ps, so it has no passive share")
+    if step <= LEAST_STEP_PS:
+        raise PostError(f"{measures.path}: the step is {step:.2f} ps, not above {LEAST_STEP_PS:g} ps, so it has "
+                        f"no passive share")
     return {"dd_slow_ps": slow, "passive_share": slow / step}
 
 

@@ -16,6 +16,20 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "onecell"
 BENCH = ROOT / "abode" / "templates" / "onecell.sp.j2"
 POST = ROOT / "benches" / "onecell_post.py"
+SETTLED = CASES / "settle_0p99.log"
+
+
+def changed(tmp_path, values, name="changed.log"):
+    """The settled log with some times replaced, given in ns."""
+    lines = []
+    for line in SETTLED.read_text().split("\n"):
+        word = line.split(" ", 1)[0]
+        if word in values:
+            line = f"{word:<20}=  {values[word] * 1e-9:.6e}"
+        lines.append(line)
+    path = tmp_path / name
+    path.write_text("\n".join(lines))
+    return path
 
 
 def test_settled_just_inside_passes(post):
@@ -104,6 +118,67 @@ def test_slow_node_outside_its_edges_fails(tmp_path, post):
     assert code == 1
     assert "s_fall_4 at 42.4000 ns is not between the c0 and c2 edges of period 4" in err
     assert "passive_share" not in out
+
+
+# c0_fall_1 and c2_fall_1 feed no figure, so each guard of the pairing can be tried on them alone.
+@pytest.mark.parametrize("values, words", [
+    ({"c0_fall_1": 10.0, "c2_fall_1": 11.0}, None),
+    ({"c0_fall_1": 9.999, "c2_fall_1": 11.0}, "c0_fall_1 at 9.9990 ns is outside period 1"),
+    ({"c0_fall_1": 19.999, "c2_fall_1": 20.5}, None),
+    ({"c0_fall_1": 20.0, "c2_fall_1": 20.5}, "c0_fall_1 at 20.0000 ns is outside period 1"),
+    ({"c2_fall_1": 16.201}, None),
+    ({"c2_fall_1": 16.2}, "c2_fall_1 at 16.2000 ns does not follow c0_fall_1 at 16.2000 ns within half a period"),
+    ({"c2_fall_1": 16.199}, "c2_fall_1 at 16.1990 ns does not follow c0_fall_1 at 16.2000 ns within half a period"),
+    ({"c2_fall_1": 21.199}, None),
+    ({"c2_fall_1": 21.201}, "c2_fall_1 at 21.2010 ns does not follow c0_fall_1 at 16.2000 ns within half a period"),
+])
+def test_edges_paired_in_their_period(values, words, tmp_path, post):
+    print(f"edges at {values} ns")
+    code, out, err = post(onecell_post, changed(tmp_path, values))
+    if words is None:
+        assert code == 0 and "dd_ps = 120.000" in out
+    else:
+        assert code == 1 and words in err and "dd_ps" not in out
+
+
+# Q must rise between c0's edges of period 3, at 31.2 and 36.2 ns.
+@pytest.mark.parametrize("time, passes", [(23.3, False), (31.2, False), (31.201, True), (36.199, True),
+                                          (36.2, False)])
+def test_load_inside_its_period(time, passes, tmp_path, post):
+    print(f"q rises at {time} ns")
+    code, out, err = post(onecell_post, changed(tmp_path, {"q_rise": time}))
+    if passes:
+        assert code == 0 and "dd_ps = 120.000" in out
+    else:
+        assert code == 1 and f"Q rose at {time:.4f} ns, not between c0's edges of period 3" in err
+        assert "dd_ps" not in out
+
+
+# The slow node must cross between the c0 and c2 edges, 31.2 and 32.2 ns in period 3, 41.2 and 42.32 ns in 4.
+@pytest.mark.parametrize("name, time, passes", [
+    ("s_fall_3", 31.2, False), ("s_fall_3", 31.201, True), ("s_fall_3", 32.199, True), ("s_fall_3", 32.2, False),
+    ("s_fall_4", 41.2, False), ("s_fall_4", 41.201, True), ("s_fall_4", 42.319, True), ("s_fall_4", 42.32, False),
+])
+def test_slow_node_between_its_edges(name, time, passes, tmp_path, post):
+    print(f"{name} at {time} ns")
+    code, out, err = post(onecell_post, changed(tmp_path, {name: time}))
+    if passes:
+        assert code == 0 and "passive_share = " in out
+    else:
+        assert code == 1 and f"{name} at {time:.4f} ns is not between the c0 and c2 edges" in err
+        assert "passive_share" not in out
+
+
+# The Q = 0 delay is 1000 ps, so c2_rise_4 at 42.2 ns makes the step zero.
+@pytest.mark.parametrize("time, step, passes", [(42.2, 0.0, False), (42.1, -100.0, False), (42.20001, 0.01, False),
+                                                (42.20003, 0.03, True), (42.201, 1.0, True)])
+def test_step_of_no_size_fails(time, step, passes, tmp_path, post):
+    print(f"c2_rise_4 at {time} ns, a step of {step} ps")
+    code, out, err = post(onecell_post, changed(tmp_path, {"c2_rise_4": time}))
+    if passes:
+        assert code == 0 and f"dd_ps = {step:.3f}" in out and f"passive_share = {80 / step:.3f}" in out
+    else:
+        assert code == 1 and f"the step is {step:.2f} ps, not above 0.02 ps" in err and "passive_share" not in out
 
 
 def test_slow_node_missing_fails(tmp_path, post):
