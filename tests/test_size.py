@@ -81,6 +81,25 @@ def test_profile_error_at_the_limit(step, past):
     assert bool(size.over_limit({("dca_cell_u08", "tt"): worst})) == past
 
 
+@pytest.mark.parametrize("error, past", [(0.08, False), (math.nextafter(0.08, 1), True),
+                                         (math.nextafter(0.08, 0), False)])
+def test_over_limit_at_exactly_the_limit(error, past):
+    print(f"error {error!r} against the limit {size.PROFILE_LIMIT}")
+    assert size.PROFILE_LIMIT == 0.08
+    assert bool(size.over_limit({("dca_cell_u08", "tt"): error})) == past
+    assert bool(size.over_limit({("dca_cell_u08", "tt"): error / 2}, limit=0.04)) == past
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_over_limit_puts_the_worst_first_in_both_orders(order):
+    entries = [(("dca_cell_u03", "ss"), 0.09), (("dca_cell_u05", "ff"), 0.12)]
+    errors = dict(entries[index] for index in order)
+    errors[("dca_cell_u07", "tt")] = 0.05
+    past = size.over_limit(errors)
+    print(f"errors {errors}: past the limit {past}")
+    assert past == [("dca_cell_u05", "ff", 0.12), ("dca_cell_u03", "ss", 0.09)]
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_cell_in_both_orders(order):
     levels = [0.25, 0.5, 1.0]
@@ -245,6 +264,54 @@ def test_variant_steps_missing_a_corner_are_named(tmp_path):
         size.read_variants(path, data["design"])
 
 
+@pytest.mark.parametrize("value, refused", [(0, True), (0.0, True), (-92.94, True), ("92.94", True), (True, True),
+                                            (0.001, False)])
+def test_extracted_step_that_is_not_positive_is_refused(value, refused, tmp_path):
+    folder = char_copy(tmp_path)
+    data = json.loads((folder / "extracted.json").read_text())
+    data["steps"]["tt"]["rise"] = value
+    (folder / "extracted.json").write_text(json.dumps(data, indent=1))
+    print(f"extracted rise step at tt of {value!r}")
+    if not refused:
+        assert size.read_extracted(folder / "extracted.json", data["design"])[("tt", "rise")] == value
+        return
+    with pytest.raises(InputError, match="the rise step at tt must be a positive number") as stopped:
+        size.read_extracted(folder / "extracted.json", data["design"])
+    print(stopped.value)
+
+
+@pytest.mark.parametrize("value, expected", [(0, "is not positive"), (0.0, "is not positive"),
+                                             (-75.78, "is not positive"), ("fast", "could not convert"),
+                                             (0.001, None)])
+def test_variant_step_that_is_not_positive_is_refused(value, expected, tmp_path):
+    data = json.loads((CHAR / "variants.json").read_text())
+    data["variants"]["dca_cell_u05"]["steps"]["ff"]["fall"] = value
+    path = tmp_path / "variants.json"
+    path.write_text(json.dumps(data, indent=1))
+    print(f"fall step of dca_cell_u05 at ff of {value!r}")
+    if expected is None:
+        entry = data["variants"]["dca_cell_u05"]
+        assert ("dca_cell_u05", entry["units"], entry["resistor_l"], "ff", "fall",
+                value) in size.read_variants(path, data["design"])
+        return
+    with pytest.raises(InputError, match=f"variant dca_cell_u05: .*{expected}") as stopped:
+        size.read_variants(path, data["design"])
+    print(stopped.value)
+
+
+def test_a_negative_extracted_step_is_refused_through_main(tmp_path, capsys):
+    folder = char_copy(tmp_path)
+    data = json.loads((folder / "extracted.json").read_text())
+    data["steps"]["slow_cold"]["fall"] = -136.66
+    (folder / "extracted.json").write_text(json.dumps(data, indent=1))
+    print("abode size dca with a negative extracted fall step at slow_cold")
+    assert cli.main([*COMMAND, "--char", str(folder), *outputs(tmp_path / "views")]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert f"{folder / 'extracted.json'}:" in error and "the fall step at slow_cold must be a positive number" in error
+    assert not (tmp_path / "views").exists()
+
+
 def test_error_past_the_limit_is_refused(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(size, "PROFILE_LIMIT", 0.001)
     print("abode size dca with the limit at 0.001")
@@ -394,6 +461,50 @@ def test_a_cell_count_the_configuration_cannot_serve_is_refused(cells, tmp_path,
                             f"dca_cell_u16, dca_ctrl and dca), not one of {cells} cells")
     assert written(tmp_path) == []
     assert size.served(32) is None
+
+
+@pytest.mark.parametrize("cells", ["0", "-2", "1", "33"])
+def test_an_odd_cell_count_or_one_below_two_is_refused_as_such(cells, tmp_path, capsys):
+    command = list(COMMAND)
+    command[command.index("--cells") + 1] = cells
+    print(" ".join(["abode", *command]))
+    assert cli.main([*command, *outputs(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert error.startswith(f"abode: --cells: the array needs an even cell count of 2 or more, not {cells}")
+    assert written(tmp_path) == []
+
+
+def test_two_cells_pass_the_request_and_the_configuration_refuses_them():
+    print("two cells at 100 MHz and delta 0.01")
+    assert size.check_request(100e6, 0.01, 2, "triangle") == pytest.approx(100.0)
+    with pytest.raises(InputError, match="serves an array of 32 cells .*not one of 2 cells"):
+        size.served(2)
+
+
+def test_the_solver_sizes_two_cells_as_the_peak_variant_alone(capsys):
+    data, model = committed_model()
+    mismatch = design.read_characterisation(CHAR / "mismatch.json", "mismatch")
+    print("variants of 2, 32 and 200 cells")
+    assert size.variant_names(2) == ["dca_cell_u01"] and size.ideal(2) == [1.0, 1.0]
+    assert size.variant_names(32)[-1] == "dca_cell_u16"
+    assert size.variant_names(200)[0] == "dca_cell_u001"
+
+    # One variant, the peak, with no profile error at any corner
+    solution = size.solve(data, model, mismatch, 100.0, 2)
+    size.report(solution, 100.0)
+    assert list(solution["cells"]) == ["dca_cell_u01"]
+    cell = solution["cells"]["dca_cell_u01"]
+    print(f"dca_cell_u01: {cell['units']} units, {cell['resistor_l']} um, errors {cell['error']}")
+    assert cell["level"] == 1.0 and cell["units"] == model.centre["units"]
+    assert cell["resistor_l"] == solution["peak_length"] == size.centre_peak(
+        model, cell["units"], 100.0, size.resistor_bounds(data, cell["units"]), int(data["resistor"]["segments"]))
+    assert set(cell["error"]) == set(size.SOLVED) and max(cell["error"].values()) == 0.0
+    assert size.over_limit({("dca_cell_u01", corner): value for corner, value in cell["error"].items()}) == []
+    assert size.needed_scale(mismatch, solution, cell["units"]) == 1.0
+    report = capsys.readouterr().out
+    print(report)
+    assert "worst at slow_cold: 0.0000 (dca_cell_u01)" in report
 
 
 @pytest.mark.parametrize("text, expected", [
