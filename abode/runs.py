@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from .errors import InputError
+from .files import shown
 
 FIGURE = re.compile(r"^(\w+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 READING = re.compile(r"^reading \S+$")
@@ -55,10 +56,13 @@ def post_log(folder, bench, corner):
 
 def read_steps(folders, bench, corners):
     """The steps and post log of one bench at each corner that a run folder holds, from RUNS/spec/BENCH/CORNER/
-    post.log in the first of the folders that holds the corner. Corners that no folder holds are left out."""
+    post.log. Corners that no folder holds are left out, and a corner that two folders hold is refused."""
     found = {}
     for corner in corners:
         held = [Path(folder) for folder in folders if (Path(folder) / "spec" / bench / corner).is_dir()]
+        if len(held) > 1:
+            raise InputError(", ".join(shown(folder) for folder in held),
+                             f"each holds spec/{bench}/{corner}; give every bench and corner in one run folder only")
         if held:
             log = post_log(held[0], bench, corner)
             found[corner] = (steps_of(log), str(log))

@@ -377,6 +377,20 @@ def test_extracted_refuses_a_missing_corner(tmp_path, capsys, folders, words):
     assert {path.name: path.read_text() for path in (tmp_path / "out").iterdir()} == kept
 
 
+@pytest.mark.parametrize("order", [("onecell", "again"), ("again", "onecell")])
+def test_extracted_refuses_a_corner_in_two_folders(tmp_path, capsys, order):
+    run_folder(tmp_path / "onecell", "onecell", PEAK)
+    run_folder(tmp_path / "crossings", "onecell", CROSSED)
+    run_folder(tmp_path / "again", "onecell", {"tt": (99.0, 99.5)})
+    folders = [str(tmp_path / name) for name in order] + [str(tmp_path / "crossings")]
+    status = cli.main(["char", "--extracted", *folders, "--out", str(tmp_path / "out")])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 2
+    assert error.startswith(f"abode: {folders[0]}, {folders[1]}: each holds spec/onecell/tt")
+    assert not (tmp_path / "out").exists()
+
+
 def test_extracted_refuses_a_folder_without_runs(tmp_path, capsys):
     run_folder(tmp_path / "onecell", "onecell", PEAK)
     (tmp_path / "crossings").mkdir()
