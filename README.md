@@ -40,7 +40,8 @@ and q to 0 in either phase, so the cleared state holds when clr falls in either 
 The onecell bench (the template abode/templates/onecell.sp.j2, written out by `abode decks`) places the peak cell between a driving and a loading cell of the
 same kind, discards one warm-up period, loads the flop with 0 and then with 1, and prints dd_ps, the change
 of the delay from the cell's input to the loading cell's output. Its post script voids a run when an edge
-is missing or when the Q = 0 delay moves by more than 1 ps over the two edges after the warm-up. It also
+is missing, when the Q = 0 delay moves by more than 1 ps over the two edges after the warm-up, when an edge lies
+outside its period or its pair, and when the step is 0.02 ps or less, the rounding of the logged times. It also
 prints dd_fall_ps for the falling edge, dd_slow_ps (the step read at the slow node's 50 % crossing),
 passive_share (their ratio), skew_ps (the cell's falling delay minus its rising delay with Q = 0), and the
 current that the peak cell draws from its own supply with Q = 0, with Q = 1 and their mean (current_ua).
@@ -56,7 +57,8 @@ The clear bench (benches/clear.sp) drives two chains of a driving cell, the cell
 clock. Chain a releases clr in the middle of a high phase of the cell's output and chain b in the middle of a
 low phase, with d held at 0. Its post script fails the run when q of either cell rises above 10 % of the
 supply before the next load edge, when a release lies within 1 ns of an edge of its phase, or when q does not
-load the 1 that d offers afterwards. It prints q_max_high_mv, q_max_low_mv, the release margins and the
+load the 1 that d offers afterwards. An edge measure that failed or is absent also fails the run, with the edge
+named, whether or not a check reads it. It prints q_max_high_mv, q_max_low_mv, the release margins and the
 clock-to-q delays. The landed_clear fault puts the earlier master back, a NOR of m and clr that forces mb to
 0, and the bench must then fail.
 
@@ -254,7 +256,7 @@ only when you change the cell.
 | abode layout dca | writes the GDS of every delay cell variant in design/dca.json, of the controller and of the array `dca` to build/gds |
 | abode decks | writes the onecell bench deck of every variant in design/dca.json to build/bench (onecell_u01.sp to onecell_u16.sp), the peak cell's as onecell.sp, and the cells bench of the array as cells.sp |
 | abode dummies [GDS] | checks the dummy cells of the array's top cell `dca` in build/gds/dca.gds or the GDS you name, and exits with 1 when a check fails and 2 when the GDS is missing or cannot be read |
-| abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past the profile limit that `abode size dca` keeps ("Sizing the variants"); `--plot FILE` draws it |
+| abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past the profile limit that `abode size dca` keeps ("Sizing the variants"); `--plot FILE` draws it. It refuses a variant and corner that two run folders hold, as `abode char --extracted` and `--variants` do |
 | abode bench dca --mc 30 --seed 11 | runs `signoff sim signoff/cells.toml cells --schematic --samples 30 --seed 11` on the schematic netlists, with the benches of the specification's rows that exist, and prints signoff's table; `--corner` narrows the corners |
 | abode proof | compares the peak step of the cells bench of `make cells` with the onecell bench of `make onecell` at tt, ss and ff, within 10 %, and exits with 1 past it |
 | abode spectrum tests/cases/spectrum/triangle_100ps.csv --harmonic 5 | reads the output edges of one run from a CSV, prints the attenuation at the 5th harmonic from the zero-RBW line spectrum beside eq. (1), and exits with 1 when its FFT cross-check differs by more than 0.1 dB; `--plot FILE` draws the lines ("The spectrum of output edges" below) |
