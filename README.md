@@ -42,8 +42,8 @@ same kind, discards one warm-up period, loads the flop with 0 and then with 1, a
 of the delay from the cell's input to the loading cell's output. Its post script voids a run when an edge
 is missing, when the Q = 0 delay moves by more than 1 ps over the two edges after the warm-up, when an input edge lies
 outside its period or the output edge more than half a period after it, and when the step is 0.02 ps or less,
-the rounding of the logged times. It also
-prints dd_fall_ps for the falling edge, dd_slow_ps (the step read at the slow node's 50 % crossing),
+the rounding of the logged times. It also prints dd_fall_ps for the falling edge, dd_slow_ps (the step read at
+the slow node's 50 % crossing),
 passive_share (their ratio), skew_ps (the cell's falling delay minus its rising delay with Q = 0), and the
 current that the peak cell draws from its own supply with Q = 0, with Q = 1 and their mean (current_ua).
 
