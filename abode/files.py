@@ -135,3 +135,15 @@ class Outputs:
         for path in stale:
             path.unlink()
         return [target for _, target in partials], stale
+
+
+def place_figure(drawn, path, prefix):
+    """A matplotlib figure written through a scratch folder, in the format of its suffix (png without one)."""
+    with Outputs(prefix) as outputs:
+        # Name the format, so that a path without a suffix is written as given
+        try:
+            drawn.savefig(outputs.path(path), dpi=90, format=Path(path).suffix[1:].lower() or "png")
+        except ValueError as error:
+            raise cannot_write(path, error)
+        placed, _ = outputs.place()
+    return placed[0]

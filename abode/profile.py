@@ -1,10 +1,9 @@
 # Measured profile of the variants
 
-from pathlib import Path
 
 from . import design
 from .errors import InputError
-from .files import Outputs, ProjectPath, cannot_write, shown
+from .files import ProjectPath, place_figure, shown
 from .runs import EDGES, PROFILE_LIMIT, bench_of, post_log, profile_error, read_steps
 
 
@@ -120,16 +119,9 @@ def plot(result, names, corners, path, runs, sizing):
 
     drawn = figure(result, names, corners, runs, sizing)
     try:
-        with Outputs("abode-profile-") as outputs:
-            # Name the format, so that a path without a suffix is written as given
-            try:
-                drawn.savefig(outputs.path(path), dpi=90, format=Path(path).suffix[1:].lower() or "png")
-            except ValueError as error:
-                raise cannot_write(path, error)
-            placed, _ = outputs.place()
+        return place_figure(drawn, path, "abode-profile-")
     finally:
         pyplot.close(drawn)
-    return placed[0]
 
 
 def main(arguments):

@@ -8,7 +8,7 @@ from typing import NamedTuple
 import numpy
 
 from .errors import InputError
-from .files import Outputs, cannot_write, shown
+from .files import place_figure, shown
 
 COLUMNS = ("time_s", "edge", "phase")
 EDGE_NAMES = {"rise": True, "fall": False}
@@ -300,15 +300,9 @@ def plot(result, harmonic, cells, path, target):
 
     drawn = figure(result, harmonic, cells, path)
     try:
-        with Outputs("abode-spectrum-") as outputs:
-            try:
-                drawn.savefig(outputs.path(target), dpi=90, format=Path(target).suffix[1:].lower() or "png")
-            except ValueError as error:
-                raise cannot_write(target, error)
-            placed, _ = outputs.place()
+        return place_figure(drawn, target, "abode-spectrum-")
     finally:
         pyplot.close(drawn)
-    return placed[0]
 
 
 def main(arguments):
