@@ -1,6 +1,5 @@
 # Measured profile of the variants
 
-
 from . import design
 from .errors import InputError
 from .files import ProjectPath, place_figure, shown
