@@ -202,6 +202,10 @@ places the same `dca_flop` cell once for every bit with its gates to its right. 
 that the top cell can route over it on Metal4. Every port except the supplies is labelled on its own Metal3 track,
 and `clr` runs at the height of the delay cell's `clr` track.
 
+`make controller` on commit 0ffccb3, with the top cell's lines below the row, passes at tt (ctrl_out high for 32
+periods and low for 32, no shift error). At ss its post script voids the run, because ctrl_out reads 1 for 31
+periods and then 0 for 32. The cause has not been found yet.
+
 ## Set-up
 
 You need the tools below on your PATH and the kit under `$PDK_ROOT/ihp-sg13g2`. Get the `abode` command of
