@@ -164,7 +164,7 @@ signoff/cells.toml, which includes dca.toml, and run outside CI, because its 33 
 (CI time below), so CI's `signoff run` leaves the cells rows open. You run the whole of it with
 `signoff run signoff/cells.toml`, which took 56 minutes on 8 cores.
 
-| figure | tt | ss | ff |
+| figure, rising edges | tt | ss | ff |
 |---|---|---|---|
 | peak_ps (70 to 140 ps) | 90.05 | 117.41 | 70.60 |
 | profile_error (at most 0.08) | 0.0845 | 0.0689 | 0.0355 |
@@ -177,6 +177,9 @@ directions in this bench, with their neighbours in different states, and the var
 neighbours of their own kind (finding U5 of the review record). The two profile faults show their catch (the
 wire cut voids every run and names cell 16, the halved peak cell reads a profile error of 0.49 to 0.50), but
 signoff credits neither while the clean array misses the profile row at tt.
+
+On the output, the falling edges miss the profile row at ss, in the periods where four to six counter bits
+toggle (signoff/pending). The array misses the supply current row at tt (signoff/pending).
 
 ### The controller
 
