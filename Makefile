@@ -6,7 +6,7 @@ CONFIGS = signoff/dca.toml
 
 VARIANTS = $(shell seq -f 'u%02g' 1 16)
 
-.PHONY: all netlist gds decks dummies signoff onecell clear cells cells_mc controller crossings variants variants_cold sizing char test clean
+.PHONY: all netlist gds decks dummies spacing signoff onecell clear cells cells_mc controller crossings variants variants_cold sizing char test clean
 
 all: netlist gds signoff
 
@@ -23,6 +23,10 @@ gds:
 # The dummy cells of the array
 dummies: gds
 	$(ABODE) dummies build/gds/dca.gds
+
+# The kit's wide-line space rules on every built GDS
+spacing: gds
+	$(ABODE) spacing
 
 # The onecell deck of every variant and of the peak cell, and the cells bench of the array
 decks:
@@ -80,6 +84,7 @@ test: netlist gds decks
 	$(PYTHON) -m pytest -v
 	signoff lock
 	$(ABODE) dummies build/gds/dca.gds
+	$(ABODE) spacing
 	@status=0; \
 	$(MAKE) --no-print-directory onecell || status=1; \
 	$(MAKE) --no-print-directory clear || status=1; \

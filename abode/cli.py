@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import __version__, char, design, dummies, files, kit, profile, proof, size, spectrum
+from . import __version__, char, design, dummies, files, kit, profile, proof, size, spacing, spectrum
 from . import schematic as drawn
 from .errors import InputError
 from .files import ProjectPath
@@ -148,6 +148,9 @@ def parser():
 
     sub = command("dummies", "check the dummy cells at both ends of the array's built GDS", dummies.main)
     dummies.arguments_of(sub)
+
+    sub = command("spacing", "check the kit's wide-line space rules on built GDS files", spacing.main)
+    spacing.arguments_of(sub)
 
     sub = command("schematic", "render the xschem schematics and symbols, and netlist them", schematic)
     sub.add_argument("--sizing", default=ProjectPath("design/dca.json"), help="the sizing file")

@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import klayout.db as kdb
 
-from .errors import InputError
+from .errors import InputError, read_gds
 from .files import ProjectPath, project
 from .layout.primitives import GRID, LAYERS
 
@@ -51,14 +51,7 @@ class DummyError(Exception):
 def read(path):
     """The layout and its top cell; stops on a missing or unreadable GDS."""
     path = Path(path)
-    if not path.is_file():
-        raise InputError(path, "cannot read the GDS (no such file)")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        cause = str(error).removesuffix(" in Layout.read").split(", in file:", 1)[0].removesuffix(f": {path}")
-        raise InputError(path, f"unreadable GDS: {cause}")
+    layout = read_gds(path)
     top = layout.cell(TOP)
     if top is None:
         raise InputError(path, f"the GDS has no cell named {TOP}")

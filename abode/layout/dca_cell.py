@@ -231,7 +231,7 @@ def build(sizing, name, flat=False, layout=None, flop=None):
         drawing, snap(right - RULE["tm1_space"] / 2 - width), snap(middle), units, unit["w"], unit["l"], BANK_COLUMNS,
         tracks["b"])
     reach = RULE["topvia"] / 2 + RULE["tm1_topvia"]
-    reach_s = unit["l"] + RULE["mim_m5"] + RULE["mim_m5_space"] / 2 + RULE["tm1_mim"]
+    reach_s = unit["l"] + RULE["mim_m5"] + RULE["m5_wide_space"] / 2 + RULE["tm1_mim"]
     if abs(tracks["s"] - middle) > reach_s - reach:
         raise ValueError("the slow node's track does not meet its strip of the bank")
     stacked = (snap(landing_s), snap(landing_b))

@@ -66,6 +66,7 @@ RULE = {
     "mim_m5": 0.60,               # MIM.c
     "mim_space": 0.60,            # MIM.b
     "mim_m5_space": 0.21,         # M5.b
+    "m5_wide_space": 0.24,        # M5.e
     "tm1_space": 1.64,            # TM1.b
     "tm1_mim_space": 0.60,        # MIM.e
     "tm1_mim": 0.20,              # TopMetal1 beyond a unit it covers
@@ -438,7 +439,7 @@ def pair_bank_width(width, columns):
     """Width of a pair bank from its slow-node landing to the bar's right edge."""
     island = RULE["topvia"] + 2 * RULE["m5_topvia"] + 0.2
     reach = RULE["topvia"] / 2 + RULE["tm1_topvia"]
-    pitch = width + 2 * RULE["mim_m5"] + RULE["mim_m5_space"]
+    pitch = width + 2 * RULE["mim_m5"] + RULE["m5_wide_space"]
     return (reach + island / 2 + RULE["mim_m5_space"] + RULE["mim_m5"] + (columns - 1) * pitch + width
             + RULE["tm1_mim"] + RULE["tm1_space"] + RULE["tm1_width"])
 
@@ -446,7 +447,7 @@ def pair_bank_width(width, columns):
 def pair_bank_height(height):
     """Height of a pair bank's two rows of islands."""
     gap = RULE["tm1_mim"] + RULE["tm1_space"] + RULE["tm1_width"] / 2 - height / 2
-    return 2 * (2 * height + gap + 2 * RULE["mim_m5"]) + RULE["mim_m5_space"]
+    return 2 * (2 * height + gap + 2 * RULE["mim_m5"]) + RULE["m5_wide_space"]
 
 
 def pair_bank(drawing, x0, middle, units, width, height, columns, b_track):
@@ -463,12 +464,12 @@ def pair_bank(drawing, x0, middle, units, width, height, columns, b_track):
     and of the switched plate's landing on the bar.
     """
     margin = RULE["mim_m5"]
-    space = RULE["mim_m5_space"]
+    space, wide_space = RULE["mim_m5_space"], RULE["m5_wide_space"]
     tm1_space = RULE["tm1_space"]
     over_s, over_b = RULE["tm1_mim"], RULE["tm1_width"] / 2 - height / 2
     gap = over_s + tm1_space + over_b
-    inner = margin + space / 2
-    pitch = width + 2 * margin + space
+    inner = margin + wide_space / 2
+    pitch = width + 2 * margin + wide_space
     island = RULE["topvia"] + 2 * RULE["m5_topvia"] + 0.2
     reach = RULE["topvia"] / 2 + RULE["tm1_topvia"]
     landing_x = x0 + reach

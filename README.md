@@ -233,13 +233,18 @@ give on the command line as you give it. Two commands build and check everything
 | signoff | the project's sign-off: DRC, LVS and RC extraction of every cell, the benches on the extracted netlists, the planted faults |
 | ngspice 45 | simulation, with the kit's `.spiceinit` beside each deck and `PDK=ihp-sg13g2` |
 | xschem | netlists the generated schematics in batch |
-| KLayout (Python module `klayout`) | the layout generators, and the kit's DRC deck that signoff runs |
+| KLayout (Python module `klayout`) | the layout generators, the kit's DRC deck that signoff runs, and `abode spacing` |
 | Magic | RC extraction in signoff |
 | Netgen | LVS in signoff |
 | patch | applies the planted faults in tests/faults to a copy |
 | make, sed | the Makefile |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3.10 or newer | numpy, scipy, sympy, jinja2, matplotlib, klayout, pytest |
+
+The kit's DRC deck, as signoff runs it, reports a space under the wide-line rules M1.e, M1.f, Mn.e, Mn.f and
+TM2.bR only where one of the two lines is narrow. It misses the space between two wide lines, such as the Metal5
+islands of a bank. `abode spacing` checks these rules on every built cell in pytest, and the planted fault
+island_space shows that it catches islands at the narrow-line space of 0.21 um.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in signoff/pending, which CI prints. No release is cut while that list holds a row.
@@ -264,6 +269,7 @@ only when you change the cell.
 | abode layout dca | writes the GDS of every delay cell variant in design/dca.json, of the controller and of the array `dca` to build/gds |
 | abode decks | writes the onecell bench deck of every variant in design/dca.json to build/bench (onecell_u01.sp to onecell_u16.sp), the peak cell's as onecell.sp, and the cells bench of the array as cells.sp |
 | abode dummies [GDS] | checks the dummy cells of the array's top cell `dca` in build/gds/dca.gds or the GDS you name, and exits with 1 when a check fails and 2 when the GDS is missing or cannot be read |
+| abode spacing [GDS...] | checks the kit's wide-line space rules (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR, with the values of the kit's rule file) on every GDS in build/gds, or on the GDS files and folders you name. It prints each broken rule with its count and first three places, and exits with 1 when a rule is broken and 2 when a GDS or the rule file is missing or cannot be read |
 | abode profile RUNS... --corners tt,ss,ff | reads the variants' onecell runs, prints dD_n / peak and the worst error of each corner, and fails past the profile limit that `abode size dca` keeps ("Sizing the variants"); `--plot FILE` draws it. It refuses a variant and corner that two run folders hold, as `abode char --extracted` and `--variants` do |
 | abode bench dca --mc 30 --seed 11 | runs `signoff sim signoff/cells.toml cells --schematic --samples 30 --seed 11` on the schematic netlists, with the benches of the specification's rows that exist, and prints signoff's table; `--corner` narrows the corners |
 | abode proof | compares the peak step of the cells bench of `make cells` with the onecell bench of `make onecell` at tt, ss and ff, within 10 %, and exits with 1 past it |
@@ -272,6 +278,7 @@ only when you change the cell.
 | make sizing | runs `abode size dca` with the committed corrections, as design/dca.json names it |
 | make char | the full characterisation with the Monte Carlo, run outside CI ("Step study, Characterisation" gives the time of its recorded run) |
 | make dummies | builds the GDS and runs `abode dummies` on the array |
+| make spacing | builds the GDS and runs `abode spacing` on every cell |
 | make onecell | runs the onecell bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
 | make clear | runs the clear bench on the extracted peak cell at tt, ss and ff with `signoff sim` |
 | make variants | runs the onecell bench on every extracted variant at tt, ss and ff, between neighbours of its own kind, and `abode profile` on the runs |
@@ -376,6 +383,7 @@ The package's modules follow the command line, and none imports another in a cyc
 | profile.py | `abode profile` |
 | spectrum.py | `abode spectrum`, the zero-RBW spectrum of output edges |
 | dummies.py | `abode dummies`, the check of the dummy cells in the array's GDS |
+| spacing.py | `abode spacing`, the check of the kit's wide-line space rules on built GDS files |
 | layout/ | primitives.py and one generator for each cell: dca_flop.py, dca_cell.py, dca_ctrl.py and dca.py for the array |
 
 ## CI time
