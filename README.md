@@ -241,7 +241,7 @@ give on the command line as you give it. Two commands build and check everything
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3.10 or newer | numpy, scipy, sympy, jinja2, matplotlib, klayout, pytest |
 
-The kit's DRC deck, as signoff runs it, reports a space under the wide-line rules M1.e, M1.f, Mn.e, Mn.f and
+The kit's DRC deck, which signoff runs, reports a space under the wide-line rules M1.e, M1.f, Mn.e, Mn.f and
 TM2.bR only where one of the two lines is narrow. It misses the space between two wide lines, such as the Metal5
 islands of a bank. `abode spacing` checks these rules on every built cell in pytest, and the planted fault
 island_space shows that it catches islands at the narrow-line space of 0.21 um.
@@ -388,14 +388,16 @@ The package's modules follow the command line, and none imports another in a cyc
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 2415446, with an empty HOME and `CI=true`, pinned to two cores, took 8 min 19 s
-of wall time and 13.8 CPU minutes.
+`.ci/run` on a clean clone of commit 9abd512, with an empty HOME and `CI=true`, pinned to two cores, took 18 min 47 s
+of wall time and 31.1 CPU minutes.
 
 | step | time |
 |---|---|
-| pytest, 586 cases | 113 s |
-| drc, lvs and rc extraction of the 16 variants, the controller and the array | 23, 20 and 31 s |
-| faults: cmim_spacing, landed_clear and q16_wire_cut | 82 s |
+| pytest, 815 cases | 211 s |
+| drc, lvs and rc extraction of the 16 variants, the controller and the array | 44, 38 and 70 s |
+| faults: cmim_spacing, island_space, landed_clear and q16_wire_cut | 215 s |
+
+The rest of the run, about 9 minutes, went to the install, the builds and the onecell, clear and variant benches.
 
 The cells bench, the controller bench and the crossings are not run in CI. One run of the cells bench on the
 extracted array of commit daaf158, timed with `/usr/bin/time -v` on one ngspice thread, four runs side by side
@@ -409,7 +411,7 @@ on eight cores, took the figures below.
 | one mismatch sample at tt | 407 s | 208 MB |
 
 The specification's rows ask for 33 such runs (tt, ss, ff and 30 samples at tt), about 223 CPU minutes, and the
-two profile faults add six runs and their builds, about 45 more. With the 14 minutes above that is more than
+two profile faults add six runs and their builds, about 45 more. With the 31 minutes above that is more than
 twice the 120 CPU minutes that CI has on two cores, so no row, corner or sample was dropped and the cells rows stay
 open in CI. `signoff run signoff/cells.toml` on daaf158 took 55 min 38 s of wall time and 260 CPU minutes on eight
 cores. Two levers of the plan were tried on the extracted array:
