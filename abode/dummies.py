@@ -7,9 +7,9 @@ from typing import NamedTuple
 
 import klayout.db as kdb
 
-from .errors import InputError, read_gds
+from .errors import InputError
 from .files import ProjectPath, project
-from .layout.primitives import GRID, LAYERS
+from .layout.primitives import GRID, LAYERS, read_gds
 
 DEFAULT = project("build/gds/dca.gds")
 TOP = "dca"

@@ -3,8 +3,6 @@
 import json
 from pathlib import Path
 
-import klayout.db as kdb
-
 
 class InputError(Exception):
     """A missing or garbled input, named by file and line."""
@@ -38,17 +36,3 @@ def read_json(path, what):
     if not isinstance(data, dict):
         raise InputError(path, f"the {what} must hold one JSON object", 1)
     return data, text
-
-
-def read_gds(path):
-    """A layout from a GDS file; stops naming the file when it is missing or unreadable."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(path, "cannot read the GDS (no such file)")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        cause = str(error).removesuffix(" in Layout.read").split(", in file:", 1)[0].removesuffix(f": {path}")
-        raise InputError(path, f"unreadable GDS: {cause}")
-    return layout

@@ -7,9 +7,9 @@ from typing import NamedTuple
 import klayout.db as kdb
 
 from . import kit
-from .errors import InputError, line_of, read_gds, read_json
+from .errors import InputError, line_of, read_json
 from .files import project, shown
-from .layout.primitives import LAYERS
+from .layout.primitives import LAYERS, read_gds
 
 RULE_FILE = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 INDUCTOR = (27, 0)

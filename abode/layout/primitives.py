@@ -1,8 +1,11 @@
 # Layout primitives
 
+from pathlib import Path
 from typing import NamedTuple
 
 import klayout.db as kdb
+
+from ..errors import InputError
 
 LAYERS = {
     "activ": (1, 0),
@@ -133,6 +136,20 @@ class Drawing:
         options = kdb.SaveLayoutOptions()
         options.gds2_write_timestamps = False
         self.layout.write(str(path), options)
+
+
+def read_gds(path):
+    """A layout from a GDS file; stops naming the file when it is missing or unreadable."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(path, "cannot read the GDS (no such file)")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        cause = str(error).removesuffix(" in Layout.read").split(", in file:", 1)[0].removesuffix(f": {path}")
+        raise InputError(path, f"unreadable GDS: {cause}")
+    return layout
 
 
 # Cuts and vias
